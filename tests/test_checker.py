@@ -27,8 +27,8 @@ def bench(tmp_path_factory):
     return image
 
 
-def run_case(image, case):
-    result = subprocess.run(["vvp", "-n", str(image), f"+{case}"], capture_output=True, text=True, check=True)
+def run_case(image, case, *plusargs):
+    result = subprocess.run(["vvp", "-n", str(image), f"+{case}", *plusargs], capture_output=True, text=True, check=True)
     found = re.search(r"errors (\d+) done (\d+)", result.stdout)
     assert found, f"no result line from case {case}:\n{result.stdout}"
     print(f"case {case}: {found.group(0)}")
@@ -38,6 +38,17 @@ def run_case(image, case):
 @pytest.mark.parametrize("case", ["ideal", "slow_ideal"])
 def test_known_pattern_has_no_errors(bench, case):
     assert run_case(bench, case) == (0, 1)
+
+
+@pytest.mark.parametrize("case", ["ideal", "slow_ideal"])
+@pytest.mark.parametrize("latency", [100, 1800])
+def test_decision_delay_inside_the_window_has_no_errors(bench, case, latency):
+    assert run_case(bench, case, f"+decision_ps={latency}") == (0, 1)
+
+
+def test_decision_after_the_strobe_fails(bench):
+    errors, _ = run_case(bench, "ideal", "+decision_ps=2200")
+    assert errors >= 32
 
 
 @pytest.mark.parametrize("case, count", [("stuck_low", 64), ("stuck_high", 63)])

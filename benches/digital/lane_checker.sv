@@ -14,7 +14,7 @@ module lane_checker #(
     output logic       done
 );
 
-    localparam int DEPTH = MAX_CYCLES_PER_BIT + 1;
+    localparam int DEPTH = MAX_CYCLES_PER_BIT + 2;
 
     // Record each bit handed to the sequencer
     logic [DEPTH-1:0] taken, sent;
@@ -27,17 +27,18 @@ module lane_checker #(
             sent  <= {sent[DEPTH-2:0], din};
         end
 
-    // Strobe q half a cycle after the bit's last clock
-    // The strobe sits one bit period after the bit's first edge plus half a clock, which is
-    // the middle of the window where the SR latch holds that bit at every corner.
+    // Strobe q one transmit phase plus one cycle after the bit is taken
+    // The bit leaves with the next rising tx, half a bit after it is taken, and q holds it
+    // from the decision until the next bit's decision. The strobe leaves any decision delay
+    // under 2 ns at 500 Mb/s and under 6 ns at 100 Mb/s on the right side of it.
     int         tap;
     int         compared, matched;
     logic       strobe, expected;
-    assign tap      = slow ? 10 : 2;
-    assign strobe   = taken[tap];
-    assign expected = sent[tap];
+    assign tap      = slow ? 11 : 3;
+    assign strobe   = taken[tap - 1];
+    assign expected = sent[tap - 1];
 
-    always_ff @(negedge clk or negedge rst_n)
+    always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             compared <= 0;
             matched  <= 0;

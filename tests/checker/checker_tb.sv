@@ -10,6 +10,7 @@ module checker_tb;
     logic [7:0] errors;
     logic done;
     int mode = 0;
+    int latency = 900;
 
     initial begin
         slow        = $test$plusargs("slow_ideal");
@@ -19,6 +20,7 @@ module checker_tb;
         if ($test$plusargs("late"))       mode = 3;
         if ($test$plusargs("floating"))   mode = 4;
         if ($test$plusargs("unknown"))    mode = 5;
+        void'($value$plusargs("decision_ps=%d", latency));
     end
 
     // Bench clock, 1 GHz
@@ -31,12 +33,12 @@ module checker_tb;
         .req(req), .fclk(fclk), .tx(tx), .d(d)
     );
 
-    // Ideal lane: the bit on d is decided 650 ps into the transmit phase
+    // Ideal lane: the bit on d is decided a fixed latency after tx rises
     logic decided = 1'b0, late_bit = 1'b0;
+    // Take d at the edge, so that a decision later than a cycle still holds its own bit.
     always @(posedge tx) begin
-        #650;
-        late_bit = decided;
-        decided  = d;
+        late_bit <= #(latency) decided;
+        decided  <= #(latency) d;
     end
 
     always @*
