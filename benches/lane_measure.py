@@ -10,6 +10,7 @@ BITS = 127
 COLUMNS = {
     "tx": "tx",
     "sae": "xlanerx.sae",
+    "pc": "xlanerx.pc",
     "n2": "data_rx",
     "n3": "xlanerx.xdata.n3",
     "expected": "expected",
@@ -99,8 +100,10 @@ def measure(data, vdd, vddtx):
     losing = [min(p, n) for p, n in zip(data["sa_p"], data["sa_n"])]
     decisions = crossings(time, losing, vdd / 2, -1)
     releases = crossings(time, data["en"], vddtx / 2, -1)
+    opens = crossings(time, data["en"], vddtx / 2, +1)
+    precharge_offs = crossings(time, data["pc"], vdd / 2, -1)
 
-    diff_mv = late_ps = release_ps = math.inf
+    diff_mv = late_ps = release_ps = early_ps = math.inf
     for bit in range(BITS):
         start = tx_rises[bit]
         end = tx_rises[bit + 1] if bit + 1 < len(tx_rises) else time[-1]
@@ -121,9 +124,15 @@ def measure(data, vdd, vddtx):
         late_ps = min(late_ps, 1e12 * (sae_fall - decision))
         release_ps = min(release_ps, 1e12 * (release - decision))
 
+        # The receiver must float N2 and N3 before the transmitter's gate opens
+        precharge_off = first_after(precharge_offs, start, end)
+        opened = first_after(opens, start, end)
+        if precharge_off is None or opened is None:
+            raise MeasureError(f"bit {bit}: no receiver precharge release or gate opening")
+        early_ps = min(early_ps, 1e12 * (opened - precharge_off))
+
     # The driver's data may move only while the output gate is closed
     gate_ps = math.inf
-    opens = crossings(time, data["en"], vddtx / 2, +1)
     window_end = tx_falls[BITS - 1] if len(tx_falls) >= BITS else time[-1]
     moves = [instant for direction in (+1, -1)
              for instant in crossings(time, data["d_out"], vddtx / 2, direction)
@@ -143,6 +152,7 @@ def measure(data, vdd, vddtx):
 
     return {
         "diff_mv": diff_mv,
+        "early_margin_ps": early_ps,
         "late_margin_ps": late_ps,
         "release_margin_ps": release_ps,
         "gate_margin_ps": gate_ps,

@@ -25,10 +25,12 @@ def pulse(t, start, stop, width):
     return ramp(t, start, width) - ramp(t, stop, width)
 
 
-def lane_waves(amplitudes=None, decisions=None, flip_expected=False, gate_early=False, drop_sae=None):
+def lane_waves(amplitudes=None, decisions=None, flip_expected=False, gate_early=False, drop_sae=None,
+               releases=None, drop_pc=None):
     """Ideal lane: bit k is sent in [k T, (k + 1) T), its transmit phase in the second half."""
     amplitudes = amplitudes or {}
     decisions = decisions or {}
+    releases = releases or {}
     pattern = [(k * 37 + 11) % 5 < 2 for k in range(BITS + 1)]
     names = list(lane_measure.COLUMNS.values())
     move = 50e-12 if gate_early else 400e-12
@@ -36,7 +38,7 @@ def lane_waves(amplitudes=None, decisions=None, flip_expected=False, gate_early=
     for index in range(int(BITS * PERIOD / STEP)):
         t = index * STEP
         now = int(t // PERIOD)
-        values = {"tx": 0.0, "xlanerx.sae": 0.0, "data_rx": 0.6, "xlanerx.xdata.n3": 0.6,
+        values = {"tx": 0.0, "xlanerx.sae": 0.0, "xlanerx.pc": VDD, "data_rx": 0.6, "xlanerx.xdata.n3": 0.6,
                   "xlanerx.xdata.sa_p": VDD, "xlanerx.xdata.sa_n": VDD, "xlanetx.en": 0.0}
         for k in (now - 1, now):
             if k < 0:
@@ -46,6 +48,8 @@ def lane_waves(amplitudes=None, decisions=None, flip_expected=False, gate_early=
             values["tx"] += VDD * pulse(t, rise, rise + PERIOD / 2, 1e-12)
             if k != drop_sae:
                 values["xlanerx.sae"] += VDD * pulse(t, rise + 500e-12, rise + 1200e-12, 50e-12)
+            if k != drop_pc:
+                values["xlanerx.pc"] -= VDD * pulse(t, rise + releases.get(k, 200e-12), rise + 1250e-12, 20e-12)
             values["data_rx"] += sign * amplitudes.get(k, 0.2) * pulse(t, rise + 300e-12, rise + 1200e-12, 20e-12)
             losing = "xlanerx.xdata.sa_p" if pattern[k] else "xlanerx.xdata.sa_n"
             values[losing] -= VDD * pulse(t, rise + decisions.get(k, 650e-12), rise + 1210e-12, 20e-12)
@@ -76,6 +80,7 @@ def test_known_lane_gives_known_figures(tmp_path):
     assert figures["late_margin_ps"] == pytest.approx(1225 - 660, abs=6)
     assert figures["release_margin_ps"] == pytest.approx(1300 - 660, abs=6)
     assert figures["gate_margin_ps"] == pytest.approx(95, abs=6)
+    assert figures["early_margin_ps"] == pytest.approx(305 - 210, abs=6)
 
 
 @pytest.mark.parametrize("small, large", [(3, 90), (90, 3)])
@@ -83,6 +88,22 @@ def test_worst_bit_wins_in_either_order(tmp_path, small, large):
     figures = run(tmp_path, amplitudes={small: 0.09, large: 0.15}, decisions={small: 700e-12, large: 900e-12})
     assert figures["diff_mv"] == pytest.approx(90, abs=1)
     assert figures["late_margin_ps"] == pytest.approx(1225 - 910, abs=6)
+
+
+@pytest.mark.parametrize("early, late", [(7, 77), (77, 7)])
+def test_latest_precharge_release_wins_in_either_order(tmp_path, early, late):
+    figures = run(tmp_path, releases={early: 250e-12, late: 280e-12})
+    assert figures["early_margin_ps"] == pytest.approx(305 - 290, abs=6)
+
+
+def test_precharge_released_after_the_gate_is_negative(tmp_path):
+    figures = run(tmp_path, releases={33: 420e-12})
+    assert figures["early_margin_ps"] == pytest.approx(305 - 430, abs=6)
+
+
+def test_missing_precharge_release_fails(tmp_path):
+    with pytest.raises(lane_measure.MeasureError):
+        run(tmp_path, drop_pc=60)
 
 
 def test_one_inverted_bit_gives_negative_margin(tmp_path):
