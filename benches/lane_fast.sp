@@ -18,6 +18,6 @@ print errors compared_all
 * waveforms for the window measurements
 set wr_singlescale
 set wr_vecnames
-wrdata lane.dat tx xlanerx.sae xlanerx.pc data_rx xlanerx.xdata.n3 expected xlanerx.xdata.sa_p xlanerx.xdata.sa_n xlanetx.en xlanetx.d_out
+wrdata lane.dat tx xlanerx.sae xlanerx.pc q xlanerx.ck data_rx xlanerx.xdata.n3 expected xlanerx.xdata.sa_p xlanerx.xdata.sa_n xlanetx.en xlanetx.d_out
 .endc
 .end

@@ -27,11 +27,11 @@ Vtx tx 0 PULSE(0 1 1.3n 50p 50p 0.95n {period})
 Bfar far_src 0 V = {vddtx/2} + v(tx) * ( time < {period + 1n} ? 0.3 : ( time < {2*period + 1n} ? -0.3 :
 + {nstep} * (floor((time - 1n) / {period}) - {warmup} - {(ncycles - 1) / 2}) ) )
 Rfar far_src far 1k
-Cfar far 0 4.5f
+Cfar far 0 5.5f
 Cgap far pad {cgap}
 
 * receiving pad to its shield
-Cpad pad 0 4.5f
+Cpad pad 0 5.5f
 
 * device under test, loaded by one gate
 Xdut pad vhalf pc sae q vdd vss data_rx

@@ -13,8 +13,9 @@ XMsn3 n3 pc vhalf vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XMsp3 n3 pc_b vhalf vhalf sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ matches the pad switch
 
 * reference dummy
-* Cc 7 fF plus the pad 4.5 fF is 11.5 fF. A 2.72 um square gives 7.40 um2 x 1.5 fF/um2 + 10.88 um x 0.04 fF/um = 11.53 fF.
-XCdum n3 vss cap_cmim w=2.72u l=2.72u
+* N3 already carries its own gate, switch and wire, so the dummy stands for Cc (7 fF) and the pad's
+* own 5.5 fF to its shield, 12.5 fF in all.
+XCdum n3 vss cap_cmim w=2.83u l=2.83u  $ 8.01 um2 x 1.5 fF/um2 + 11.32 um x 0.04 fF/um = 12.47 fF
 
 * estimated wire loads
 Cwpad pad vss 0.5f

@@ -8,8 +8,8 @@ xclock ck_out clock_pad vdd_clock vss clock_tx
 xgen vhalf vdd_gen vss vhalf_gen
 
 * estimated pad and wire loads, to be replaced by extraction
-cdata_shield data_pad vss 4.5f  $ estimate: 20 um pad to Metal5 shield
-cclock_shield clock_pad vss 64f  $ estimate: clock pad to its shield
+cdata_shield data_pad vss 5.5f  $ estimate: 400 um2 of TopMetal2 over Metal5 at 6.4 aF/um2, plus 80 um of edge at 37 aF/um
+cclock_shield clock_pad vss 65f  $ estimate: 8000 um2 of TopMetal2 over Metal5 at 6.4 aF/um2, plus 358 um of edge at 37 aF/um
 cwire_en en vss 1f  $ estimate
 cwire_pc pc vss 1f  $ estimate
 cwire_vhalf vhalf vss 2f  $ estimate

@@ -26,10 +26,12 @@ module lane_digital (
         .req(req), .fclk(fclk), .tx(tx), .d(d)
     );
 
-    // Bit being sent, for the sense margin's sign
+    // Bit in flight, for the sense margin's sign
+    // It follows d by a cycle, so that it changes as the transmit phase starts and holds
+    // past sense enable at every corner.
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)   expected <= 1'b0;
-        else if (req) expected <= din;
+        if (!rst_n) expected <= 1'b0;
+        else        expected <= d;
 
     // Received bits against sent bits
     lane_checker check (

@@ -1,0 +1,71 @@
+Design review
+=============
+
+The lane plan was reviewed before circuit design by reading and hand calculation, and a second reading added two cases. Every case below held against the plan and changed it. The table gives the fix and the bench or test that now covers each case. A case whose part is not built yet says so, and the part is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Sense enable was a fixed delay in the middle of the window, while the window's late edge is tied to T/2. At ss_hot with ripple the decision came after sense enable fell.
+     - Serious
+     - Sense enable follows N2's settling by a short tracking margin, the chain delays are short, and (t_S - t_P + t_D) x 1.6 must stay within T/2.
+     - lane_fast, lane_slow and lane_ripple print the early, late, release and gate margins, minimum over all bits, at every corner. The crossing run with split supplies is not run yet.
+   * - R2
+     - The transmitter released N1 and changed its data before the receiver had decided.
+     - Serious
+     - phase_buf delays both edges of the transmit phase by t_L and passes d through a latch that is open only in the precharge phase.
+     - release_margin_ps and gate_margin_ps in the lane benches, and the planted fault with the data latch bypassed.
+   * - R3
+     - A dead clock receiver passed every lane row, because the checker sampled on ck.
+     - Serious
+     - The checker strobes q from the bench clock at the lane's fixed latency, counts exactly 127 bits, and prints 127 minus the matches. The sense margin is a signed minimum with no skipped bits.
+     - tests/test_checker.py (known pattern, q stuck at either level, q one bit late, a decision after the strobe, strobe clock stuck, floating and unknown q), tests/test_lane_measure.py, and the planted fault with clock_rx's output tied low.
+   * - R4
+     - With no forwarded clock the clock receiver rests at its trip point, so ck, pc and sae are undefined in reset and idle and toggle under ripple.
+     - Serious
+     - An activity detector or hysteresis after the amplifier defines ck low, pc high and sae low with no clock. The sequencer sends 256 cycles of clock before the first bit.
+     - Not built yet. The warm-up is tested in tests/test_sequencer.py, and the idle state is listed in signoff/pending.
+   * - R5
+     - The energy budget counted too few of the sequencer's registers.
+     - Serious
+     - Registers idle at 500 Mb/s are clock-gated with the kit's gating cell, and the budget was recomputed.
+     - The energy bench, which feeds each block from its own supply and prints each block's energy.
+   * - R6
+     - The simulation budget counted time per run, not the number of runs.
+     - Serious
+     - The sequencer's clock is a digital source, the energy is taken over 32 bits, the mismatch run has 8 samples, and each bench's run time is recorded.
+     - doc/run_times.rst.
+   * - R7
+     - The input gate capacitance was understated, and a dummy equal to all of C_N2 counted N3's own load twice.
+     - Minor
+     - 6 fF of gate in the budget, and a dummy of Cc plus the pad's own capacitance (12.5 fF with the kit's TopMetal2 to Metal5 table).
+     - The offset bench prints the offset of each sample, whose mean shows a systematic error. The slice bench that prints C_N2 and C_N3 waits for the layout.
+   * - R8
+     - The clock receiver's droop at 100 Mb/s was three times the stated figure, because R_f sees the whole output-to-input voltage while the output is railed.
+     - Minor
+     - R_f C_in of about 60 ns at typical, and the droop budgeted against the full voltage across R_f.
+     - The clock bench prints the smallest input overdrive at 100 Mb/s at every corner.
+   * - R9
+     - The sense margin taken at 50% of sense enable included the start of the kickback.
+     - Minor
+     - The margin is taken at 10% of sense enable's rise.
+     - tests/test_lane_measure.py, where one inverted bit must give a negative margin.
+   * - R10
+     - No bench ran the PRBS7 lane with the extracted slice, and removing the pad load estimate with the schematic still in the lane would have raised the margin from about 204 to 270 mV.
+     - Serious
+     - Once data_rx is drawn, its layout key puts the extracted slice into every bench that holds data_rx, a missing extraction fails, and the receiving pad's estimated loads leave lane_rx in the same change.
+     - Not built yet, because data_rx is not drawn. Until then prbs_500m, prbs_500m_ripple and sense_margin are judged on the schematic with the estimated loads, and the layout is listed in signoff/pending.
+   * - R11
+     - Data offered while the clock receiver still settled after reset was lost without a sign, and the checker skipped the same bits.
+     - Serious
+     - The sequencer sends the clock alone for 256 cycles with tx, d and req held low, from a counter that is then clock-gated. The checker compares from the first req, and a stopped clock needs a reset.
+     - tests/test_sequencer.py (no req, tx or d in the first 256 cycles at both speeds, the first req within 12 cycles after), and the lane benches, which compare 127 bits from the first req.
+
+The reviewers also questioned the VDD/2 generator's bias headroom and the precharge switches' gate drive at 1.08 V and -20 C without showing a failure. The vhalf bench and the lane benches at ss_cold cover both.
