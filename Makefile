@@ -31,20 +31,25 @@ build/rtl/energy_digital.vvp: benches/digital/energy_digital.sv benches/digital/
 	iverilog -g2012 -o $@ $^
 
 # Synthesise the sequencer to kit cells for the transistor-level energy bench
-build/rtl/sequencer.json: rtl/sequencer.sv
+# The warm-up is cut to 8 cycles, because its counter is clock-gated once done and never
+# clocks in the measured bits, while 256 cycles of kit cells take about half an hour.
+ENERGY_WARMUP_CYCLES := 8
+
+build/rtl/sequencer_energy.json: rtl/sequencer.sv
 	@mkdir -p $(@D)
-	@echo "synthesising the sequencer to kit cells"
-	yosys -q -l build/rtl/synth.log -p "read_liberty -lib $(TYPICAL_LIB); \
-		read_slang rtl/sequencer.sv --top sequencer; hierarchy -top sequencer; \
+	@echo "synthesising the sequencer to kit cells, warm-up of $(ENERGY_WARMUP_CYCLES) cycles"
+	yosys -q -l build/rtl/synth_energy.log -p "read_liberty -lib $(TYPICAL_LIB); \
+		read_slang rtl/sequencer.sv --top sequencer -G WARMUP_CYCLES=$(ENERGY_WARMUP_CYCLES); \
+		hierarchy -top sequencer; \
 		synth -top sequencer -flatten; dfflibmap -liberty $(TYPICAL_LIB); \
 		abc -liberty $(TYPICAL_LIB); opt_clean; \
 		hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
 		stat -liberty $(TYPICAL_LIB); write_json $@"
 
-build/rtl/sequencer_cells.spice: build/rtl/sequencer.json scripts/cells_to_spice.py
+build/rtl/sequencer_energy_cells.spice: build/rtl/sequencer_energy.json scripts/cells_to_spice.py
 	python3 scripts/cells_to_spice.py $< $(KIT_SPICE) --top sequencer --name sequencer_cells --output $@
 
-rtl: build/rtl/lane_digital.vvp build/rtl/energy_digital.vvp build/rtl/sequencer_cells.spice
+rtl: build/rtl/lane_digital.vvp build/rtl/energy_digital.vvp build/rtl/sequencer_energy_cells.spice
 
 sim: rtl
 	signoff sim $(CONFIG) lane_fast --corner tt

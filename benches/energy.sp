@@ -1,7 +1,7 @@
 energy: lane energy per bit at 500 Mb/s over 32 bits
 
 .param cgap=7f
-.include ../build/rtl/sequencer_cells.spice
+.include ../build/rtl/sequencer_energy_cells.spice
 .include ../circuits/lane_tx.spice
 .include ../circuits/lane_rx.spice
 
@@ -17,7 +17,7 @@ vgen_rx vdd_gen_rx 0 {vdd}
 vbench vdd_bench 0 {vddtx}
 
 * bench clock and stimulus, on the bench supply
-.model data_source d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/energy_digital.vvp"]
+.model data_source d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/energy_digital.vvp"] delay=100e-12
 .model clock_osc d_osc cntl_array=[-1 1] freq_array=[1e9 1e9] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12
 .model to_digital adc_bridge in_low={0.4*vddtx} in_high={0.6*vddtx} rise_delay=1e-12 fall_delay=1e-12
 .model to_analog dac_bridge out_low=0 out_high={vddtx} t_rise=50p t_fall=50p
@@ -34,6 +34,9 @@ xdin din din_source vdd_bench 0 sg13g2_buf_1
 xslow slow_low vdd_bench 0 sg13g2_tielo
 
 * sequencer as kit cells
+* The netlist is synthesised with an 8-cycle warm-up in place of 256 to keep the run short.
+* The warm-up counter is clock-gated once done and never clocks in the measured bits, so data
+* starts 248 ns earlier and the window (24 to 88 ns) holds the same 32 PRBS7 bits.
 xsequencer clk_cell reset_n slow_low din req fclk tx d vdd_sequencer 0 sequencer_cells
 
 * transmitting die
@@ -47,10 +50,18 @@ cchannel_clock clock_tx clock_rx {20*cgap}
 xlanerx data_rx clock_rx q vdd_clock_rx vdd_data_rx vdd_gen_rx 0 lane_rx
 xqload q_b q vdd_bench 0 sg13g2_inv_1
 
+* clock pad start
+* The receiving clock pad rests at its trip point and takes about 3 R_f C_in (250 ns) to
+* recentre once the clock runs. It is started near where it sits in steady state with the
+* transmitting pad low, so that its mean over the measured bits is within a few millivolts
+* of its mean after 300 ns of free running (0.614 V at tt). The offset from vdd/2 is half
+* the coupled swing (0.41 V) plus what the pad drifts back in the 6 ns of reset.
+.ic v(clock_rx)={vdd/2 - 0.385*vddtx}
+
 .control
 set num_threads=1
-save vsequencer#branch vphase#branch vdata_tx#branch vclock_tx#branch vgen_tx#branch vclock_rx#branch vdata_rx#branch vgen_rx#branch vdd_sequencer vdd_data_rx tx q
-tran 50p 340n
+save vsequencer#branch vphase#branch vdata_tx#branch vclock_tx#branch vgen_tx#branch vclock_rx#branch vdata_rx#branch vgen_rx#branch vdd_sequencer vdd_data_rx clock_rx tx q
+tran 50p 88n
 
 * energy of each block over 32 bits after warm-up
 let supply_tx = v(vdd_sequencer)
@@ -63,14 +74,14 @@ let p_vhalf_tx = -supply_tx * vgen_tx#branch
 let p_clock_rx = -supply_rx * vclock_rx#branch
 let p_data_rx = -supply_rx * vdata_rx#branch
 let p_vhalf_rx = -supply_rx * vgen_rx#branch
-meas tran e_sequencer integ p_sequencer from=272n to=336n
-meas tran e_phase_buf integ p_phase_buf from=272n to=336n
-meas tran e_data_tx integ p_data_tx from=272n to=336n
-meas tran e_clock_tx integ p_clock_tx from=272n to=336n
-meas tran e_vhalf_tx integ p_vhalf_tx from=272n to=336n
-meas tran e_clock_rx integ p_clock_rx from=272n to=336n
-meas tran e_data_rx integ p_data_rx from=272n to=336n
-meas tran e_vhalf_rx integ p_vhalf_rx from=272n to=336n
+meas tran e_sequencer integ p_sequencer from=24n to=88n
+meas tran e_phase_buf integ p_phase_buf from=24n to=88n
+meas tran e_data_tx integ p_data_tx from=24n to=88n
+meas tran e_clock_tx integ p_clock_tx from=24n to=88n
+meas tran e_vhalf_tx integ p_vhalf_tx from=24n to=88n
+meas tran e_clock_rx integ p_clock_rx from=24n to=88n
+meas tran e_data_rx integ p_data_rx from=24n to=88n
+meas tran e_vhalf_rx integ p_vhalf_rx from=24n to=88n
 let sequencer_pj = e_sequencer / 32 * 1e12
 let phase_buf_pj = e_phase_buf / 32 * 1e12
 let data_tx_pj = e_data_tx / 32 * 1e12
@@ -82,5 +93,11 @@ let vhalf_rx_pj = e_vhalf_rx / 32 * 1e12
 let pj_per_bit = sequencer_pj + phase_buf_pj + data_tx_pj + clock_tx_pj + vhalf_tx_pj + clock_rx_pj + data_rx_pj + vhalf_rx_pj
 print sequencer_pj phase_buf_pj data_tx_pj clock_tx_pj vhalf_tx_pj clock_rx_pj data_rx_pj vhalf_rx_pj
 print pj_per_bit
+
+* clock pad centring, first and last 16 bits of the window
+meas tran pad_early avg v(clock_rx) from=24n to=56n
+meas tran pad_late avg v(clock_rx) from=56n to=88n
+let clock_pad_drift_mv = (pad_late - pad_early) * 1e3
+print clock_pad_drift_mv
 .endc
 .end

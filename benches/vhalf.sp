@@ -1,22 +1,35 @@
 VDD/2 generator settling and start-up
 
+* One generator feeds the precharge of both data_tx and data_rx. In the lane each die has
+* its own, so this generator returns the charge of both in every bit, the harder load.
+.param ramp=100n start={ramp + 1.1u} cgap=7f
+
 * supplies
-Vgen vdd 0 PWL(0 0 100n {vdd})
-Vpad vddpad 0 PWL(0 0 100n {vdd})
+Vgen vdd 0 PWL(0 0 {ramp} {vdd})
+Vpad vddpad 0 PWL(0 0 {ramp} {vdd})
 
 * generator under test
 Xdut vhalf vdd 0 vhalf_gen
 
-* sequencer phases through kit inverters
-* Precharge stays on through the start-up window, and bits start at 1.2 us.
-Vpcin pcin 0 PULSE({vdd} 0 1.201u 50p 50p 0.95n 2n)
+* phases through kit inverters
+* Precharge is held through start-up, and bits start 1.1 us after the ramp. Each bit is a
+* precharge half then a transmit half. The receiver releases its precharge 300 ps into the
+* transmit half, the transmitter 100 ps later, and sense enable rises 200 ps after the
+* transmit gate opens. Both dies return to precharge in the same order when the half ends.
+Vpcrxin pcrxin 0 PULSE({vdd} 0 {start + 1.3n} 50p 50p 0.7n 2n)
+Xpcrx1 pcrx_b pcrxin vddpad 0 sg13g2_inv_1
+Xpcrx2 pcrx pcrx_b vddpad 0 sg13g2_inv_1
+Vsaein saein 0 PULSE(0 {vdd} {start + 1.65n} 50p 50p 0.3n 2n)
+Xsae1 sae_b saein vddpad 0 sg13g2_inv_1
+Xsae2 sae sae_b vddpad 0 sg13g2_inv_1
+Vpcin pcin 0 PULSE({vdd} 0 {start + 1.4n} 50p 50p 0.7n 2n)
 Xpc1 pc_b pcin vddpad 0 sg13g2_inv_1
 Xpc2 pc pc_b vddpad 0 sg13g2_inv_1
-Vtxin txin 0 PULSE(0 {vdd} 1.20105u 50p 50p 0.85n 2n)
+Vtxin txin 0 PULSE(0 {vdd} {start + 1.45n} 50p 50p 0.6n 2n)
 Xtx1 en_b txin vddpad 0 sg13g2_inv_1
 Xtx2 en en_b vddpad 0 sg13g2_inv_1
 
-* PRBS7 from the all-ones seed, twice
+* PRBS7 from the all-ones seed, repeated
 Vdin din 0 PWL(
 + 0 0 0.2n 0 0.25n {vdd} 14.2n {vdd} 14.25n 0 26.2n 0 26.25n {vdd}
 + 28.2n {vdd} 28.25n 0 38.2n 0 38.25n {vdd} 42.2n {vdd} 42.25n 0
@@ -39,43 +52,77 @@ Vdin din 0 PWL(
 + 224.2n 0 224.25n {vdd} 230.2n {vdd} 230.25n 0 234.2n 0 234.25n {vdd}
 + 238.2n {vdd} 238.25n 0 242.2n 0 242.25n {vdd} 244.2n {vdd} 244.25n 0
 + 246.2n 0 246.25n {vdd} 248.2n {vdd} 248.25n 0 250.2n 0 250.25n {vdd}
-+ 252.2n {vdd} 252.25n 0 254n 0) r=0 td=1.2u
++ 252.2n {vdd} 252.25n 0 254n 0) r=0 td={start}
 Xd1 d_b din vddpad 0 sg13g2_inv_1
-Xd2 drive d_b vddpad 0 sg13g2_inv_1
+Xd2 d d_b vddpad 0 sg13g2_inv_1
 
-* transmit gate onto N1
-XMtn drive en n1 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtp drive en_b n1 vddpad sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* transmitter and receiver on the generator
+Xtx d pc pc_b en en_b vhalf pad_tx vddpad 0 data_tx
+Xrx pad_rx vhalf pcrx sae q vddpad 0 data_rx
+Xqload q_b q vddpad 0 sg13g2_inv_1
 
-* precharge switches
-XMn1n n1 pc vhalf 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMn1p n1 pc_b vhalf vddpad sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMn2n n2 pc vhalf 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMn2p n2 pc_b vhalf vddpad sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMn3n n3 pc vhalf 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMn3p n3 pc_b vhalf vddpad sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* pad loads
-* N3 is coupled like N2 so that both receiver nodes return their step to the
-* generator, which gives the 13 fC a bit of the load budget at 1.2 V.
-Cn1 n1 0 13f
-Cc2 n1 n2 7f
-Cn2 n2 0 11.5f
-Cc3 n1 n3 7f
-Cn3 n3 0 11.5f
+* channel and pad loads, as in lane_tx and lane_rx
+Cchannel pad_tx pad_rx {cgap}
+Cshield_tx pad_tx 0 5.5f
+Cshield_rx pad_rx 0 5.5f
 
 .control
 set num_threads=1
-save v(vhalf) v(vdd) i(vgen)
+save v(vhalf) v(vdd) i(vgen) v(xdut.gaten) v(xdut.gatep)
+
+* long ramp, start-up only
+* Start-up counts from the supply reaching its final value to the last time vhalf is more
+* than 15 mV from half of it, and is zero when vhalf is already inside by then.
+alterparam ramp=10u
+reset
+tran 1n 11.1u 0 5n
+let vh = vecmax(v(vdd)) / 2
+let at_final = v(vdd) ge vecmax(v(vdd)) * 0.9999
+let ramp_end = vecmin(time + (1 - at_final))
+let outside = abs(v(vhalf) - vh) gt 0.015
+let last_outside = vecmax(outside * time)
+let late = last_outside - ramp_end
+let startup_long_ramp_ns = (late + abs(late)) / 2 * 1e9
+print startup_long_ramp_ns
+set startup_long = "$&startup_long_ramp_ns"
+
+* follower gates against their idle values, for the bias start-up
+meas tran gaten_idle find v(xdut.gaten) at=11.09u
+meas tran gatep_idle find v(xdut.gatep) at=11.09u
+let gates_outside = (abs(v(xdut.gaten) - gaten_idle) gt 0.015) + (abs(v(xdut.gatep) - gatep_idle) gt 0.015)
+let late = vecmax((gates_outside gt 0) * time) - ramp_end
+let bias_long_ramp_ns = (late + abs(late)) / 2 * 1e9
+set bias_long = "$&bias_long_ramp_ns"
+
+* short ramp, start-up then 254 bits
+alterparam ramp=100n
+reset
 tran 20p 1.708u 0 0.5n
-
-* take the target from the final supply
-let vh = vecmax(v(vdd))/2
-
-* find the last time outside 15 mV before the bits start
+let vh = vecmax(v(vdd)) / 2
+let at_final = v(vdd) ge vecmax(v(vdd)) * 0.9999
+let ramp_end = vecmin(time + (1 - at_final))
 let outside = (abs(v(vhalf) - vh) gt 0.015) * (time lt 1.2e-6)
-let startup_ns = vecmax(outside * time) * 1e9
+let last_outside = vecmax(outside * time)
+let late = last_outside - ramp_end
+let startup_short_ramp_ns = (late + abs(late)) / 2 * 1e9
+print startup_short_ramp_ns
+meas tran gaten_idle find v(xdut.gaten) at=1.19u
+meas tran gatep_idle find v(xdut.gatep) at=1.19u
+let gates_outside = (abs(v(xdut.gaten) - gaten_idle) gt 0.015) + (abs(v(xdut.gatep) - gatep_idle) gt 0.015)
+let late = vecmax((gates_outside gt 0) * (time lt 1.2e-6) * time) - ramp_end
+let bias_short_ramp_ns = (late + abs(late)) / 2 * 1e9
+
+* take the worse ramp
+let startup_ns = startup_short_ramp_ns
+if $startup_long > startup_ns
+  let startup_ns = $startup_long
+end
 print startup_ns
+let bias_startup_ns = bias_short_ramp_ns
+if $bias_long > bias_startup_ns
+  let bias_startup_ns = $bias_long
+end
+print bias_startup_ns
 
 * report the generator's supply current
 meas tran iidle avg i(vgen) from=1.0u to=1.19u
@@ -85,16 +132,23 @@ meas tran irun avg i(vgen) from=1.2u to=1.708u
 let irun_ua = -irun * 1e6
 echo "generator current with the pattern is $&irun_ua uA"
 
-* sample vhalf at the end of every precharge phase
+* sample vhalf as each die ends its precharge
 let settle_mv = 0
 let k = 0
 while k < 254
-  let tk = 1.201e-6 + k * 2e-9
-  let vend = 1e3
-  meas tran vend find v(vhalf) at=$&tk
-  let ek = abs(vend - vh) * 1e3
-  if ek > settle_mv
-    let settle_mv = ek
+  let t_rx = 1.2e-6 + 1.3e-9 + k * 2e-9
+  let t_tx = t_rx + 0.1e-9
+  let v_rx = 1e3
+  let v_tx = 1e3
+  meas tran v_rx find v(vhalf) at=$&t_rx
+  meas tran v_tx find v(vhalf) at=$&t_tx
+  let error_rx = abs(v_rx - vh) * 1e3
+  let error_tx = abs(v_tx - vh) * 1e3
+  if error_rx > settle_mv
+    let settle_mv = error_rx
+  end
+  if error_tx > settle_mv
+    let settle_mv = error_tx
   end
   let k = k + 1
 end
