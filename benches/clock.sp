@@ -1,62 +1,87 @@
-* Clock receiver: loop stability, start-up and droop
+* Clock receiver: loop stability, start-up, timing and droop
 
 .param cgap=7f
 
 * supplies
-Vdd vdd 0 {vdd}
+* The start-up receiver and its load ramp from zero, and start-up is counted from 20 ns, where the ramp ends.
 Vtx vddtx 0 {vddtx}
-Vramp vdd_ramp 0 PWL(0 0 100n {vdd})
+Vrx vdd 0 {vdd}
+Vrx_s vdd_s 0 PWL(0 0 20n {vdd})
+Vload_s vdd_load_s 0 PWL(0 0 20n {vdd})
+Vrx_d vdd_d 0 {vdd}
 
-* start-up from the supply ramp, 500 Mb/s clock from the start
-Vfs fclk_s_b 0 PULSE({vddtx} 0 1n 50p 50p 950p 2n)
-Xs1 tx1_s fclk_s_b vddtx 0 sg13g2_inv_1
-Xs2 tx2_s tx1_s vddtx 0 sg13g2_inv_4
-Xs3 txpad_s tx2_s vddtx 0 sg13g2_inv_16
-Cs_txshield txpad_s 0 90f
-Cs_gap txpad_s pad_s {20*cgap}
-Cs_shield pad_s 0 90f
-Xs pad_s ck_s pc_s sae_s vdd_ramp 0 clock_rx
-Cs_ck ck_s 0 2f
-Cs_pc pc_s 0 8f
-Cs_sae sae_s 0 12f
+* start-up and timing, 500 Mb/s from the start through the transmitter's own buffers
+Vfclk_s fclk_seq_s 0 PULSE(0 {vddtx} 1n 50p 50p 950p 2n)
+Vtx_s tx_seq_s 0 PULSE(0 {vddtx} 1n 50p 50p 950p 2n)
+Xfclk_s fclk_s fclk_seq_s vddtx 0 sg13g2_buf_2
+Xtx_s tx_s tx_seq_s vddtx 0 sg13g2_buf_2
+Xbuf_s fclk_s tx_s 0 ck_out_s pc_tx_s pc_b_tx_s en_s en_b_s d_out_s vddtx 0 phase_buf
+Xdata_tx_s d_out_s pc_tx_s pc_b_tx_s en_s en_b_s vhalf_tx_s n1_s vddtx 0 data_tx
+Xclock_tx_s ck_out_s txpad_s vddtx 0 clock_tx
+Cen_s en_s 0 1f
+Cpc_tx_s pc_tx_s 0 1f
+Cck_out_s ck_out_s 0 2f
+Cn1_s n1_s 0 11.5f
+Vhalf_tx_s vhalf_tx_source_s 0 {vddtx/2}
+Rhalf_tx_s vhalf_tx_source_s vhalf_tx_s 1.5k
+Chalf_tx_s vhalf_tx_s 0 2p
+Ctxshield_s txpad_s 0 65f
+Cgap_s txpad_s pad_s {20*cgap}
+Cshield_s pad_s 0 65f
+Xs pad_s ck_s pc_s sae_s vdd_s 0 clock_rx
+Xload_s n2_s vhalf_s pc_s sae_s q_s vdd_load_s 0 data_rx
+Cn2_s n2_s 0 7f
+Cwire_pc_s pc_s 0 2f
+Cwire_sae_s sae_s 0 2f
+Vhalf_s vhalf_source_s 0 {vdd/2}
+Rhalf_s vhalf_source_s vhalf_s 1.5k
+Chalf_s vhalf_s 0 2p
 
 * droop at 100 Mb/s
-Vfd fclk_d_b 0 PULSE({vddtx} 0 5n 50p 50p 4950p 10n)
-Xd1 tx1_d fclk_d_b vddtx 0 sg13g2_inv_1
-Xd2 tx2_d tx1_d vddtx 0 sg13g2_inv_4
-Xd3 txpad_d tx2_d vddtx 0 sg13g2_inv_16
-Cd_txshield txpad_d 0 90f
-Cd_gap txpad_d pad_d {20*cgap}
-Cd_shield pad_d 0 90f
-Xd pad_d ck_d pc_d sae_d vdd 0 clock_rx
-Cd_ck ck_d 0 2f
-Cd_pc pc_d 0 8f
-Cd_sae sae_d 0 12f
+Vfclk_d fclk_seq_d 0 PULSE(0 {vddtx} 5n 50p 50p 4950p 10n)
+Xfclk_d fclk_d fclk_seq_d vddtx 0 sg13g2_buf_2
+Xinv_d ck_out_d fclk_d vddtx 0 sg13g2_inv_1
+Xclock_tx_d ck_out_d txpad_d vddtx 0 clock_tx
+Ctxshield_d txpad_d 0 65f
+Cgap_d txpad_d pad_d {20*cgap}
+Cshield_d pad_d 0 65f
+Xd pad_d ck_d pc_d sae_d vdd_d 0 clock_rx
+Xload_d n2_d vhalf_d pc_d sae_d q_d vdd 0 data_rx
+Cn2_d n2_d 0 7f
+Cwire_pc_d pc_d 0 2f
+Cwire_sae_d sae_d 0 2f
+Vhalf_d vhalf_source_d 0 {vdd/2}
+Rhalf_d vhalf_source_d vhalf_d 1.5k
+Chalf_d vhalf_d 0 2p
 
-* open loop, forward half: amplifier driven at its pad, output loaded by its own resistor
+* open loop, forward half: pad driven, amplifier output loaded by its own resistor
+* The 1 F capacitors pass only the test signal, so every instance keeps its own self-biased operating point.
 Va va 0 dc 0 ac 1
 Ca va pad_a 1
 Xa pad_a ck_a pc_a sae_a vdd 0 clock_rx
-Ca_ck ck_a 0 2f
-Ca_pc pc_a 0 8f
-Ca_sae sae_a 0 12f
+Xload_a n2_a vhalf_a pc_a sae_a q_a vdd 0 data_rx
+Cn2_a n2_a 0 7f
+Vhalf_a vhalf_a 0 {vdd/2}
 
-* open loop, return half: amplifier output held, resistor into the loaded pad
-* The 1 F capacitors pass only the AC test signal, so every instance keeps its own self-biased
-* operating point.
+* open loop, return half: amplifier output driven, resistor into the loaded pad
 Vb vb 0 dc 0 ac 1
 Cb vb xb.amp 1
-Xb3 txpad_b vddtx vddtx 0 sg13g2_inv_16
-Cb_txshield txpad_b 0 90f
-Cb_gap txpad_b pad_b {20*cgap}
-Cb_shield pad_b 0 90f
+Xtx_b txpad_b 0 vddtx 0 clock_tx
+Ctxshield_b txpad_b 0 65f
+Cgap_b txpad_b pad_b {20*cgap}
+Cshield_b pad_b 0 65f
 Xb pad_b ck_b pc_b sae_b vdd 0 clock_rx
-Cb_ck ck_b 0 2f
-Cb_pc pc_b 0 8f
-Cb_sae sae_b 0 12f
+Xload_b n2_b vhalf_b pc_b sae_b q_b vdd 0 data_rx
+Cn2_b n2_b 0 7f
+Vhalf_b vhalf_b 0 {vdd/2}
 
-.save v(pad_s) v(ck_s) v(pc_s) v(sae_s) v(vdd_ramp) i(vramp)
-.save v(pad_d)
+* tie every node to ground through 1 Tohm
+* Without it the operating point fails at ss_cold, because the idle receivers and their latches sit at
+* their trip points with no forwarded clock.
+.options rshunt=1e12
+
+.save v(vddtx) v(fclk_s) v(txpad_s) v(en_s) v(ck_s) v(pc_s) v(sae_s) v(xload_s.pc_b) v(vdd_s) i(vrx_s)
+.save v(pad_d) i(vrx_d)
 .save v(pad_a) v(xa.amp) v(pad_b) v(xb.amp)
 
 .control
@@ -95,51 +120,160 @@ else
   echo "loop gain never falls through 1: no phase margin"
 end
 
-* start-up and droop transient
-tran 20p 800n
-let vfinal = v(vdd_ramp)[length(v(vdd_ramp)) - 1]
+* start-up, droop and timing transient
+echo "transient, 250 ns"
+tran 50p 250n
+let vfinal = v(vdd_s)[length(v(vdd_s)) - 1]
+let vtrip = v(pad_d)[0]
+let idle_ua = -i(vrx_d)[0] / 1u
+echo "trip point $&vtrip V, idle current $&idle_ua uA with no clock"
+meas tran idd avg i(vrx_s) from=150n to=250n
+let idd_ua = -idd / 1u
+let energy_pj = -idd * vfinal * 2n / 1p
+print idd_ua energy_pj
+
+* resample on the 50 ps grid
+set transient = $curplot
+linearize v(vddtx) v(vdd_s) v(fclk_s) v(txpad_s) v(en_s) v(ck_s) v(pc_s) v(sae_s) v(xload_s.pc_b) v(pad_d)
+let grid = 50p
+let vfinal = v(vdd_s)[length(v(vdd_s)) - 1]
+let vtx = v(vddtx)[0]
+let vtrip = v(pad_d)[0]
 let high = 0.8 * vfinal
 let low = 0.2 * vfinal
 
-* resample on the 20 ps grid
-set transient = $curplot
-linearize v(ck_s) v(pad_d)
-let grid = 20p
-let points = length(time)
-echo "resampled points $&points"
-
-* sample ck in the middle of every phase
-let bits = 400
-let bit = 0
-let last_bad = -1
-while bit < bits
-  let t_low = bit * 2n + 0.6n
-  let t_high = bit * 2n + 1.6n
-  if v(ck_s)[round(t_low / grid)] > low
-    let last_bad = t_low
+* edges of the last transmit phase, from the forwarded clock's rise
+let start = floor(241n / grid)
+let stop = start + 40
+let index = start
+let fclk_rise = -1
+let pad_rise = -1
+let en_rise = -1
+while index < stop
+  let before = v(fclk_s)[index] - vtx / 2
+  let after = v(fclk_s)[index + 1] - vtx / 2
+  if before < 0
+    if after >= 0
+      if fclk_rise < 0
+        let fclk_rise = (index + before / (before - after)) * grid
+      end
+    end
   end
-  if v(ck_s)[round(t_high / grid)] < high
-    let last_bad = t_high
+  let before = v(txpad_s)[index] - vtx / 2
+  let after = v(txpad_s)[index + 1] - vtx / 2
+  if before < 0
+    if after >= 0
+      if pad_rise < 0
+        let pad_rise = (index + before / (before - after)) * grid
+      end
+    end
   end
-  let bit = bit + 1
+  let before = v(en_s)[index] - vtx / 2
+  let after = v(en_s)[index + 1] - vtx / 2
+  if before < 0
+    if after >= 0
+      if en_rise < 0
+        let en_rise = (index + before / (before - after)) * grid
+      end
+    end
+  end
+  let index = index + 1
 end
-let settled_ns = (800n - last_bad) / 1n
-if settled_ns > 200
-  let startup_ns = (last_bad + 1n) / 1n
-  print startup_ns
+
+let index = start
+let ck_rise = -1
+let pc_fall = -1
+let pc_b_rise = -1
+let sae_rise = -1
+while index < stop
+  let before = v(ck_s)[index] - vfinal / 2
+  let after = v(ck_s)[index + 1] - vfinal / 2
+  if before < 0
+    if after >= 0
+      if ck_rise < 0
+        let ck_rise = (index + before / (before - after)) * grid
+      end
+    end
+  end
+  let before = v(pc_s)[index] - vfinal / 2
+  let after = v(pc_s)[index + 1] - vfinal / 2
+  if before > 0
+    if after <= 0
+      if pc_fall < 0
+        let pc_fall = (index + before / (before - after)) * grid
+      end
+    end
+  end
+  let before = v(xload_s.pc_b)[index] - vfinal / 2
+  let after = v(xload_s.pc_b)[index + 1] - vfinal / 2
+  if before < 0
+    if after >= 0
+      if pc_b_rise < 0
+        let pc_b_rise = (index + before / (before - after)) * grid
+      end
+    end
+  end
+  let before = v(sae_s)[index] - vfinal / 2
+  let after = v(sae_s)[index + 1] - vfinal / 2
+  if before < 0
+    if after >= 0
+      if sae_rise < 0
+        let sae_rise = (index + before / (before - after)) * grid
+      end
+    end
+  end
+  let index = index + 1
+end
+
+* window margins, with N2 settled 80 ps after en and a 150 ps decision
+* The transmitter's delays are scaled by 1.2 each way, for a die 20% slower on either side.
+let found = (fclk_rise gt 0) * (pad_rise gt 0) * (en_rise gt 0) * (ck_rise gt 0) * (pc_fall gt 0) * (pc_b_rise gt 0) * (sae_rise gt 0)
+if found > 0
+  let release = pc_fall
+  if pc_b_rise > release
+    let release = pc_b_rise
+  end
+  let pad_ps = (pad_rise - fclk_rise) / 1p
+  let en_ps = (en_rise - fclk_rise) / 1p
+  let pad_ck_ps = (ck_rise - pad_rise) / 1p
+  let pad_release_ps = (release - pad_rise) / 1p
+  let pad_sae_ps = (sae_rise - pad_rise) / 1p
+  let gate_ps = en_ps - pad_ps
+  let settle_ps = gate_ps + 80
+  let early_ps = gate_ps - pad_release_ps
+  let early_tx_fast_ps = gate_ps / 1.2 - pad_release_ps
+  let early_tx_slow_ps = gate_ps * 1.2 - pad_release_ps
+  let track_ps = pad_sae_ps - settle_ps
+  let track_tx_slow_ps = pad_sae_ps - settle_ps * 1.2
+  let track_tx_fast_ps = pad_sae_ps - settle_ps / 1.2
+  let window_ps = 1.6 * ((sae_rise - pc_fall) / 1p + 150)
+  let early_margin_ps = early_ps
+  if early_tx_fast_ps < early_margin_ps
+    let early_margin_ps = early_tx_fast_ps
+  end
+  if early_tx_slow_ps < early_margin_ps
+    let early_margin_ps = early_tx_slow_ps
+  end
+  let track_margin_ps = track_ps
+  if track_tx_slow_ps < track_margin_ps
+    let track_margin_ps = track_tx_slow_ps
+  end
+  if track_tx_fast_ps < track_margin_ps
+    let track_margin_ps = track_tx_fast_ps
+  end
+  print pad_ps en_ps pad_ck_ps pad_release_ps pad_sae_ps
+  print early_ps early_tx_fast_ps early_tx_slow_ps track_ps track_tx_slow_ps track_tx_fast_ps
+  print early_margin_ps track_margin_ps window_ps
 else
-  echo "ck not in step with the forwarded clock at the end of the run: no start-up time"
+  echo "an edge of the last transmit phase is missing: no window margins"
 end
 
-* trip point from the self-biased operating point
-let vtrip = v(pad_d)[0]
-echo "trip point $&vtrip V at the operating point"
-
-* overdrive at the end of the last 20 half periods
-let half = 141
+* overdrive just before each edge of the last 10 half periods
+let half = 0
 let overdrive = 10
-while half <= 160
-  let margin = abs(v(pad_d)[round((half * 5n - grid) / grid)] - vtrip)
+while half < 10
+  let index = floor((155n + half * 5n) / grid + 0.5)
+  let margin = abs(v(pad_d)[index] - vtrip)
   if margin < overdrive
     let overdrive = margin
   end
@@ -147,25 +281,65 @@ while half <= 160
 end
 let overdrive_mv = overdrive * 1000
 print overdrive_mv
-setplot $transient
 
-* edge timing at the end of the start-up run
-let vhalf = vfinal / 2
-meas tran pad_to_ck trig v(pad_s) val=$&vtrip rise=1 td=700n targ v(ck_s) val=$&vhalf rise=1 td=700n
-meas tran ck_to_pc trig v(ck_s) val=$&vhalf rise=1 td=700n targ v(pc_s) val=$&vhalf fall=1 td=700n
-meas tran ck_to_sae trig v(ck_s) val=$&vhalf rise=1 td=700n targ v(sae_s) val=$&vhalf rise=1 td=700n
-meas tran ck_to_sae_fall trig v(ck_s) val=$&vhalf fall=1 td=700n targ v(sae_s) val=$&vhalf fall=1 td=700n
-meas tran sae_to_pc trig v(sae_s) val=$&vhalf fall=1 td=700n targ v(pc_s) val=$&vhalf rise=1 td=700n
-meas tran idd avg i(vramp) from=600n to=800n
-let pad_ck_ps = pad_to_ck / 1p
-let ck_pc_fall_ps = ck_to_pc / 1p
-let ck_sae_rise_ps = ck_to_sae / 1p
-let ck_sae_fall_ps = ck_to_sae_fall / 1p
-let sae_pc_rise_ps = sae_to_pc / 1p
-let idd_ua = -idd / 1u
-let energy_pj = -idd * vfinal * 2n / 1p
-print pad_ck_ps ck_pc_fall_ps ck_sae_rise_ps ck_sae_fall_ps sae_pc_rise_ps
-print idd_ua energy_pj
+* compare every ck rise with the last one, and check levels in mid-phase
+* Start-up ends with the last phase whose ck rise is more than 50 ps from its final time or whose ck or pc
+* is wrong half a phase after either ck edge. It is counted from 20 ns, where the supply ramp ends.
+if found > 0
+  let bits = 124
+  let bit = 0
+  let last_bad = -1
+  let final_ck = ck_rise - 240n
+  while bit < bits
+    let first = floor((bit * 2n + 1n) / grid)
+    let index = first
+    let rise = -1
+    while index < first + 20
+      let before = v(ck_s)[index] - vfinal / 2
+      let after = v(ck_s)[index + 1] - vfinal / 2
+      if before < 0
+        if after >= 0
+          if rise < 0
+            let rise = (index + before / (before - after)) * grid - bit * 2n
+          end
+        end
+      end
+      let index = index + 1
+    end
+    if abs(rise - final_ck) > 50p
+      let last_bad = bit * 2n + 1n
+    end
+    let index_high = floor((bit * 2n + final_ck + 0.5n) / grid + 0.5)
+    let index_low = floor((bit * 2n + final_ck + 1.5n) / grid + 0.5)
+    if v(ck_s)[index_high] < high
+      let last_bad = bit * 2n + final_ck + 0.5n
+    end
+    if v(pc_s)[index_high] > low
+      let last_bad = bit * 2n + final_ck + 0.5n
+    end
+    if v(ck_s)[index_low] > low
+      let last_bad = bit * 2n + final_ck + 1.5n
+    end
+    if v(pc_s)[index_low] < high
+      let last_bad = bit * 2n + final_ck + 1.5n
+    end
+    let bit = bit + 1
+  end
+  let last_bad_ns = last_bad / 1n
+  echo "last wrong ck or pc at $&last_bad_ns ns"
+  if last_bad < 200n
+    let startup_ns = (last_bad + 2n - 20n) / 1n
+    if startup_ns < 0
+      let startup_ns = 0
+    end
+    print startup_ns
+  else
+    echo "ck not in step with the forwarded clock over the last 50 ns: no start-up time"
+  end
+else
+  echo "no final ck edge to compare with: no start-up time"
+end
+setplot $transient
 .endc
 
 .end
