@@ -3,6 +3,11 @@
 .include ../circuits/lane_tx.spice
 .include ../circuits/lane_rx.spice
 
+* operating point aid
+* At ss_cold the operating point can fail to converge, and 1 Tohm from every node to ground
+* lets gmin stepping finish while drawing about 1 pA.
+.option rshunt=1e12
+
 * supplies, each die through its own source resistance
 vtx tx_source 0 {vddtx}
 rtx tx_source vddtx 1

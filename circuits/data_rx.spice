@@ -24,13 +24,13 @@ Cwsap sa_p vss 1f
 Cwsan sa_n vss 1f
 
 * sense flip-flop tail
-XMtail tail sae vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ fast discharge of both branches
+XMtail tail sae vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ scaled with the input pair
 
 * input pair, two halves a side for ABBA
-XMin1a di_p pad tail vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 0.8 um2 a side, 6 mV sigma
-XMin1b di_p pad tail vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 0.8 um2 a side, 6 mV sigma
-XMin2a di_n n3 tail vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 0.8 um2 a side, 6 mV sigma
-XMin2b di_n n3 tail vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 0.8 um2 a side, 6 mV sigma
+XMin1a di_p pad tail vss sg13_lv_nmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 1.6 um2 a side; wide, because at ss_cold the reference side conducts near threshold at VDD/2
+XMin1b di_p pad tail vss sg13_lv_nmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 1.6 um2 a side; wide, because at ss_cold the reference side conducts near threshold at VDD/2
+XMin2a di_n n3 tail vss sg13_lv_nmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 1.6 um2 a side; wide, because at ss_cold the reference side conducts near threshold at VDD/2
+XMin2b di_n n3 tail vss sg13_lv_nmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 1.6 um2 a side; wide, because at ss_cold the reference side conducts near threshold at VDD/2
 
 * cross-coupled latch
 XMln1 sa_p sa_n di_p vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ regeneration, small output load

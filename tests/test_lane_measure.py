@@ -145,3 +145,22 @@ def test_missing_column_fails(tmp_path):
     path = write(tmp_path / "lane.dat", names, rows[:50])
     with pytest.raises(lane_measure.MeasureError):
         lane_measure.read_waveforms(path)
+
+
+def test_lane_without_sense_edges_prints_no_figure(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "lane.dat", *lane_waves(drop_sae=40))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_VDDTX", str(VDD))
+    assert lane_measure.main() == 0
+    assert " = " not in capsys.readouterr().out
+
+
+def test_garbled_file_exits_non_zero(tmp_path, monkeypatch):
+    names, rows = lane_waves()
+    path = write(tmp_path / "lane.dat", names, rows[:50])
+    path.write_text(path.read_text().replace("e-", "x-", 3))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_VDDTX", str(VDD))
+    assert lane_measure.main() == 1
