@@ -52,7 +52,7 @@ build/rtl/sequencer_energy_cells.spice: build/rtl/sequencer_energy.json scripts/
 rtl: build/rtl/lane_digital.vvp build/rtl/energy_digital.vvp build/rtl/sequencer_energy_cells.spice
 
 sim: rtl
-	signoff sim $(CONFIG) lane_fast --corner tt
+	signoff sim $(CONFIG) lane_fast --corner tt --samples 0
 
 unit: rtl
 	python3 -m pytest -v tests

@@ -16,17 +16,17 @@ The lane plan was reviewed before circuit design by reading and hand calculation
      - Sense enable was a fixed delay in the middle of the window, while the window's late edge is tied to T/2. At ss_hot with ripple the decision came after sense enable fell.
      - Serious
      - Sense enable follows N2's settling by a short tracking margin, the chain delays are short, and (t_S - t_P + t_D) x 1.6 must stay within T/2.
-     - lane_fast, lane_slow and lane_ripple print the early, late, release and gate margins, minimum over all bits, at every corner. The crossing run with split supplies is not run yet.
+     - The rows early_margin and late_margin hold lane_fast's margins, minimum over all bits, at 0 ps or more at every corner. The clock bench scales the transmitter's delays by 1.2 either way. The crossing run with split supplies is not run yet.
    * - R2
      - The transmitter released N1 and changed its data before the receiver had decided.
      - Serious
      - phase_buf delays both edges of the transmit phase by t_L and passes d through a latch that is open only in the precharge phase.
-     - release_margin_ps and gate_margin_ps in the lane benches, and the planted fault with the data latch bypassed.
+     - The rows release_margin and gate_margin at every corner, and the planted fault with the data latch bypassed, which the gate_margin row catches. At tt the receiver decides before the undelayed bit reaches N1, so that fault gives no errors there.
    * - R3
      - A dead clock receiver passed every lane row, because the checker sampled on ck.
      - Serious
      - The checker strobes q from the bench clock at the lane's fixed latency, counts exactly 127 bits, and prints 127 minus the matches. The sense margin is a signed minimum with no skipped bits.
-     - tests/test_checker.py (known pattern, q stuck at either level, q one bit late, a decision after the strobe, strobe clock stuck, floating and unknown q), tests/test_lane_measure.py, and the planted fault with clock_rx's output tied low.
+     - tests/test_checker.py (known pattern, q stuck at either level, q one bit late, a decision after the strobe, strobe clock stuck, floating and unknown q), tests/test_lane_measure.py, and the planted fault with clock_rx's output tied low, which prbs_500m_tt catches with 64 errors.
    * - R4
      - With no forwarded clock the clock receiver rests at its trip point, so ck, pc and sae are undefined in reset and idle and toggle under ripple.
      - Serious
@@ -68,4 +68,4 @@ The lane plan was reviewed before circuit design by reading and hand calculation
      - The sequencer sends the clock alone for 256 cycles with tx, d and req held low, from a counter that is then clock-gated. The checker compares from the first req, and a stopped clock needs a reset.
      - tests/test_sequencer.py (no req, tx or d in the first 256 cycles at both speeds, the first req within 12 cycles after), and the lane benches, which compare 127 bits from the first req.
 
-The reviewers also questioned the VDD/2 generator's bias headroom and the precharge switches' gate drive at 1.08 V and -20 C without showing a failure. The vhalf bench and the lane benches at ss_cold cover both.
+The reviewers also questioned the VDD/2 generator's bias headroom and the precharge switches' gate drive at 1.08 V and -20 C without showing a failure. The lane at ss_cold then showed a related case in the sense flip-flop, whose reference device conducts near threshold at VDD/2, so a zero decided too late. The input pair was widened (doc/failures/data_rx-slow-zero-at-ss-cold.md). The vhalf bench and the lane benches at ss_cold cover all three.
