@@ -9,7 +9,6 @@ lane_ripple: 127-bit PRBS7 at 500 Mb/s, 125 MHz ripple on the receiving supply
 .param ripple_delay={vdd > 1.2 ? 0.98n : 1.4n}
 .include lane_common.spice
 
-
 .control
 set num_threads=1
 save tx vddrx data_rx xlanerx.xdata.n3 xlanerx.sae xlanerx.pc xlanerx.ck xlanerx.xdata.sa_p xlanerx.xdata.sa_n q xlanetx.en xlanetx.d_out expected done err7 err6 err5 err4 err3 err2 err1 err0
