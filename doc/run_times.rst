@@ -45,4 +45,4 @@ Each bench runs as one ngspice process on one thread. The times below are wall-c
 
 The 16-bit run shows that the 256-cycle warm-up costs about as much as 127 bits do, so a lane run is about half warm-up. lane_slow is no slower than lane_fast although it simulates three times as long, because the time between bit edges at 100 Mb/s is cheap.
 
-A whole `.ci/run` in a fresh clone took 1495 to 1724 s on 2026-12-22 on 8 cores: 23 s of unit tests, 1370 s for every bench at every corner and sample, and 329 s for the two planted faults, each of which reruns the lane. `.ci/run` prints the time of `make test` at the end of its log.
+A whole `.ci/run` in a fresh clone took 1724 s and then 1495 s on 2026-12-22 on 8 cores. The first of these runs spent 23 s on unit tests, 1370 s on every bench at every corner and sample, and 329 s on the two planted faults, each of which reruns the lane. `.ci/run` prints the time of `make test` at the end of its log.
