@@ -41,6 +41,31 @@ def figure(output):
     return float(values[0])
 
 
+def edit_sweep(path, edit):
+    """Rewrite the cycle table's lines through edit."""
+    with open(path) as handle:
+        lines = handle.readlines()
+    edit(lines)
+    with open(path, "w") as handle:
+        handle.writelines(lines)
+
+
+def replace_line(lines, index, text):
+    lines[index] = text
+
+
+def set_q(lines, index, value):
+    fields = lines[index].split()
+    fields[3] = value
+    lines[index] = " " + " ".join(fields) + "\n"
+
+
+def assert_rejected(folder):
+    result = run_script(folder)
+    assert result.returncode != 0
+    assert "offset_mv" not in result.stdout
+
+
 @pytest.mark.parametrize("offset_mv", [7.3, -7.3, 0.0, 25.0])
 def test_known_offset(tmp_path, offset_mv):
     print(f"sweep with a {offset_mv} mV offset")
@@ -69,82 +94,45 @@ def test_other_supply(tmp_path):
 
 def test_missing_file(tmp_path):
     print("no cycle table")
-    result = run_script(tmp_path)
-    assert result.returncode != 0
-    assert "offset_mv" not in result.stdout
+    assert_rejected(tmp_path)
 
 
 def test_garbled_file(tmp_path):
     print("cycle table with text in it")
     path = write_sweep(tmp_path, 5.0)
-    with open(path) as handle:
-        lines = handle.readlines()
-    lines[40] = " 8.1e-08 8.1e-08 nan? 1.2 1.2\n"
-    with open(path, "w") as handle:
-        handle.writelines(lines)
-    result = run_script(tmp_path)
-    assert result.returncode != 0
-    assert "offset_mv" not in result.stdout
+    edit_sweep(path, lambda lines: replace_line(lines, 40, " 8.1e-08 8.1e-08 nan? 1.2 1.2\n"))
+    assert_rejected(tmp_path)
 
 
 def test_truncated_file(tmp_path):
     print("cycle table cut short")
     path = write_sweep(tmp_path, 5.0)
-    with open(path) as handle:
-        lines = handle.readlines()
-    with open(path, "w") as handle:
-        handle.writelines(lines[:10])
-    result = run_script(tmp_path)
-    assert result.returncode != 0
-    assert "offset_mv" not in result.stdout
+    edit_sweep(path, lambda lines: replace_line(lines, slice(10, None), []))
+    assert_rejected(tmp_path)
 
 
 def test_no_transition(tmp_path):
     print("offset beyond the sweep")
     write_sweep(tmp_path, 60.0)
-    result = run_script(tmp_path)
-    assert result.returncode != 0
-    assert "offset_mv" not in result.stdout
+    assert_rejected(tmp_path)
 
 
 def test_two_transitions(tmp_path):
     print("decisions that flip back")
     path = write_sweep(tmp_path, 0.0)
-    with open(path) as handle:
-        lines = handle.readlines()
-    fields = lines[150].split()
-    fields[3] = "0.0"
-    lines[150] = " " + " ".join(fields) + "\n"
-    with open(path, "w") as handle:
-        handle.writelines(lines)
-    result = run_script(tmp_path)
-    assert result.returncode != 0
-    assert "offset_mv" not in result.stdout
+    edit_sweep(path, lambda lines: set_q(lines, 150, "0.0"))
+    assert_rejected(tmp_path)
 
 
 def test_stale_sample(tmp_path):
     print("a sense-enable time repeated, as a failed measure leaves it")
     path = write_sweep(tmp_path, 0.0)
-    with open(path) as handle:
-        lines = handle.readlines()
-    lines[30] = lines[29]
-    with open(path, "w") as handle:
-        handle.writelines(lines)
-    result = run_script(tmp_path)
-    assert result.returncode != 0
-    assert "offset_mv" not in result.stdout
+    edit_sweep(path, lambda lines: replace_line(lines, 30, lines[29]))
+    assert_rejected(tmp_path)
 
 
 def test_halfway_q(tmp_path):
     print("q left between the rails")
     path = write_sweep(tmp_path, 0.0)
-    with open(path) as handle:
-        lines = handle.readlines()
-    fields = lines[81].split()
-    fields[3] = "0.6"
-    lines[81] = " " + " ".join(fields) + "\n"
-    with open(path, "w") as handle:
-        handle.writelines(lines)
-    result = run_script(tmp_path)
-    assert result.returncode != 0
-    assert "offset_mv" not in result.stdout
+    edit_sweep(path, lambda lines: set_q(lines, 81, "0.6"))
+    assert_rejected(tmp_path)
