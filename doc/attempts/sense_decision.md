@@ -1,0 +1,15 @@
+# Sense flip-flop decision: attempts
+
+The targets are, at every corner, the worst zero decision within 1.5 times the worst one decision, every window margin of the lane at least 100 ps, and N2 minus N3 under 3 mV when the precharge is released. A decision is timed from sense enable rising through VDD/2 to the SR latch's set or reset input rising through VDD/2. The first-cut NMOS StrongARM decided a one in 95 ps and a zero in 207 ps at tt, and in 164 against 550 ps at ss_cold, because a zero is decided by the reference device alone with its gate at VDD/2.
+
+Each attempt below was run on the schematic with the slice bench (benches/slice.sp, 16 bits at 500 Mb/s, the first two bits left out) through `signoff sim signoff/jelpadlink.toml slice --corner C --samples 0` on 2026-12-23. Figures are worst one / worst zero decision in ps, the sensed difference at 10% of sense enable in mV, and the precharge residual in mV, at tt, ss_cold and ff_hot.
+
+| Attempt | Design | tt | ss_cold | ff_hot | Result |
+|---|---|---|---|---|---|
+| 1 | Complementary StrongARM with both pairs stacked on one latch (NMOS pair under the cross-coupled NMOS, PMOS pair over the cross-coupled PMOS), sense nodes equalised at mid-rail | 321 / 289 | ones not decided within sense enable, 8 errors in 14 bits | 181 / 169 | The latch is starved at both ends by pairs whose gates sit at VDD/2. Dropped. |
+| 2 | Two flip-flops, the NMOS one setting the latch and a PMOS one (sense nodes reset low) resetting it, PMOS tail on sae_b | 154 / 255 | 332 / 516 | 94 / 161 | The PMOS flip-flop waits for sae_b and its weak PMOS latch. Dropped. |
+| 3 | NMOS StrongARM, plus a PMOS pair on N2 and N3 that charges the gates of two assist devices cross-connected on the NMOS branches | 121 / 173 | 237 / 392 | 82 / 103 | Ratio 1.65 at ss_cold. The PMOS tail still waits for sae_b. |
+| 4 | As 3, with the PMOS tail switched by pc, so the pair conducts from the precharge release into its held outputs | 127 / 140 | 255 / 338 | 84 / 80 | Ratio met, but C_N2 grew to 29 to 31 fF and the residual reached 7.9 mV at ss_cold |
+| 5 | As 4, with the assists acting on the sense nodes through devices gated by the other sense node, a stronger sense-node reset, branch equalisers, and a PMOS pair of 1.5 um halves | 130 / 165, 140 mV, 2.2 mV | 262 / 386, 128 mV, 2.9 mV | 87 / 96, 151 mV, 1.1 mV | Ratio 1.27, 1.47 and 1.10, and 226 / 297 at ss_hot. Kept. |
+
+The residual in attempt 5 is read as N2 minus N3 when pc falls through 90% of VDD. Read at the middle of pc's fall it is 5 to 7 mV at ss_cold, but that figure is the switches' charge injection through a far plate that is not held firmly during the edge, and N2 minus N3 returns to under 0.5 mV once pc is low, so it says nothing of the previous bit.
