@@ -14,8 +14,8 @@ COLUMNS = {
     "n2": "data_rx",
     "n3": "xlanerx.xdata.n3",
     "expected": "expected",
-    "sa_p": "xlanerx.xdata.sa_p",
-    "sa_n": "xlanerx.xdata.sa_n",
+    "set": "xlanerx.xdata.set",
+    "reset": "xlanerx.xdata.reset",
     "en": "xlanetx.en",
     "d_out": "xlanetx.d_out",
 }
@@ -92,7 +92,7 @@ def first_after(times, start, end):
 
 
 def measure(data, vdd, vddtx):
-    """Sense margin and window margins over the first 127 transmitted bits."""
+    """Sense margin, decision times and window margins over the first 127 transmitted bits."""
     time = data["time"]
     tx_rises = crossings(time, data["tx"], vddtx / 2, +1)
     tx_falls = crossings(time, data["tx"], vddtx / 2, -1)
@@ -100,27 +100,37 @@ def measure(data, vdd, vddtx):
         raise NotMeasured(f"only {len(tx_rises)} transmit phases, expected {BITS}")
 
     sae_marks = crossings(time, data["sae"], 0.1 * vdd, +1)
+    sae_rises = crossings(time, data["sae"], vdd / 2, +1)
     sae_falls = crossings(time, data["sae"], vdd / 2, -1)
-    losing = [min(p, n) for p, n in zip(data["sa_p"], data["sa_n"])]
-    decisions = crossings(time, losing, vdd / 2, -1)
+    latch_edges = {True: crossings(time, data["set"], vdd / 2, +1),
+                   False: crossings(time, data["reset"], vdd / 2, +1)}
     releases = crossings(time, data["en"], vddtx / 2, -1)
     opens = crossings(time, data["en"], vddtx / 2, +1)
     precharge_offs = crossings(time, data["pc"], vdd / 2, -1)
 
     diff_mv = late_ps = release_ps = early_ps = math.inf
+    decision_ps = {True: -math.inf, False: -math.inf}
+    residual_mv = -math.inf
     for bit in range(BITS):
         start = tx_rises[bit]
         end = tx_rises[bit + 1] if bit + 1 < len(tx_rises) else time[-1]
         mark = first_after(sae_marks, start, end)
         if mark is None:
             raise NotMeasured(f"bit {bit}: no sense enable edge in its period")
-        sign = 1.0 if value_at(time, data["expected"], mark) > 0.5 else -1.0
+        one = value_at(time, data["expected"], mark) > 0.5
         difference = value_at(time, data["n2"], mark) - value_at(time, data["n3"], mark)
-        diff_mv = min(diff_mv, 1e3 * sign * difference)
+        diff_mv = min(diff_mv, 1e3 * (difference if one else -difference))
 
-        decision = first_after(decisions, mark, end)
+        # Take the decision where the SR latch is set for a one or reset for a zero
+        sae_rise = first_after(sae_rises, mark, end)
+        if sae_rise is None:
+            raise NotMeasured(f"bit {bit}: sense enable did not reach VDD/2")
+        decision = first_after(latch_edges[one], sae_rise, end)
         if decision is None:
-            raise NotMeasured(f"bit {bit}: the sense flip-flop did not decide")
+            side = "set" if one else "reset"
+            raise NotMeasured(f"bit {bit}: the SR latch was not {side}")
+        decision_ps[one] = max(decision_ps[one], 1e12 * (decision - sae_rise))
+
         sae_fall = first_after(sae_falls, mark, end)
         release = first_after(releases, start, end)
         if sae_fall is None or release is None:
@@ -134,6 +144,11 @@ def measure(data, vdd, vddtx):
         if precharge_off is None or opened is None:
             raise NotMeasured(f"bit {bit}: no receiver precharge release or gate opening")
         early_ps = min(early_ps, 1e12 * (opened - precharge_off))
+        residual = value_at(time, data["n2"], precharge_off) - value_at(time, data["n3"], precharge_off)
+        residual_mv = max(residual_mv, 1e3 * abs(residual))
+
+    if math.isinf(decision_ps[True]) or math.isinf(decision_ps[False]):
+        raise MeasureError("the expected pattern has no one or no zero")
 
     # The driver's data may move only while the output gate is closed
     gate_ps = math.inf
@@ -160,6 +175,9 @@ def measure(data, vdd, vddtx):
         "late_margin_ps": late_ps,
         "release_margin_ps": release_ps,
         "gate_margin_ps": gate_ps,
+        "decision_one_ps": decision_ps[True],
+        "decision_zero_ps": decision_ps[False],
+        "precharge_residual_mv": residual_mv,
     }
 
 

@@ -14,6 +14,17 @@ VDD = 1.2
 PERIOD = 2e-9
 STEP = 5e-12
 BITS = 130
+PATTERN = [(k * 37 + 11) % 5 < 2 for k in range(BITS + 1)]
+ONES = [k for k in range(lane_measure.BITS) if PATTERN[k]]
+ZEROS = [k for k in range(lane_measure.BITS) if not PATTERN[k]]
+
+# Edges after each transmit rise, at VDD/2: sense enable rises at 525 ps and falls at 1225 ps,
+# set passes VDD/2 at 660 ps in a one and reset at 710 ps in a zero, the gate closes at 1305 ps.
+ONE_DECISION = 660e-12
+ZERO_DECISION = 710e-12
+COLUMNS = ["tx", "xlanerx.sae", "xlanerx.pc", "data_rx", "xlanerx.xdata.n3", "xlanerx.xdata.sa_p",
+           "xlanerx.xdata.sa_n", "xlanerx.xdata.set", "xlanerx.xdata.reset", "xlanetx.en",
+           "xlanetx.d_out", "expected"]
 
 
 def ramp(t, start, width):
@@ -26,39 +37,55 @@ def pulse(t, start, stop, width):
 
 
 def lane_waves(amplitudes=None, decisions=None, flip_expected=False, gate_early=False, drop_sae=None,
-               releases=None, drop_pc=None):
-    """Ideal lane: bit k is sent in [k T, (k + 1) T), its transmit phase in the second half."""
+               releases=None, drop_pc=None, residuals=None, shallow=(), wrong_side=()):
+    """Ideal lane: bit k is sent in [k T, (k + 1) T), its transmit phase in the second half.
+
+    residuals sets N2 - N3 at the precharge release of a bit (2 mV, alternating in sign, unless
+    given). A shallow bit dips its losing sense node to 0.33 V for 110 ps and lifts the latch
+    input to 0.45 V only. A wrong-side bit sets the SR latch where it should reset it.
+    """
     amplitudes = amplitudes or {}
     decisions = decisions or {}
     releases = releases or {}
-    pattern = [(k * 37 + 11) % 5 < 2 for k in range(BITS + 1)]
-    names = list(lane_measure.COLUMNS.values())
+    residuals = residuals or {}
     move = 50e-12 if gate_early else 400e-12
     rows = []
     for index in range(int(BITS * PERIOD / STEP)):
         t = index * STEP
         now = int(t // PERIOD)
         values = {"tx": 0.0, "xlanerx.sae": 0.0, "xlanerx.pc": VDD, "data_rx": 0.6, "xlanerx.xdata.n3": 0.6,
-                  "xlanerx.xdata.sa_p": VDD, "xlanerx.xdata.sa_n": VDD, "xlanetx.en": 0.0}
+                  "xlanerx.xdata.sa_p": VDD, "xlanerx.xdata.sa_n": VDD, "xlanerx.xdata.set": 0.0,
+                  "xlanerx.xdata.reset": 0.0, "xlanetx.en": 0.0}
         for k in (now - 1, now):
             if k < 0:
                 continue
             rise = k * PERIOD + PERIOD / 2
-            sign = 1 if pattern[k] else -1
+            sign = 1 if PATTERN[k] else -1
             values["tx"] += VDD * pulse(t, rise, rise + PERIOD / 2, 1e-12)
             if k != drop_sae:
                 values["xlanerx.sae"] += VDD * pulse(t, rise + 500e-12, rise + 1200e-12, 50e-12)
             if k != drop_pc:
                 values["xlanerx.pc"] -= VDD * pulse(t, rise + releases.get(k, 200e-12), rise + 1250e-12, 20e-12)
+            residual = residuals.get(k, 0.002 if k % 2 else -0.002)
+            values["data_rx"] += residual * pulse(t, rise - 100e-12, rise + 260e-12, 20e-12)
             values["data_rx"] += sign * amplitudes.get(k, 0.2) * pulse(t, rise + 300e-12, rise + 1200e-12, 20e-12)
-            losing = "xlanerx.xdata.sa_p" if pattern[k] else "xlanerx.xdata.sa_n"
-            values[losing] -= VDD * pulse(t, rise + decisions.get(k, 650e-12), rise + 1210e-12, 20e-12)
             values["xlanetx.en"] += VDD * pulse(t, rise + 300e-12, rise + 1300e-12, 10e-12)
+
+            # Regenerate, then set or reset the SR latch through the output inverters
+            one = PATTERN[k] != (k in wrong_side)
+            decision = decisions.get(k, ONE_DECISION if PATTERN[k] else ZERO_DECISION)
+            losing, latch = ("sa_p", "set") if one else ("sa_n", "reset")
+            if k in shallow:
+                values[f"xlanerx.xdata.{losing}"] -= (VDD - 0.33) * pulse(t, rise + 640e-12, rise + 730e-12, 20e-12)
+                values[f"xlanerx.xdata.{latch}"] += 0.45 * pulse(t, rise + 650e-12, rise + 740e-12, 20e-12)
+            else:
+                values[f"xlanerx.xdata.{losing}"] -= VDD * pulse(t, rise + decision - 30e-12, rise + 1210e-12, 20e-12)
+                values[f"xlanerx.xdata.{latch}"] += VDD * pulse(t, rise + decision - 10e-12, rise + 1220e-12, 20e-12)
         sent = now if t - now * PERIOD >= move else now - 1
-        values["xlanetx.d_out"] = VDD if sent >= 0 and pattern[sent] else 0.0
-        values["expected"] = 1.0 if pattern[now] != flip_expected else 0.0
-        rows.append([t] + [values[name] for name in names])
-    return names, rows
+        values["xlanetx.d_out"] = VDD if sent >= 0 and PATTERN[sent] else 0.0
+        values["expected"] = 1.0 if PATTERN[now] != flip_expected else 0.0
+        rows.append([t] + [values[name] for name in COLUMNS])
+    return list(COLUMNS), rows
 
 
 def write(path, names, rows):
@@ -73,21 +100,82 @@ def run(tmp_path, **options):
     return lane_measure.measure(lane_measure.read_waveforms(path), VDD, VDD)
 
 
+def run_main(tmp_path, monkeypatch, names, rows):
+    write(tmp_path / "lane.dat", names, rows)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_VDDTX", str(VDD))
+    return lane_measure.main()
+
+
 def test_known_lane_gives_known_figures(tmp_path):
     figures = run(tmp_path)
     print(figures)
     assert figures["diff_mv"] == pytest.approx(200, abs=1)
-    assert figures["late_margin_ps"] == pytest.approx(1225 - 660, abs=6)
-    assert figures["release_margin_ps"] == pytest.approx(1300 - 660, abs=6)
+    assert figures["decision_one_ps"] == pytest.approx(660 - 525, abs=2)
+    assert figures["decision_zero_ps"] == pytest.approx(710 - 525, abs=2)
+    assert figures["late_margin_ps"] == pytest.approx(1225 - 710, abs=2)
+    assert figures["release_margin_ps"] == pytest.approx(1305 - 710, abs=2)
     assert figures["gate_margin_ps"] == pytest.approx(95, abs=6)
     assert figures["early_margin_ps"] == pytest.approx(305 - 210, abs=6)
+    assert figures["precharge_residual_mv"] == pytest.approx(2, abs=0.05)
 
 
 @pytest.mark.parametrize("small, large", [(3, 90), (90, 3)])
 def test_worst_bit_wins_in_either_order(tmp_path, small, large):
-    figures = run(tmp_path, amplitudes={small: 0.09, large: 0.15}, decisions={small: 700e-12, large: 900e-12})
+    figures = run(tmp_path, amplitudes={small: 0.09, large: 0.15}, decisions={small: 800e-12, large: 910e-12})
     assert figures["diff_mv"] == pytest.approx(90, abs=1)
-    assert figures["late_margin_ps"] == pytest.approx(1225 - 910, abs=6)
+    assert figures["late_margin_ps"] == pytest.approx(1225 - 910, abs=2)
+    assert figures["release_margin_ps"] == pytest.approx(1305 - 910, abs=2)
+
+
+@pytest.mark.parametrize("polarity", ["one", "zero"])
+@pytest.mark.parametrize("order", [0, 1])
+def test_slowest_decision_of_each_polarity_wins_in_either_order(tmp_path, polarity, order):
+    bits = ONES if polarity == "one" else ZEROS
+    first, second = bits[10], bits[40]
+    slow, slower = (first, second) if order == 0 else (second, first)
+    figures = run(tmp_path, decisions={slow: 800e-12, slower: 905e-12})
+    other = "zero" if polarity == "one" else "one"
+    other_default = (ZERO_DECISION if polarity == "one" else ONE_DECISION) * 1e12
+    assert figures[f"decision_{polarity}_ps"] == pytest.approx(905 - 525, abs=2)
+    assert figures[f"decision_{other}_ps"] == pytest.approx(other_default - 525, abs=2)
+
+
+@pytest.mark.parametrize("small, large", [(14, 101), (101, 14)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_largest_precharge_residual_wins_in_either_order(tmp_path, small, large, sign):
+    figures = run(tmp_path, residuals={small: sign * 0.005, large: -sign * 0.009})
+    assert figures["precharge_residual_mv"] == pytest.approx(9, abs=0.1)
+
+
+def test_shallow_short_sense_pulse_has_no_decision(tmp_path, monkeypatch, capsys):
+    bit = ZEROS[40]
+    names, rows = lane_waves(shallow={bit})
+
+    # Check that the losing sense node passes VDD/2, which the old measure took for a decision
+    start = bit * PERIOD + PERIOD / 2
+    within = [row for row in rows if start <= row[0] < start + PERIOD]
+    assert min(row[1 + names.index("xlanerx.xdata.sa_n")] for row in within) == pytest.approx(0.33, abs=0.005)
+    assert max(row[1 + names.index("xlanerx.xdata.reset")] for row in within) == pytest.approx(0.45, abs=0.005)
+
+    with pytest.raises(lane_measure.NotMeasured, match=f"bit {bit}:"):
+        run(tmp_path, shallow={bit})
+    assert run_main(tmp_path, monkeypatch, names, rows) == 0
+    assert " = " not in capsys.readouterr().out
+
+
+def test_latch_set_in_a_zero_bit_has_no_decision(tmp_path, monkeypatch, capsys):
+    bit = ZEROS[25]
+    with pytest.raises(lane_measure.NotMeasured, match=f"bit {bit}:"):
+        run(tmp_path, wrong_side={bit})
+    assert run_main(tmp_path, monkeypatch, *lane_waves(wrong_side={bit})) == 0
+    assert " = " not in capsys.readouterr().out
+
+
+def test_swapped_expected_pattern_has_no_decision(tmp_path):
+    with pytest.raises(lane_measure.NotMeasured):
+        run(tmp_path, flip_expected=True)
 
 
 @pytest.mark.parametrize("early, late", [(7, 77), (77, 7)])
@@ -109,11 +197,6 @@ def test_missing_precharge_release_fails(tmp_path):
 def test_one_inverted_bit_gives_negative_margin(tmp_path):
     figures = run(tmp_path, amplitudes={20: -0.05})
     assert figures["diff_mv"] == pytest.approx(-50, abs=1)
-
-
-def test_swapped_sign_is_negative(tmp_path):
-    figures = run(tmp_path, flip_expected=True)
-    assert figures["diff_mv"] == pytest.approx(-200, abs=1)
 
 
 def test_data_moving_under_an_open_gate_is_negative(tmp_path):
@@ -139,20 +222,19 @@ def test_garbled_file_fails(tmp_path):
         lane_measure.read_waveforms(path)
 
 
-def test_missing_column_fails(tmp_path):
+@pytest.mark.parametrize("column", ["expected", "xlanerx.xdata.set", "xlanerx.xdata.reset"])
+def test_missing_column_fails(tmp_path, monkeypatch, column):
     names, rows = lane_waves()
-    names = [name.replace("expected", "other") for name in names]
+    names = ["other" if name == column else name for name in names]
     path = write(tmp_path / "lane.dat", names, rows[:50])
-    with pytest.raises(lane_measure.MeasureError):
+    with pytest.raises(lane_measure.MeasureError) as raised:
         lane_measure.read_waveforms(path)
+    assert not isinstance(raised.value, lane_measure.NotMeasured)
+    assert run_main(tmp_path, monkeypatch, names, rows[:50]) == 1
 
 
 def test_lane_without_sense_edges_prints_no_figure(tmp_path, monkeypatch, capsys):
-    write(tmp_path / "lane.dat", *lane_waves(drop_sae=40))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    monkeypatch.setenv("SIGNOFF_VDDTX", str(VDD))
-    assert lane_measure.main() == 0
+    assert run_main(tmp_path, monkeypatch, *lane_waves(drop_sae=40)) == 0
     assert " = " not in capsys.readouterr().out
 
 
