@@ -6,7 +6,7 @@ KIT_SPICE   := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
 TYPICAL_LIB := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIG      := signoff/jelpadlink.toml
 
-.PHONY: all rtl sim test unit signoff pending clean
+.PHONY: all rtl sim test unit signoff pending crossings clean
 
 all: rtl
 
@@ -65,6 +65,10 @@ pending:
 	@cat signoff/pending
 
 test: unit signoff pending
+
+# Run lane_fast at the crossing corners, outside CI; CASES picks some of them
+crossings: rtl
+	scripts/crossings.sh $(CASES)
 
 clean:
 	rm -rf build
