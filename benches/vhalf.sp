@@ -2,7 +2,10 @@ VDD/2 generator settling and start-up
 
 * One generator feeds the precharge of both data_tx and data_rx. In the lane each die has
 * its own, so this generator returns the charge of both in every bit, the harder load.
-.param ramp=100n start={ramp + 1.1u} cgap=7f
+* The pattern starts 40 ns before the end of the 10 us ramp, so that the precharge load is
+* running when the supply reaches its final value, as with a forwarded clock from a die
+* already powered.
+.param ramp=10u start=9.96u cgap=7f
 
 * supplies
 Vgen vdd 0 PWL(0 0 {ramp} {vdd})
@@ -12,10 +15,10 @@ Vpad vddpad 0 PWL(0 0 {ramp} {vdd})
 Xdut vhalf vdd 0 vhalf_gen
 
 * phases through kit inverters
-* Precharge is held through start-up, and bits start 1.1 us after the ramp. Each bit is a
-* precharge half then a transmit half. The receiver releases its precharge 300 ps into the
-* transmit half, the transmitter 100 ps later, and sense enable rises 200 ps after the
-* transmit gate opens. Both dies return to precharge in the same order when the half ends.
+* Precharge is held until the pattern starts. Each bit is a precharge half then a transmit
+* half. The receiver releases its precharge 300 ps into the transmit half, the transmitter
+* 100 ps later, and sense enable rises 200 ps after the transmit gate opens. Both dies
+* return to precharge in the same order when the half ends.
 Vpcrxin pcrxin 0 PULSE({vdd} 0 {start + 1.3n} 50p 50p 0.7n 2n)
 Xpcrx1 pcrx_b pcrxin vddpad 0 sg13g2_inv_1
 Xpcrx2 pcrx pcrx_b vddpad 0 sg13g2_inv_1
@@ -70,89 +73,109 @@ Cshield_rx pad_rx 0 5.5f
 set num_threads=1
 save v(vhalf) v(vdd) i(vgen) v(xdut.gaten) v(xdut.gatep)
 
-* long ramp, start-up only
-* Start-up counts from the supply reaching its final value to the last time vhalf is more
-* than 15 mV from half of it, and is zero when vhalf is already inside by then.
-alterparam ramp=10u
-reset
-tran 1n 11.1u 0 5n
-let vh = vecmax(v(vdd)) / 2
-let at_final = v(vdd) ge vecmax(v(vdd)) * 0.9999
-let ramp_end = vecmin(time + (1 - at_final))
-let outside = abs(v(vhalf) - vh) gt 0.015
-let last_outside = vecmax(outside * time)
-let late = last_outside - ramp_end
-let startup_long_ramp_ns = (late + abs(late)) / 2 * 1e9
-print startup_long_ramp_ns
-set startup_long = "$&startup_long_ramp_ns"
-
-* follower gates against their idle values, for the bias start-up
-meas tran gaten_idle find v(xdut.gaten) at=11.09u
-meas tran gatep_idle find v(xdut.gatep) at=11.09u
-let gates_outside = (abs(v(xdut.gaten) - gaten_idle) gt 0.015) + (abs(v(xdut.gatep) - gatep_idle) gt 0.015)
-let late = vecmax((gates_outside gt 0) * time) - ramp_end
-let bias_long_ramp_ns = (late + abs(late)) / 2 * 1e9
-set bias_long = "$&bias_long_ramp_ns"
-
-* short ramp, start-up then 254 bits
+* short ramp, no load, bias start-up only
+* The gate capacitors kick each gate to the rail it starts from, and the bias diodes pull
+* it back, so a fast ramp is the slow case for the bias.
 alterparam ramp=100n
+alterparam start=100u
 reset
-tran 20p 1.708u 0 0.5n
-let vh = vecmax(v(vdd)) / 2
+tran 1n 1.6u 0 0.5n
 let at_final = v(vdd) ge vecmax(v(vdd)) * 0.9999
 let ramp_end = vecmin(time + (1 - at_final))
-let outside = (abs(v(vhalf) - vh) gt 0.015) * (time lt 1.2e-6)
-let last_outside = vecmax(outside * time)
-let late = last_outside - ramp_end
-let startup_short_ramp_ns = (late + abs(late)) / 2 * 1e9
-print startup_short_ramp_ns
-meas tran gaten_idle find v(xdut.gaten) at=1.19u
-meas tran gatep_idle find v(xdut.gatep) at=1.19u
-let gates_outside = (abs(v(xdut.gaten) - gaten_idle) gt 0.015) + (abs(v(xdut.gatep) - gatep_idle) gt 0.015)
-let late = vecmax((gates_outside gt 0) * (time lt 1.2e-6) * time) - ramp_end
-let bias_short_ramp_ns = (late + abs(late)) / 2 * 1e9
-
-* take the worse ramp
-let startup_ns = startup_short_ramp_ns
-if $startup_long > startup_ns
-  let startup_ns = $startup_long
-end
-print startup_ns
-let bias_startup_ns = bias_short_ramp_ns
-if $bias_long > bias_startup_ns
-  let bias_startup_ns = $bias_long
-end
-print bias_startup_ns
-
-* report the generator's supply current
-meas tran iidle avg i(vgen) from=1.0u to=1.19u
+let last = length(time) - 1
+let gaten_final = v(xdut.gaten)[last]
+let gatep_final = v(xdut.gatep)[last]
+let gates_outside = (abs(v(xdut.gaten) - gaten_final) gt 0.01 * abs(gaten_final)) + (abs(v(xdut.gatep) - gatep_final) gt 0.01 * abs(gatep_final))
+let late = vecmax((gates_outside gt 0) * time) - ramp_end
+let startup_bias_fast_ramp_ns = (late + abs(late)) / 2 * 1e9
+print startup_bias_fast_ramp_ns
+set bias_fast = "$&startup_bias_fast_ramp_ns"
+let fast_settled = late lt 1.0e-6
+set fast_settled = "$&fast_settled"
+meas tran iidle avg i(vgen) from=1.2u to=1.6u
 let iidle_ua = -iidle * 1e6
 echo "generator idle current is $&iidle_ua uA"
-meas tran irun avg i(vgen) from=1.2u to=1.708u
-let irun_ua = -irun * 1e6
-echo "generator current with the pattern is $&irun_ua uA"
 
-* sample vhalf as each die ends its precharge
-let settle_mv = 0
+* long ramp under the precharge load, start-up then settling
+* 274 bits from the pattern's start, 254 of them after the ramp. Start-up is judged on
+* every bit after the ramp, and settling on the last 127, one PRBS7 period.
+alterparam ramp=10u
+alterparam start=9.96u
+reset
+tran 20p 10.51u 0 1n
+let vh = vecmax(v(vdd)) / 2
+let at_final = v(vdd) ge vecmax(v(vdd)) * 0.9999
+let ramp_end = vecmin(time + (1 - at_final))
+
+* sample vhalf as each die ends its precharge, and the follower gates with the receiver's
+* A failed measure keeps its old value, so each one is preset to a value far outside.
+let bits = 274
+let settle_from = 147
+let error_mv = vector(bits)
+let time_rx = vector(bits)
+let gaten_at = vector(bits)
+let gatep_at = vector(bits)
 let k = 0
-while k < 254
-  let t_rx = 1.2e-6 + 1.3e-9 + k * 2e-9
+while k < bits
+  let t_rx = 9.96e-6 + 1.3e-9 + k * 2e-9
   let t_tx = t_rx + 0.1e-9
   let v_rx = 1e3
   let v_tx = 1e3
+  let gn = 1e3
+  let gp = 1e3
   meas tran v_rx find v(vhalf) at=$&t_rx
   meas tran v_tx find v(vhalf) at=$&t_tx
+  meas tran gn find v(xdut.gaten) at=$&t_rx
+  meas tran gp find v(xdut.gatep) at=$&t_rx
   let error_rx = abs(v_rx - vh) * 1e3
   let error_tx = abs(v_tx - vh) * 1e3
-  if error_rx > settle_mv
-    let settle_mv = error_rx
+  let error_mv[k] = error_rx
+  if error_tx > error_rx
+    let error_mv[k] = error_tx
   end
-  if error_tx > settle_mv
-    let settle_mv = error_tx
-  end
+  let time_rx[k] = t_rx
+  let gaten_at[k] = gn
+  let gatep_at[k] = gp
   let k = k + 1
 end
+
+* settling over the last period, against the gates' mean there
+let settle_mv = vecmax(error_mv[settle_from, bits - 1])
 print settle_mv
+let gaten_final = mean(gaten_at[settle_from, bits - 1])
+let gatep_final = mean(gatep_at[settle_from, bits - 1])
+
+* last sample after the ramp with the output outside 15 mV or a gate outside 1%
+let after_ramp = time_rx ge ramp_end
+let output_outside = after_ramp * (error_mv gt 15)
+let gates_outside = after_ramp * ((abs(gaten_at - gaten_final) gt 0.01 * abs(gaten_final)) + (abs(gatep_at - gatep_final) gt 0.01 * abs(gatep_final)) gt 0)
+let late = vecmax(output_outside * time_rx) - ramp_end
+let startup_output_ns = (late + abs(late)) / 2 * 1e9
+let late = vecmax(gates_outside * time_rx) - ramp_end
+let startup_bias_ns = (late + abs(late)) / 2 * 1e9
+print startup_output_ns startup_bias_ns
+
+* the latest of the three, printed only where each run then stays settled
+* A start-up that runs into the long ramp's settling period, or into the last 500 ns of the
+* short ramp's run, is not shown to end inside its run, so it gets no figure.
+let startup_ns = startup_output_ns
+if startup_bias_ns > startup_ns
+  let startup_ns = startup_bias_ns
+end
+if $bias_fast > startup_ns
+  let startup_ns = $bias_fast
+end
+let settle_start_ns = (time_rx[settle_from] - ramp_end) * 1e9
+if startup_output_ns lt settle_start_ns and startup_bias_ns lt settle_start_ns and $fast_settled
+  print startup_ns
+else
+  echo "start-up is not over within the run, so startup_ns is not printed"
+end
+
+* report the generator's supply current
+meas tran irun avg i(vgen) from=10.1u to=10.5u
+let irun_ua = -irun * 1e6
+echo "generator current with the pattern is $&irun_ua uA"
 .endc
 
 .end
