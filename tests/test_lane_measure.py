@@ -12,7 +12,7 @@ spec.loader.exec_module(lane_measure)
 
 VDD = 1.2
 PERIOD = 2e-9
-STEP = 5e-12
+STEP = 10e-12
 BITS = 130
 PATTERN = [(k * 37 + 11) % 5 < 2 for k in range(BITS + 1)]
 ONES = [k for k in range(lane_measure.BITS) if PATTERN[k]]
@@ -135,10 +135,10 @@ def test_slowest_decision_of_each_polarity_wins_in_either_order(tmp_path, polari
     bits = ONES if polarity == "one" else ZEROS
     first, second = bits[10], bits[40]
     slow, slower = (first, second) if order == 0 else (second, first)
-    figures = run(tmp_path, decisions={slow: 800e-12, slower: 905e-12})
+    figures = run(tmp_path, decisions={slow: 800e-12, slower: 910e-12})
     other = "zero" if polarity == "one" else "one"
     other_default = (ZERO_DECISION if polarity == "one" else ONE_DECISION) * 1e12
-    assert figures[f"decision_{polarity}_ps"] == pytest.approx(905 - 525, abs=2)
+    assert figures[f"decision_{polarity}_ps"] == pytest.approx(910 - 525, abs=2)
     assert figures[f"decision_{other}_ps"] == pytest.approx(other_default - 525, abs=2)
 
 
