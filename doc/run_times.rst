@@ -37,7 +37,7 @@ Each bench runs as one ngspice process on one thread. The times below are wall-c
    * - vhalf (274 bits from 40 ns before the end of a 10 us ramp, and a 100 ns ramp without load)
      - 10.5 us and 1.6 us
      - 4 corners
-     - 75 to 80 at tt and ss_cold, measured on 2026-12-23
+     - 64 to 80, measured on 2026-12-23
    * - energy (32 bits, sequencer as kit cells)
      - 88 ns
      - tt

@@ -8,5 +8,7 @@ Fix: startup_ns is now the latest of three times, each counted from the supply r
 |---|---|---|---|---|---|
 | tt | 0 ns | 0 ns | 148 ns | 148 ns | 7.3 mV |
 | ss_cold | 0 ns | 96 ns | 275 ns | 275 ns | 7.7 mV |
+| ss_hot | 0 ns | 12 ns | 224 ns | 224 ns | 8.8 mV |
+| ff_hot | 0 ns | 0 ns | 89 ns | 89 ns | 5.9 mV |
 
-The output stays within 9 mV of VDD/2 through the whole loaded start-up at both corners, and on the 10 us ramp the bias follows the supply within 1% at tt. These figures come from `signoff sim signoff/jelpadlink.toml vhalf` at tt and ss_cold, on the schematic.
+The output stays within 9 mV of VDD/2 through the whole loaded start-up at tt and ss_cold, where the waveforms were read, and on the 10 us ramp the bias follows the supply within 1% at tt and ff_hot. These figures come from `signoff sim signoff/jelpadlink.toml vhalf` at each corner, on the schematic.
