@@ -107,6 +107,9 @@ def measure(data, vdd, vddtx):
     releases = crossings(time, data["en"], vddtx / 2, -1)
     opens = crossings(time, data["en"], vddtx / 2, +1)
     precharge_offs = crossings(time, data["pc"], vdd / 2, -1)
+    # Read the residual as pc starts to fall, because by mid-edge the switches' own charge,
+    # split through a far plate that is not held firmly, has moved N2 against N3 for a moment.
+    release_starts = crossings(time, data["pc"], 0.9 * vdd, -1)
 
     diff_mv = late_ps = release_ps = early_ps = math.inf
     decision_ps = {True: -math.inf, False: -math.inf}
@@ -144,7 +147,10 @@ def measure(data, vdd, vddtx):
         if precharge_off is None or opened is None:
             raise NotMeasured(f"bit {bit}: no receiver precharge release or gate opening")
         early_ps = min(early_ps, 1e12 * (opened - precharge_off))
-        residual = value_at(time, data["n2"], precharge_off) - value_at(time, data["n3"], precharge_off)
+        release_start = first_after(release_starts, start, end)
+        if release_start is None:
+            raise NotMeasured(f"bit {bit}: pc never started to fall")
+        residual = value_at(time, data["n2"], release_start) - value_at(time, data["n3"], release_start)
         residual_mv = max(residual_mv, 1e3 * abs(residual))
 
     if math.isinf(decision_ps[True]) or math.isinf(decision_ps[False]):

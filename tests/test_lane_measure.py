@@ -37,11 +37,11 @@ def pulse(t, start, stop, width):
 
 
 def lane_waves(amplitudes=None, decisions=None, flip_expected=False, gate_early=False, drop_sae=None,
-               releases=None, drop_pc=None, residuals=None, shallow=(), wrong_side=()):
+               releases=None, drop_pc=None, residuals=None, shallow=(), wrong_side=(), release_kick=0.0, pc_fall=20e-12):
     """Ideal lane: bit k is sent in [k T, (k + 1) T), its transmit phase in the second half.
 
     residuals sets N2 - N3 at the precharge release of a bit (2 mV, alternating in sign, unless
-    given). A shallow bit dips its losing sense node to 0.33 V for 110 ps and lifts the latch
+    given). release_kick moves N2 during pc's fall only. A shallow bit dips its losing sense node to 0.33 V for 110 ps and lifts the latch
     input to 0.45 V only. A wrong-side bit sets the SR latch where it should reset it.
     """
     amplitudes = amplitudes or {}
@@ -65,9 +65,11 @@ def lane_waves(amplitudes=None, decisions=None, flip_expected=False, gate_early=
             if k != drop_sae:
                 values["xlanerx.sae"] += VDD * pulse(t, rise + 500e-12, rise + 1200e-12, 50e-12)
             if k != drop_pc:
-                values["xlanerx.pc"] -= VDD * pulse(t, rise + releases.get(k, 200e-12), rise + 1250e-12, 20e-12)
+                values["xlanerx.pc"] -= VDD * (ramp(t, rise + releases.get(k, 200e-12), pc_fall)
+                                              - ramp(t, rise + 1250e-12, 20e-12))
             residual = residuals.get(k, 0.002 if k % 2 else -0.002)
             values["data_rx"] += residual * pulse(t, rise - 100e-12, rise + 260e-12, 20e-12)
+            values["data_rx"] += release_kick * pulse(t, rise + 212e-12, rise + 260e-12, 2e-12)
             values["data_rx"] += sign * amplitudes.get(k, 0.2) * pulse(t, rise + 300e-12, rise + 1200e-12, 20e-12)
             values["xlanetx.en"] += VDD * pulse(t, rise + 300e-12, rise + 1300e-12, 10e-12)
 
@@ -246,3 +248,8 @@ def test_garbled_file_exits_non_zero(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_VDDTX", str(VDD))
     assert lane_measure.main() == 1
+
+
+def test_residual_is_read_before_the_release_edge_moves_n2(tmp_path):
+    figures = run(tmp_path, release_kick=0.006, pc_fall=60e-12)
+    assert figures["precharge_residual_mv"] == pytest.approx(2, abs=0.05)
