@@ -10,6 +10,7 @@ Each attempt below was run on the schematic with the slice bench (benches/slice.
 | 2 | Two flip-flops, the NMOS one setting the latch and a PMOS one (sense nodes reset low) resetting it, PMOS tail on sae_b | 154 / 255 | 332 / 516 | 94 / 161 | The PMOS flip-flop waits for sae_b and its weak PMOS latch. Dropped. |
 | 3 | NMOS StrongARM, plus a PMOS pair on N2 and N3 that charges the gates of two assist devices cross-connected on the NMOS branches | 121 / 173 | 237 / 392 | 82 / 103 | Ratio 1.65 at ss_cold. The PMOS tail still waits for sae_b. |
 | 4 | As 3, with the PMOS tail switched by pc, so the pair conducts from the precharge release into its held outputs | 127 / 140 | 255 / 338 | 84 / 80 | Ratio met, but C_N2 grew to 29 to 31 fF and the residual reached 7.9 mV at ss_cold |
-| 5 | As 4, with the assists acting on the sense nodes through devices gated by the other sense node, a stronger sense-node reset, branch equalisers, and a PMOS pair of 1.5 um halves | 130 / 165, 140 mV, 2.2 mV | 262 / 386, 128 mV, 2.9 mV | 87 / 96, 151 mV, 1.1 mV | Ratio 1.27, 1.47 and 1.10, and 226 / 297 at ss_hot. Kept. |
+| 5 | As 4, with the assists acting on the sense nodes through devices gated by the other sense node, a stronger sense-node reset, branch equalisers, and a PMOS pair of 1.5 um halves | 130 / 165, 140 mV, 2.2 mV | 262 / 386, 128 mV, 2.9 mV | 87 / 96, 151 mV, 1.1 mV | Ratio 1.27, 1.47 and 1.10, and 226 / 297 at ss_hot, but offset_sigma 9.3 mV (30 samples, offset bench at tt) against 7.0 mV before, because the NMOS pair had halved. |
+| 6 | As 5, with the NMOS pair at 3 um halves (1.2 um2 a side), the PMOS pair at 2 um halves (0.8 um2 a side), 1.5 um assists and 1.5 um precharge switches | 130 / 156, 124 mV, 1.8 mV | 254 / 372, 113 mV, 2.7 mV | 88 / 92, 133 mV, 1.0 mV | Ratio 1.20, 1.46 and 1.05, and 221 / 278 at ss_hot. offset_sigma 8.3 mV with 2 um switches. Kept. |
 
 The residual in attempt 5 is read as N2 minus N3 when pc falls through 90% of VDD. Read at the middle of pc's fall it is 5 to 7 mV at ss_cold, but that figure is the switches' charge injection through a far plate that is not held firmly during the edge, and N2 minus N3 returns to under 0.5 mV once pc is low, so it says nothing of the previous bit.
