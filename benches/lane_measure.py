@@ -29,7 +29,7 @@ class NotMeasured(MeasureError):
     """The circuit never made an edge that a figure is timed from."""
 
 
-def read_waveforms(path):
+def read_waveforms(path, columns=COLUMNS):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
@@ -38,7 +38,7 @@ def read_waveforms(path):
     header = lines[0].split()
     if not header or header[0] != "time":
         raise MeasureError(f"{path}: first line is not a header of vector names")
-    missing = [name for name in COLUMNS.values() if name not in header]
+    missing = [name for name in columns.values() if name not in header]
     if missing:
         raise MeasureError(f"{path}: no column for {', '.join(missing)}")
     rows = []
@@ -55,7 +55,7 @@ def read_waveforms(path):
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two samples")
     data = {"time": [row[0] for row in rows]}
-    for key, name in COLUMNS.items():
+    for key, name in columns.items():
         index = header.index(name)
         data[key] = [row[index] for row in rows]
     if any(not math.isfinite(value) for values in data.values() for value in values):
@@ -91,13 +91,13 @@ def first_after(times, start, end):
     return None
 
 
-def measure(data, vdd, vddtx):
-    """Sense margin, decision times and window margins over the first 127 transmitted bits."""
+def measure(data, vdd, vddtx, bits=BITS):
+    """Sense margin, decision times and window margins over the first transmitted bits."""
     time = data["time"]
     tx_rises = crossings(time, data["tx"], vddtx / 2, +1)
     tx_falls = crossings(time, data["tx"], vddtx / 2, -1)
-    if len(tx_rises) < BITS:
-        raise NotMeasured(f"only {len(tx_rises)} transmit phases, expected {BITS}")
+    if len(tx_rises) < bits:
+        raise NotMeasured(f"only {len(tx_rises)} transmit phases, expected {bits}")
 
     sae_marks = crossings(time, data["sae"], 0.1 * vdd, +1)
     sae_rises = crossings(time, data["sae"], vdd / 2, +1)
@@ -114,7 +114,7 @@ def measure(data, vdd, vddtx):
     diff_mv = late_ps = release_ps = early_ps = math.inf
     decision_ps = {True: -math.inf, False: -math.inf}
     residual_mv = -math.inf
-    for bit in range(BITS):
+    for bit in range(bits):
         start = tx_rises[bit]
         end = tx_rises[bit + 1] if bit + 1 < len(tx_rises) else time[-1]
         mark = first_after(sae_marks, start, end)
@@ -158,7 +158,7 @@ def measure(data, vdd, vddtx):
 
     # The driver's data may move only while the output gate is closed
     gate_ps = math.inf
-    window_end = tx_falls[BITS - 1] if len(tx_falls) >= BITS else time[-1]
+    window_end = tx_falls[bits - 1] if len(tx_falls) >= bits else time[-1]
     moves = [instant for direction in (+1, -1)
              for instant in crossings(time, data["d_out"], vddtx / 2, direction)
              if tx_rises[0] <= instant <= window_end]
