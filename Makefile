@@ -6,9 +6,9 @@ KIT_SPICE   := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
 TYPICAL_LIB := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIG      := signoff/jelpadlink.toml
 
-.PHONY: all rtl sim test unit signoff pending clean
+.PHONY: all rtl layout sim test unit signoff pending clean
 
-all: rtl
+all: rtl layout
 
 # Extract the kit's gating cell for Icarus, whose parser stops on the rest of the file
 build/rtl/kit_cells.v: $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
@@ -51,13 +51,22 @@ build/rtl/sequencer_energy_cells.spice: build/rtl/sequencer_energy.json scripts/
 
 rtl: build/rtl/lane_digital.vvp build/rtl/energy_digital.vvp build/rtl/sequencer_energy_cells.spice
 
+# Draw the data receiver slice from the kit's PCells
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+build/gds/data_rx.gds: layout/data_rx.py circuits/data_rx.spice
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd schematic=circuits/data_rx.spice -rd out=$@ -r layout/data_rx.py
+
+layout: build/gds/data_rx.gds
+
 sim: rtl
 	signoff sim $(CONFIG) lane_fast --corner tt --samples 0
 
 unit: rtl
 	python3 -m pytest -v tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 pending:

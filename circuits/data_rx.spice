@@ -15,7 +15,7 @@ XMsp3 n3 pc_b vhalf vhalf sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.
 * reference dummy
 * N3 already carries its own gate, switch and wire, so the dummy stands for Cc (7 fF) and the pad's
 * own 5.5 fF to its shield, 12.5 fF in all.
-XCdum n3 vss cap_cmim w=2.83u l=2.83u  $ 8.01 um2 x 1.5 fF/um2 + 11.32 um x 0.04 fF/um = 12.47 fF
+XCdum vss n3 cap_cmim w=2.83u l=2.83u  $ 8.01 um2 x 1.5 fF/um2 + 11.32 um x 0.04 fF/um = 12.47 fF
 
 * estimated wire loads
 Cwpad pad vss 0.5f

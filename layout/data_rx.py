@@ -1,0 +1,417 @@
+# data_rx slice layout
+#
+# Run with: klayout -zz -rd schematic=circuits/data_rx.spice -rd out=build/gds/data_rx.gds -r layout/data_rx.py
+# The devices, their sizes and nets come from the schematic; this file gives their places and the wiring
+# scheme. Each row of devices sends its gates to one side and its sources and drains to the other.
+# Every pin reaches a Metal2 track in the channel beside its row, and a net on more than one channel
+# gets a vertical Metal3 trunk. Metal5 is the VSS shield, and the pad is TopMetal2.
+
+import math
+import pya
+
+SCHEMATIC = globals().get("schematic", "circuits/data_rx.spice")
+OUTPUT = globals().get("out", "build/gds/data_rx.gds")
+TOP = "data_rx"
+SIZE = 20.0
+
+# Rows from the bottom: (gate side, entries). "M^" sends one device's gate the other way,
+# "dummy:M" copies M's size with every terminal on the row's rail, "ptap" and "ntap:NET" tie the wells.
+ROWS = [
+    ("down", ["ptap", "dummy:XMin1a", "XMin1a", "XMin2a^", "XMin2b^", "XMin1b", "dummy:XMin1a", "XMtail"]),
+    ("up", ["ptap", "XMsn1", "XMpcn", "XMln1", "XMln2", "XMbp1", "XMbn1", "XMq1", "XMq2", "XMqb1", "XMqb2", "XMsn3", "ptap"]),
+    ("down", ["ntap:vdd", "XMpcp=XMpcn", "XMlp1=XMln1", "XMlp2=XMln2", "XMbp2=XMbp1", "XMbn2=XMbn1", "XMq3=XMq1",
+              "XMq4=XMq2", "XMqb3=XMqb1", "XMqb4=XMqb2", "XMrp1", "XMrp2", "ntap:vdd"]),
+    ("up", ["ntap:vhalf", "XMsp1", "XMsp3", "ntap:vhalf"]),
+]
+
+# Metal3 trunk places for the nets that meet the pad and the dummy
+TRUNK_X = {"pad": 1.6, "n3": 16.2}
+CAP_AT = (14.8, 13.6)        # lower left corner of the MIM
+PAD_VIA_AT = (1.6, 17.6)     # the pad's stack down to Metal3
+
+# Wiring pitch and clearances
+PITCH = 0.42
+EDGE = 0.36                  # active edge to the first track; keeps a gate contact 0.14 from the active
+GAP = 0.4                    # between devices in a row
+FINGER = 1.0                 # widest finger
+WELL_GAP = 2.4               # between n-wells on different nets
+BURIED_SPACE = 1.3           # the n-well taps' buried layer keeps 1 um from NMOS diffusion
+LEFT = 0.5
+BOTTOM = 0.4
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia2": (133, 0), "TopMetal2": (134, 0), "NWell": (31, 0), "pSD": (14, 0),
+    "Metal2.text": (10, 25), "Metal3.text": (30, 25), "TopMetal2.text": (134, 25),
+}
+LABELS = ["pad", "vhalf", "pc", "sae", "q", "vdd", "vss", "n3", "set", "reset", "sa_p", "sa_n"]
+
+
+# Read the devices
+def read_schematic(path):
+    devices, inside = {}, False
+    for line in open(path):
+        line = line.split("$")[0].strip()
+        if line.lower().startswith(".subckt " + TOP):
+            inside = True
+        elif line.lower().startswith(".ends"):
+            inside = False
+        elif inside and line[:1].upper() == "X":
+            words = line.split()
+            params = dict(word.split("=") for word in words if "=" in word)
+            nets = [word for word in words[1:] if "=" not in word]
+            model = nets.pop()
+            devices[words[0]] = {"model": model, "nets": nets, **params}
+    return devices
+
+
+def microns(text):
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text) * 1e6
+
+
+devices = read_schematic(SCHEMATIC)
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell(TOP)
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def box(name, x0, y0, x1, y1):
+    top.shapes(layer[name]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def square(name, x, y, half):
+    box(name, x - half, y - half, x + half, y + half)
+
+
+def place(cell, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+
+def shapes_of(cell, name):
+    found, iterator = [], cell.begin_shapes_rec(layer[name])
+    while not iterator.at_end():
+        found.append(iterator.shape().dbox.transformed(iterator.dtrans()))
+        iterator.next()
+    return found
+
+
+# Build one kit cell for each distinct device
+pcells = {}
+
+
+def kit_cell(name, params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(name, "SG13_dev", params)
+    return pcells[key]
+
+
+def mos_cell(device, dummy=False):
+    fingers = math.ceil(microns(device["w"]) / FINGER - 1e-6)
+    width = f"{microns(device['w']) / fingers:.3f}u" if dummy else device["w"]
+    kind = "pmos" if "pmos" in device["model"] else "nmos"
+    return kind, kit_cell(kind, {"w": width, "l": device["l"], "ng": "1" if dummy else str(fingers)})
+
+
+# Place the rows in x, collecting pins as (net, x, side, is_gate)
+rows = []
+for gate_side, entries in ROWS:
+    x, items, previous_well = LEFT, [], None
+    for entry in entries:
+        flipped = entry.endswith("^")
+        name, _, below = entry.rstrip("^").partition("=")
+        if name.startswith(("ptap", "ntap")):
+            kind, net = (name.split(":") + ["vss"])[:2]
+            cell = kit_cell("ntap1", {"w": "1u", "l": "0.78u"}) if kind == "ntap" else kit_cell("ptap1", {"w": "0.78u", "l": "0.78u"})
+            terminals = None
+        else:
+            copied = name.startswith("dummy:")
+            device = devices[name.split(":")[-1]]
+            kind, cell = mos_cell(device, copied)
+            rail = "vdd" if kind == "pmos" else "vss"
+            drain, gate, source, bulk = [rail] * 4 if copied else device["nets"]
+            net = bulk if kind == "pmos" else None
+            terminals = (drain, gate, source)
+        if kind in ("pmos", "ntap") and previous_well not in (None, net):
+            x += WELL_GAP
+        previous_well = net if kind in ("pmos", "ntap") else previous_well
+        active = shapes_of(cell, "Activ")
+        x0 = min(shape.left for shape in active)
+        if below:
+            column = next(item["x"] + item["x0"] for row in rows for item in row["items"] if item["name"] == below)
+            if column < x:
+                raise RuntimeError(f"{name} cannot stand over {below}")
+            x = column
+        items.append({"name": name, "x0": x0, "kind": kind, "cell": cell, "x": x - x0, "net": net, "terminals": terminals, "flipped": flipped,
+                      "width": max(shape.right for shape in active) - x0, "height": max(shape.top for shape in active)})
+        x += items[-1]["width"] + GAP
+    if x - GAP > SIZE - LEFT:
+        raise RuntimeError(f"row {len(rows)} is {x - GAP:.2f} um long")
+    rows.append({"gates": gate_side, "items": items, "well": any(item["kind"] == "pmos" for item in items), "height": max(item["height"] for item in items)})
+
+# Rails: Metal1 on the far side of each row's source-drain channel, one piece per well
+for row in rows:
+    row["rails"] = []
+    for item in row["items"]:
+        net = item["net"] if item["kind"] in ("pmos", "ntap") else "vss"
+        if not row["rails"] or row["rails"][-1][0] != net:
+            row["rails"].append([net, item["x"], 0])
+        row["rails"][-1][2] = item["x"] + item["width"]
+
+
+def rail_of(row, x):
+    return next(net for net, x0, x1 in row["rails"] if x0 - GAP <= x <= x1 + GAP)
+
+
+# Pins of each row, by side: a channel is (row, side)
+channels = {}
+for number, row in enumerate(rows):
+    row["strip_side"] = "up" if row["gates"] == "down" else "down"
+    for side in ("up", "down"):
+        channels[(number, side)] = {"pins": [], "rail": side == row["strip_side"]}
+    for item in row["items"]:
+        gate_side, strip_side = row["gates"], row["strip_side"]
+        if item["flipped"]:
+            gate_side, strip_side = strip_side, gate_side
+        pins = []
+        if item["terminals"] is None:
+            pins.append((item["net"], item["x"] + item["width"] / 2, strip_side, "tap"))
+        else:
+            drain, gate, source = item["terminals"]
+            strips = sorted({round(shape.center().x, 3) for shape in shapes_of(item["cell"], "Metal1")})
+            gates = sorted({round(shape.center().x, 3) for shape in shapes_of(item["cell"], "GatPoly")})
+            pins += [(source if index % 2 == 0 else drain, item["x"] + x, strip_side, "strip") for index, x in enumerate(strips)]
+            pins += [(gate, item["x"] + x, gate_side, "gate") for x in gates]
+        for net, x, side, what in pins:
+            to_rail = what != "gate" and side == row["strip_side"] and net == rail_of(row, x)
+            channels[(number, side)]["pins"].append({"net": net, "x": x, "what": what, "item": item, "rail": to_rail})
+
+# Gates of a column: a PMOS gate facing an NMOS gate of the same net joins it in poly and needs no track
+columns = []
+for number in range(len(rows) - 1):
+    for low in channels[(number, "up")]["pins"]:
+        for high in channels[(number + 1, "down")]["pins"]:
+            if low["what"] == high["what"] == "gate" and low["net"] == high["net"] and abs(low["x"] - high["x"]) < 0.01:
+                high["direct"] = True
+                columns.append((low, high, number))
+for channel in channels.values():
+    channel["pins"] = [pin for pin in channel["pins"] if not pin.get("direct")]
+
+# Trunks for the nets on more than one channel or rail, where they lengthen the tracks least
+spans_of = {}
+for key, channel in channels.items():
+    for pin in channel["pins"]:
+        where = (key[0], "rail") if pin["rail"] else key
+        x0, x1 = spans_of.setdefault(pin["net"], {}).get(where, (pin["x"], pin["x"]))
+        spans_of[pin["net"]][where] = (min(x0, pin["x"]), max(x1, pin["x"]))
+rail_spans = {(number, net): (x0, x1) for number, row in enumerate(rows) for net, x0, x1 in row["rails"]}
+
+
+def cost(net, x):
+    total = 0
+    for (number, side), (x0, x1) in spans_of[net].items():
+        if side == "rail":
+            x0, x1 = rail_spans[(number, net)]
+            total += 0 if x0 + 0.4 <= x <= x1 - 0.4 else 100
+        else:
+            total += max(0, x0 - x, x - x1)
+    return total
+
+
+trunks = dict(TRUNK_X)
+slots = [round(LEFT + 0.2 + PITCH * index, 3) for index in range(int((SIZE - 2 * LEFT) / PITCH))]
+taken = {min(slots, key=lambda slot: abs(slot - x)) for x in trunks.values()}
+for net in sorted(spans_of, key=lambda net: -len(spans_of[net])):
+    if net in trunks or (len(spans_of[net]) < 2 and net not in LABELS):
+        continue
+    xs = sorted(x for x0, x1 in spans_of[net].values() for x in (x0, x1))
+    slot = min((slot for slot in slots if slot not in taken),
+               key=lambda slot: (round(cost(net, slot), 1), abs(slot - xs[len(xs) // 2])))
+    taken.add(slot)
+    trunks[net] = slot
+
+
+# Tracks: left edge packing of each net's span, nearest the row first
+def pack(spans):
+    tracks = []
+    for net, (x0, x1) in sorted(spans.items(), key=lambda item: item[1][0]):
+        for track in tracks:
+            if track[-1][1][1] + 0.6 < x0:
+                track.append((net, (x0, x1)))
+                break
+        else:
+            tracks.append([(net, (x0, x1))])
+    return tracks
+
+
+for channel in channels.values():
+    spans = {}
+    for pin in channel["pins"]:
+        if not pin["rail"]:
+            x0, x1 = spans.get(pin["net"], (pin["x"], pin["x"]))
+            spans[pin["net"]] = (min(x0, pin["x"]), max(x1, pin["x"]))
+    for net, (x0, x1) in spans.items():
+        if net in trunks:
+            x0, x1 = min(x0, trunks[net]), max(x1, trunks[net])
+        middle = (x0 + x1) / 2
+        spans[net] = (min(x0, middle - 0.21), max(x1, middle + 0.21))
+    channel["tracks"] = pack(spans)
+
+# Rows and channels in y: a channel's tracks, then its rail, counted outward from the row
+SEPARATION = 0.5
+
+
+def depth(channel):
+    count = len(channel["tracks"])
+    tracks = EDGE + PITCH * (count - 1) if count else 0
+    return (tracks + 0.5 if channel["rail"] else tracks) + SEPARATION / 2 if count or channel["rail"] else 0
+
+
+y = BOTTOM
+for number, row in enumerate(rows):
+    below, above = channels[(number, "down")], channels[(number, "up")]
+    row["y"] = y + max(depth(below), EDGE)
+    if number and rows[number - 1]["well"] != row["well"]:
+        row["y"] = max(row["y"], rows[number - 1]["y"] + rows[number - 1]["height"] + BURIED_SPACE)
+    y = row["y"] + row["height"] + max(depth(above), EDGE)
+    for side, channel in (("down", below), ("up", above)):
+        sign, edge = (-1, row["y"]) if side == "down" else (1, row["y"] + row["height"])
+        channel["y"] = [edge + sign * (EDGE + PITCH * index) for index in range(len(channel["tracks"]))]
+        channel["rail_y"] = (channel["y"][-1] if channel["y"] else edge) + sign * 0.5
+for number, row in enumerate(rows):
+    counts = [len(channels[(number, side)]["tracks"]) for side in ("down", "up")]
+    print(f"row {number}: {len(row['items'])} cells at y = {row['y']:.2f} um, {counts[0]} tracks below and {counts[1]} above")
+if y > SIZE:
+    raise RuntimeError(f"the rows reach {y:.2f} um")
+
+track_y = {}
+for key, channel in channels.items():
+    for index, track in enumerate(channel["tracks"]):
+        for net, (x0, x1) in track:
+            track_y[(key, net)] = channel["y"][index]
+            box("Metal2", x0 - 0.15, channel["y"][index] - 0.1, x1 + 0.15, channel["y"][index] + 0.1)
+
+# Devices, taps, pins and rails
+for number, row in enumerate(rows):
+    for item in row["items"]:
+        place(item["cell"], item["x"], row["y"])
+    for side in ("down", "up"):
+        channel = channels[(number, side)]
+        for pin in channel["pins"]:
+            x, item = pin["x"], pin["item"]
+            edge = row["y"] if side == "down" else row["y"] + item["height"]
+            if pin["rail"]:
+                box("Metal1", x - 0.15 if pin["what"] == "tap" else x - 0.08, row["y"] + item["height"] / 2,
+                    x + 0.15 if pin["what"] == "tap" else x + 0.08, channel["rail_y"])
+                continue
+            ty = track_y[((number, side), pin["net"])]
+            if pin["what"] == "gate":
+                length = next(shape.width() for shape in shapes_of(item["cell"], "GatPoly"))
+                reach = edge - 0.18 if side == "down" else edge + 0.18
+                box("GatPoly", x - length / 2, reach, x + length / 2, ty)
+                square("GatPoly", x, ty, 0.15)
+                square("Cont", x, ty, 0.08)
+                box("Metal1", x - 0.15, ty - 0.155, x + 0.15, ty + 0.155)
+            else:
+                box("Metal1", x - 0.08, row["y"] + item["height"] / 2 if pin["what"] == "tap" else edge, x + 0.08, ty)
+                box("Metal1", x - 0.105, ty - 0.145, x + 0.105, ty + 0.145)
+            square("Via1", x, ty, 0.095)
+        if channel["rail"]:
+            for net, x0, x1 in row["rails"]:
+                box("Metal1", x0, channel["rail_y"] - 0.15, x1, channel["rail_y"] + 0.15)
+                if net in trunks:
+                    if not x0 <= trunks[net] <= x1:
+                        raise RuntimeError(f"the {net} trunk misses its rail in row {number}")
+                    track_y[((number, "rail"), net)] = channel["rail_y"]
+                    square("Via1", trunks[net], channel["rail_y"], 0.095)
+                    box("Metal2", trunks[net] - 0.36, channel["rail_y"] - 0.1, trunks[net] + 0.36, channel["rail_y"] + 0.1)
+
+for low, high, number in columns:
+    length = next(shape.width() for shape in shapes_of(low["item"]["cell"], "GatPoly"))
+    box("GatPoly", low["x"] - length / 2, rows[number]["y"] + low["item"]["height"], low["x"] + length / 2, rows[number + 1]["y"])
+
+# Wells and implants of the PMOS rows
+for row in rows:
+    groups = []
+    for item in row["items"]:
+        if item["kind"] in ("pmos", "ntap"):
+            if not groups or groups[-1][0] != item["net"]:
+                groups.append((item["net"], []))
+            groups[-1][1].append(item)
+    for net, items in groups:
+        box("NWell", items[0]["x"] - 0.31, row["y"] - 0.31, items[-1]["x"] + items[-1]["width"] + 0.31, row["y"] + row["height"] + 0.31)
+        run = []
+        for item in items + [None]:
+            if item is not None and item["kind"] == "pmos":
+                run.append(item)
+            elif run:
+                box("pSD", run[0]["x"] - 0.18, row["y"] - 0.3, run[-1]["x"] + run[-1]["width"] + 0.18, row["y"] + row["height"] + 0.3)
+                run = []
+
+# Trunks and their vias
+ends = {net: [y for (key, name), y in track_y.items() if name == net] for net in trunks}
+for net, x in trunks.items():
+    for y in ends[net]:
+        square("Via2", x, y, 0.095)
+ends["pad"].append(PAD_VIA_AT[1])
+ends["n3"].append(CAP_AT[1] - 0.3)
+for net, x in trunks.items():
+    middle, half = (min(ends[net]) + max(ends[net])) / 2, max((max(ends[net]) - min(ends[net])) / 2 + 0.15, 0.36)
+    box("Metal3", x - 0.1, middle - half, x + 0.1, middle + half)
+
+
+def stack(x, y, layers):
+    for index, via in enumerate(layers):
+        square(via, x, y, 0.095)
+        if index + 1 < len(layers):
+            square(f"Metal{index + 4}", x, y, 0.19)
+
+
+# Dummy capacitor: n3 on the bottom plate (Metal5), VSS on the top plate, which a TopMetal1 sheet widens
+cap = layout.create_cell("cmim", "SG13_dev", {"w": devices["XCdum"]["w"], "l": devices["XCdum"]["l"]})
+place(cap, *CAP_AT)
+plate = shapes_of(cap, "Metal5")[0].moved(pya.DVector(*CAP_AT))
+stack(trunks["n3"], CAP_AT[1] - 0.3, ["Via3", "Via4"])
+sheet = plate.enlarged(1.7, 1.7)
+box("TopMetal1", sheet.left, sheet.bottom, sheet.right, sheet.top)
+
+# The pad and its stack to Metal3
+box("TopMetal2", 0, 0, SIZE, SIZE)
+px, py = PAD_VIA_AT
+stack(px, py, ["Via3", "Via4"])
+square("Metal5", px, py, 0.5)
+square("TopVia1", px, py, 0.21)
+square("TopMetal1", px, py, 0.95)
+square("TopVia2", px, py, 0.45)
+
+# Metal5 shield with holes round the pad's stack and the bottom plate
+shield = pya.Region(pya.Box(0, 0, int(SIZE * 1000), int(SIZE * 1000)))
+shield -= pya.Region(pya.Box(int((px - 1.1) * 1000), int((py - 1.1) * 1000), int((px + 1.1) * 1000), int((py + 1.1) * 1000)))
+shield -= pya.Region(plate.enlarged(0.6, 0.6).to_itype(layout.dbu))
+top.shapes(layer["Metal5"]).insert(shield)
+
+# Tie the shield and the sheet to vss
+for x, y in [(trunks["vss"], min(ends["vss"])), (trunks["vss"], max(ends["vss"]))]:
+    stack(x, y, ["Via3", "Via4"])
+for corner in [(sheet.left + 0.7, sheet.bottom + 0.7), (sheet.right - 0.7, sheet.top - 0.7),
+               (sheet.left + 0.7, sheet.top - 0.7), (sheet.right - 0.7, sheet.bottom + 0.7)]:
+    square("TopVia1", *corner, 0.21)
+
+# Labels in the top cell
+for net in LABELS:
+    if net == "pad":
+        top.shapes(layer["TopMetal2.text"]).insert(pya.DText(net, pya.DTrans(SIZE / 2, SIZE / 2)))
+    elif net in trunks:
+        top.shapes(layer["Metal3.text"]).insert(pya.DText(net, pya.DTrans(trunks[net], min(ends[net]))))
+    else:
+        key, y = next((key, y) for (key, name), y in track_y.items() if name == net)
+        x = next(pin["x"] for pin in channels[key]["pins"] if pin["net"] == net)
+        top.shapes(layer["Metal2.text"]).insert(pya.DText(net, pya.DTrans(x, y)))
+
+layout.write(OUTPUT)
+print(f"data_rx: {len(devices)} devices in {len(rows)} rows, {len(trunks)} trunks, written to {OUTPUT}")
