@@ -14,12 +14,14 @@ OUTPUT = globals().get("out", "build/gds/data_rx.gds")
 TOP = "data_rx"
 SIZE = 20.0
 
-# Rows from the bottom: (gate side, entries). "M^" sends one device's gate the other way,
-# "dummy:M" copies M's size with every terminal on the row's rail, "ptap" and "ntap:NET" tie the wells.
+# Rows from the bottom: (gate side, entries). "M^" sends one device's gate the other way, "M~" swaps its
+# source and drain,
+# "dummy:M" copies one finger of M with every terminal on the row's rail, "ptap" and "ntap:NET" tie the
+# wells, "M=N" stands M over N so that facing gates share their poly, "space:X" leaves X um, "at:X" goes to x = X.
 ROWS = [
     ("down", ["ptap", "dummy:XMin1a", "XMin1a", "XMin2a^", "XMin2b^", "XMin1b", "dummy:XMin1a", "XMtail"]),
     ("up", ["ptap", "XMsn1", "XMpcn", "XMln1", "XMln2", "XMbp1", "XMbn1", "XMq1", "XMq2", "XMqb1", "XMqb2", "XMsn3", "ptap"]),
-    ("down", ["ntap:vdd", "XMpcp=XMpcn", "XMlp1=XMln1", "XMlp2=XMln2", "XMbp2=XMbp1", "XMbn2=XMbn1", "XMq3=XMq1",
+    ("down", ["XMpcp=XMpcn", "XMlp1=XMln1", "XMlp2=XMln2", "XMbp2=XMbp1", "XMbn2=XMbn1", "XMq3=XMq1",
               "XMq4=XMq2", "XMqb3=XMqb1", "XMqb4=XMqb2", "XMrp1", "XMrp2", "ntap:vdd"]),
     ("up", ["ntap:vhalf", "XMsp1", "XMsp3", "ntap:vhalf"]),
 ]
@@ -27,14 +29,17 @@ ROWS = [
 # Metal3 trunk places for the nets that meet the pad and the dummy
 TRUNK_X = {"pad": 1.6, "n3": 16.2}
 CAP_AT = (14.8, 13.6)        # lower left corner of the MIM
-PAD_VIA_AT = (1.6, 17.6)     # the pad's stack down to Metal3
+PAD_VIA_Y = 17.6             # the pad's stack down to its trunk
 
 # Wiring pitch and clearances
 PITCH = 0.42
 EDGE = 0.36                  # active edge to the first track; keeps a gate contact 0.14 from the active
-GAP = 0.4                    # between devices in a row
+EDGE_STRIP = 0.22            # the same where only sources and drains leave
+GAP = 0.25                   # between devices in a row
+TAP_GAP = 0.45               # beside an n-well tap, whose buried layer must clear the PMOS implant
+JOG = 0.35                   # a split switch's second strip leaves this far to its right
 FINGER = 1.0                 # widest finger
-WELL_GAP = 2.4               # between n-wells on different nets
+WELL_GAP = 2.15              # between n-wells on different nets
 BURIED_SPACE = 1.3           # the n-well taps' buried layer keeps 1 um from NMOS diffusion
 LEFT = 0.5
 BOTTOM = 0.4
@@ -81,6 +86,7 @@ layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
 
 def box(name, x0, y0, x1, y1):
+    x0, y0, x1, y1 = (round(value / 0.005) * 0.005 for value in (x0, y0, x1, y1))
     top.shapes(layer[name]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
 
@@ -118,13 +124,48 @@ def mos_cell(device, dummy=False):
     return kind, kit_cell(kind, {"w": width, "l": device["l"], "ng": "1" if dummy else str(fingers)})
 
 
-# Place the rows in x, collecting pins as (net, x, side, is_gate)
+# A switch between pad and n3 keeps one contact on each strip, at opposite ends, so that its two
+# strips never face each other: their Metal1 would otherwise couple the pad to n3 by about 0.1 fF.
+contact_heights = {}
+
+
+def split_cell(cell, ends):
+    result = layout.create_cell(cell.name + "_split_" + "".join(ends))
+    contact_heights[result.cell_index()] = []
+    skipped = {layout.layer(8, 0), layout.layer(8, 2), layer["Cont"]}
+    for index in layout.layer_indexes():
+        if index not in skipped:
+            iterator = cell.begin_shapes_rec(index)
+            while not iterator.at_end():
+                result.shapes(index).insert(iterator.shape(), iterator.trans())
+                iterator.next()
+    contacts = shapes_of(cell, "Cont")
+    for (x, end) in zip(strip_places(cell), ends):
+        column = [shape for shape in contacts if abs(shape.center().x - x) < 0.01]
+        contact = max(column, key=lambda shape: shape.center().y if end == "up" else -shape.center().y)
+        result.shapes(layer["Cont"]).insert(contact)
+        contact_heights[result.cell_index()].append(contact.center().y)
+        result.shapes(layer["Metal1"]).insert(pya.DBox(x - 0.08, contact.center().y - 0.13, x + 0.08, contact.center().y + 0.13))
+    return result
+
+
+def strip_places(cell):
+    return sorted({round(shape.center().x, 3) for shape in shapes_of(cell, "Metal1")})
+
+
+# Place the rows in x
 rows = []
 for gate_side, entries in ROWS:
     x, items, previous_well = LEFT, [], None
     for entry in entries:
-        flipped = entry.endswith("^")
-        name, _, below = entry.rstrip("^").partition("=")
+        flipped, swapped, split = "^" in entry, "~" in entry, "!" in entry
+        name, _, below = entry.rstrip("^~!").partition("=")
+        if name.startswith(("space:", "at:")):
+            value = float(name.split(":")[1])
+            if name.startswith("at:") and value < x:
+                raise RuntimeError(f"row {len(rows)} is already at {x:.2f} um, past {value} um")
+            x = x + value if name.startswith("space:") else value
+            continue
         if name.startswith(("ptap", "ntap")):
             kind, net = (name.split(":") + ["vss"])[:2]
             cell = kit_cell("ntap1", {"w": "1u", "l": "0.78u"}) if kind == "ntap" else kit_cell("ptap1", {"w": "0.78u", "l": "0.78u"})
@@ -133,13 +174,20 @@ for gate_side, entries in ROWS:
             copied = name.startswith("dummy:")
             device = devices[name.split(":")[-1]]
             kind, cell = mos_cell(device, copied)
+            strips = strip_places(cell)
+            if split:
+                gates_go = gate_side if not flipped else ("up" if gate_side == "down" else "down")
+                strips_go = "up" if gates_go == "down" else "down"
+                cell = split_cell(cell, [strips_go, gates_go])
             rail = "vdd" if kind == "pmos" else "vss"
             drain, gate, source, bulk = [rail] * 4 if copied else device["nets"]
             net = bulk if kind == "pmos" else None
-            terminals = (drain, gate, source)
+            terminals = (source, gate, drain) if swapped else (drain, gate, source)
         if kind in ("pmos", "ntap") and previous_well not in (None, net):
             x += WELL_GAP
         previous_well = net if kind in ("pmos", "ntap") else previous_well
+        if items and "ntap" in (kind, items[-1]["kind"]):
+            x += TAP_GAP - GAP
         active = shapes_of(cell, "Activ")
         x0 = min(shape.left for shape in active)
         if below:
@@ -147,12 +195,22 @@ for gate_side, entries in ROWS:
             if column < x:
                 raise RuntimeError(f"{name} cannot stand over {below}")
             x = column
-        items.append({"name": name, "x0": x0, "kind": kind, "cell": cell, "x": x - x0, "net": net, "terminals": terminals, "flipped": flipped,
+        items.append({"name": name, "x0": x0, "kind": kind, "dummy": name.startswith("dummy:"), "split": split, "strips": strips if terminals else [], "cell": cell, "x": x - x0, "net": net, "terminals": terminals, "flipped": flipped,
                       "width": max(shape.right for shape in active) - x0, "height": max(shape.top for shape in active)})
-        x += items[-1]["width"] + GAP
+        x += items[-1]["width"] + GAP + (JOG if split else 0)
     if x - GAP > SIZE - LEFT:
         raise RuntimeError(f"row {len(rows)} is {x - GAP:.2f} um long")
     rows.append({"gates": gate_side, "items": items, "well": any(item["kind"] == "pmos" for item in items), "height": max(item["height"] for item in items)})
+
+# Wells: runs of PMOS and n-well taps on one net
+for row in rows:
+    row["wells"] = []
+    for item in row["items"]:
+        if item["kind"] in ("pmos", "ntap"):
+            if not row["wells"] or row["wells"][-1][0] != item["net"]:
+                row["wells"].append((item["net"], []))
+            row["wells"][-1][1].append(item)
+    row["well_spans"] = [(net, items[0]["x"] - 0.31, items[-1]["x"] + items[-1]["width"] + 0.31) for net, items in row["wells"]]
 
 # Rails: Metal1 on the far side of each row's source-drain channel, one piece per well
 for row in rows:
@@ -183,12 +241,16 @@ for number, row in enumerate(rows):
             pins.append((item["net"], item["x"] + item["width"] / 2, strip_side, "tap"))
         else:
             drain, gate, source = item["terminals"]
-            strips = sorted({round(shape.center().x, 3) for shape in shapes_of(item["cell"], "Metal1")})
             gates = sorted({round(shape.center().x, 3) for shape in shapes_of(item["cell"], "GatPoly")})
-            pins += [(source if index % 2 == 0 else drain, item["x"] + x, strip_side, "strip") for index, x in enumerate(strips)]
+            pins += [(source if index % 2 == 0 else drain, item["x"] + x, strip_side, "strip") for index, x in enumerate(item["strips"])]
             pins += [(gate, item["x"] + x, gate_side, "gate") for x in gates]
+            if item["split"]:
+                net, x, _, _ = pins[1]
+                pins[1] = (net, x + JOG, gate_side, "jog")
         for net, x, side, what in pins:
-            to_rail = what != "gate" and side == row["strip_side"] and net == rail_of(row, x)
+            if item.get("dummy"):
+                side = row["strip_side"]
+            to_rail = what != "jog" and side == row["strip_side"] and net == rail_of(row, x)
             channels[(number, side)]["pins"].append({"net": net, "x": x, "what": what, "item": item, "rail": to_rail})
 
 # Gates of a column: a PMOS gate facing an NMOS gate of the same net joins it in poly and needs no track
@@ -223,9 +285,9 @@ def cost(net, x):
     return total
 
 
-trunks = dict(TRUNK_X)
 slots = [round(LEFT + 0.2 + PITCH * index, 3) for index in range(int((SIZE - 2 * LEFT) / PITCH))]
-taken = {min(slots, key=lambda slot: abs(slot - x)) for x in trunks.values()}
+trunks = {net: min(slots, key=lambda slot: abs(slot - x)) for net, x in TRUNK_X.items()}
+taken = set(trunks.values())
 for net in sorted(spans_of, key=lambda net: -len(spans_of[net])):
     if net in trunks or (len(spans_of[net]) < 2 and net not in LABELS):
         continue
@@ -236,7 +298,11 @@ for net in sorted(spans_of, key=lambda net: -len(spans_of[net])):
     trunks[net] = slot
 
 
-# Tracks: left edge packing of each net's span, nearest the row first
+# Tracks: left edge packing of each net's span, nearest the row first. The pad and n3 take the
+# outer tracks, away from the gate ends of the other input.
+OUTER = ("pad", "n3")
+
+
 def pack(spans):
     tracks = []
     for net, (x0, x1) in sorted(spans.items(), key=lambda item: item[1][0]):
@@ -260,33 +326,62 @@ for channel in channels.values():
             x0, x1 = min(x0, trunks[net]), max(x1, trunks[net])
         middle = (x0 + x1) / 2
         spans[net] = (min(x0, middle - 0.21), max(x1, middle + 0.21))
-    channel["tracks"] = pack(spans)
+    tracks = pack({net: span for net, span in spans.items() if net not in OUTER})
+    for net in OUTER:
+        if net in spans:
+            x0, x1 = spans[net]
+            if tracks and all(b1 + 0.6 < x0 or x1 + 0.6 < b0 for _, (b0, b1) in tracks[-1]):
+                tracks[-1] = sorted(tracks[-1] + [(net, spans[net])], key=lambda item: item[1][0])
+            else:
+                tracks.append([(net, spans[net])])
+    channel["tracks"] = tracks
 
-# Rows and channels in y: a channel's tracks, then its rail, counted outward from the row
-SEPARATION = 0.5
+# Rows and channels in y: a channel's tracks, then its rail, counted outward from the row.
+# Facing rails whose nets agree wherever they overlap are drawn once.
+SEPARATION = 0.5             # between the outermost shapes of facing channels
 
 
-def depth(channel):
-    count = len(channel["tracks"])
-    tracks = EDGE + PITCH * (count - 1) if count else 0
-    return (tracks + 0.5 if channel["rail"] else tracks) + SEPARATION / 2 if count or channel["rail"] else 0
+def offsets(channel):
+    start = EDGE if any(pin["what"] == "gate" for pin in channel["pins"]) else EDGE_STRIP
+    tracks = [start + PITCH * index for index in range(len(channel["tracks"]))]
+    rail = (tracks[-1] if tracks else 0) + 0.5 if channel["rail"] else None
+    return tracks, rail
+
+
+def reach(channel):
+    tracks, rail = offsets(channel)
+    return rail if rail is not None else tracks[-1] if tracks else 0.11
+
+
+def agree(lower, upper):
+    return all(net == other for net, x0, x1 in lower for other, y0, y1 in upper if x0 - 0.6 < y1 and y0 - 0.6 < x1)
 
 
 y = BOTTOM
 for number, row in enumerate(rows):
     below, above = channels[(number, "down")], channels[(number, "up")]
-    row["y"] = y + max(depth(below), EDGE)
-    if number and rows[number - 1]["well"] != row["well"]:
-        row["y"] = max(row["y"], rows[number - 1]["y"] + rows[number - 1]["height"] + BURIED_SPACE)
-    y = row["y"] + row["height"] + max(depth(above), EDGE)
+    if number == 0:
+        row["y"] = y + reach(below)
+    else:
+        previous = rows[number - 1]
+        lower = channels[(number - 1, "up")]
+        shared = lower["rail"] and below["rail"] and agree(previous["rails"], row["rails"])
+        row["y"] = y + reach(lower) + (reach(below) if shared else SEPARATION + reach(below))
+        if previous["well"] != row["well"]:
+            row["y"] = max(row["y"], y + BURIED_SPACE)
+        if any(net != other and x0 < y1 and y0 < x1 for net, x0, x1 in previous["well_spans"] for other, y0, y1 in row["well_spans"]):
+            row["y"] = max(row["y"], y + WELL_GAP + 0.62)
     for side, channel in (("down", below), ("up", above)):
         sign, edge = (-1, row["y"]) if side == "down" else (1, row["y"] + row["height"])
-        channel["y"] = [edge + sign * (EDGE + PITCH * index) for index in range(len(channel["tracks"]))]
-        channel["rail_y"] = (channel["y"][-1] if channel["y"] else edge) + sign * 0.5
+        tracks, rail = offsets(channel)
+        channel["y"] = [edge + sign * offset for offset in tracks]
+        channel["rail_y"] = edge + sign * rail if rail is not None else None
+    y = row["y"] + row["height"]
+y += reach(channels[(len(rows) - 1, "up")])
 for number, row in enumerate(rows):
     counts = [len(channels[(number, side)]["tracks"]) for side in ("down", "up")]
     print(f"row {number}: {len(row['items'])} cells at y = {row['y']:.2f} um, {counts[0]} tracks below and {counts[1]} above")
-if y > SIZE:
+if y > SIZE - BOTTOM:
     raise RuntimeError(f"the rows reach {y:.2f} um")
 
 track_y = {}
@@ -305,6 +400,12 @@ for number, row in enumerate(rows):
         for pin in channel["pins"]:
             x, item = pin["x"], pin["item"]
             edge = row["y"] if side == "down" else row["y"] + item["height"]
+            if pin["rail"] and pin["what"] == "gate":
+                length = next(shape.width() for shape in shapes_of(item["cell"], "GatPoly"))
+                box("GatPoly", x - length / 2, row["y"] if side == "down" else row["y"] + item["height"], x + length / 2, channel["rail_y"])
+                square("GatPoly", x, channel["rail_y"], 0.15)
+                square("Cont", x, channel["rail_y"], 0.08)
+                continue
             if pin["rail"]:
                 box("Metal1", x - 0.15 if pin["what"] == "tap" else x - 0.08, row["y"] + item["height"] / 2,
                     x + 0.15 if pin["what"] == "tap" else x + 0.08, channel["rail_y"])
@@ -317,8 +418,17 @@ for number, row in enumerate(rows):
                 square("GatPoly", x, ty, 0.15)
                 square("Cont", x, ty, 0.08)
                 box("Metal1", x - 0.15, ty - 0.155, x + 0.15, ty + 0.155)
+            elif pin["what"] == "jog":
+                cy = row["y"] + contact_heights[item["cell"].cell_index()][1]
+                box("Metal1", x - JOG - 0.08, cy - 0.13, x + 0.08, cy + 0.13)
+                box("Metal1", x - 0.08, cy, x + 0.08, ty)
+                box("Metal1", x - 0.105, ty - 0.145, x + 0.105, ty + 0.145)
             else:
-                box("Metal1", x - 0.08, row["y"] + item["height"] / 2 if pin["what"] == "tap" else edge, x + 0.08, ty)
+                if pin["what"] == "tap":
+                    edge = row["y"] + item["height"] / 2
+                elif item["split"]:
+                    edge = row["y"] + contact_heights[item["cell"].cell_index()][0]
+                box("Metal1", x - 0.08, edge, x + 0.08, ty)
                 box("Metal1", x - 0.105, ty - 0.145, x + 0.105, ty + 0.145)
             square("Via1", x, ty, 0.095)
         if channel["rail"]:
@@ -335,15 +445,10 @@ for low, high, number in columns:
     length = next(shape.width() for shape in shapes_of(low["item"]["cell"], "GatPoly"))
     box("GatPoly", low["x"] - length / 2, rows[number]["y"] + low["item"]["height"], low["x"] + length / 2, rows[number + 1]["y"])
 
-# Wells and implants of the PMOS rows
+# Wells and implants of the PMOS rows. Wells of one net in adjacent rows are joined by a strap 1 um
+# wide, because the DRC deck adds a buried layer under any well 3 um wide, which the taps' own would notch.
 for row in rows:
-    groups = []
-    for item in row["items"]:
-        if item["kind"] in ("pmos", "ntap"):
-            if not groups or groups[-1][0] != item["net"]:
-                groups.append((item["net"], []))
-            groups[-1][1].append(item)
-    for net, items in groups:
+    for net, items in row["wells"]:
         box("NWell", items[0]["x"] - 0.31, row["y"] - 0.31, items[-1]["x"] + items[-1]["width"] + 0.31, row["y"] + row["height"] + 0.31)
         run = []
         for item in items + [None]:
@@ -352,13 +457,19 @@ for row in rows:
             elif run:
                 box("pSD", run[0]["x"] - 0.18, row["y"] - 0.3, run[-1]["x"] + run[-1]["width"] + 0.18, row["y"] + row["height"] + 0.3)
                 run = []
+for lower, upper in zip(rows, rows[1:]):
+    for net, x0, x1 in lower["well_spans"]:
+        for other, y0, y1 in upper["well_spans"]:
+            if net == other and x0 < y1 and y0 < x1:
+                middle = (max(x0, y0) + min(x1, y1)) / 2
+                box("NWell", middle - 0.5, lower["y"] + lower["height"], middle + 0.5, upper["y"])
 
 # Trunks and their vias
 ends = {net: [y for (key, name), y in track_y.items() if name == net] for net in trunks}
 for net, x in trunks.items():
     for y in ends[net]:
         square("Via2", x, y, 0.095)
-ends["pad"].append(PAD_VIA_AT[1])
+ends["pad"].append(PAD_VIA_Y)
 ends["n3"].append(CAP_AT[1] - 0.3)
 for net, x in trunks.items():
     middle, half = (min(ends[net]) + max(ends[net])) / 2, max((max(ends[net]) - min(ends[net])) / 2 + 0.15, 0.36)
@@ -382,7 +493,7 @@ box("TopMetal1", sheet.left, sheet.bottom, sheet.right, sheet.top)
 
 # The pad and its stack to Metal3
 box("TopMetal2", 0, 0, SIZE, SIZE)
-px, py = PAD_VIA_AT
+px, py = trunks["pad"], PAD_VIA_Y
 stack(px, py, ["Via3", "Via4"])
 square("Metal5", px, py, 0.5)
 square("TopVia1", px, py, 0.21)
@@ -390,8 +501,8 @@ square("TopMetal1", px, py, 0.95)
 square("TopVia2", px, py, 0.45)
 
 # Metal5 shield with holes round the pad's stack and the bottom plate
-shield = pya.Region(pya.Box(0, 0, int(SIZE * 1000), int(SIZE * 1000)))
-shield -= pya.Region(pya.Box(int((px - 1.1) * 1000), int((py - 1.1) * 1000), int((px + 1.1) * 1000), int((py + 1.1) * 1000)))
+shield = pya.Region(pya.DBox(0, 0, SIZE, SIZE).to_itype(layout.dbu))
+shield -= pya.Region(pya.DBox(px - 1.1, py - 1.1, px + 1.1, py + 1.1).to_itype(layout.dbu))
 shield -= pya.Region(plate.enlarged(0.6, 0.6).to_itype(layout.dbu))
 top.shapes(layer["Metal5"]).insert(shield)
 
