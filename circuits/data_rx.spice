@@ -1,62 +1,86 @@
 * data_rx
 .subckt data_rx pad vhalf pc sae q vdd vss
 
-* precharge phase inverse
-XMpcn pc_b pc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 4 fF of switch gate
-XMpcp pc_b pc vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ 4 fF of switch gate
+* phase inverses
+XMpcn pc_b pc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpcp pc_b pc vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMsbn sae_b sae vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsbp sae_b sae vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * precharge switches
 * The PMOS wells sit at vhalf to drop their body effect, because the switches see only VDD/2 of gate drive.
-XMsn1 pad pc vhalf vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ settles pad within 1 mV
-XMsp1 pad pc_b vhalf vhalf sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ settles pad within 1 mV
-XMsn3 n3 pc vhalf vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ matches the pad switch
-XMsp3 n3 pc_b vhalf vhalf sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ matches the pad switch
+XMsn1 pad pc vhalf vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsp1 pad pc_b vhalf vhalf sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsn3 n3 pc vhalf vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsp3 n3 pc_b vhalf vhalf sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* reference dummy
-* N3 already carries its own gate, switch and wire, so the dummy stands for Cc (7 fF) and the pad's
-* own 5.5 fF to its shield, 12.5 fF in all.
-XCdum vss n3 cap_cmim w=2.83u l=2.83u  $ 8.01 um2 x 1.5 fF/um2 + 11.32 um x 0.04 fF/um = 12.47 fF
+* reference dummy, VSS on the top plate so that it shields n3 from the pad
+XCdum vss n3 cap_cmim w=2.83u l=2.83u  $ 12.5 fF, Cc plus the pad's 5.5 fF to its shield, matches C_N2 at tt
 
-* estimated wire loads
-Cwpad pad vss 0.5f
-Cwn3 n3 vss 0.5f
-Cwsap sa_p vss 1f
-Cwsan sa_n vss 1f
+* N2-N3 equaliser, clears the previous bit's difference whatever the switches leave
+XMen pad pc n3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMep pad pc_b n3 vhalf sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * sense flip-flop tail
-XMtail tail sae vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ scaled with the input pair
+XMtail tail sae vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* input pair, two halves a side for ABBA
-XMin1a di_p pad tail vss sg13_lv_nmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 1.6 um2 a side; wide, because at ss_cold the reference side conducts near threshold at VDD/2
-XMin1b di_p pad tail vss sg13_lv_nmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 1.6 um2 a side; wide, because at ss_cold the reference side conducts near threshold at VDD/2
-XMin2a di_n n3 tail vss sg13_lv_nmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 1.6 um2 a side; wide, because at ss_cold the reference side conducts near threshold at VDD/2
-XMin2b di_n n3 tail vss sg13_lv_nmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 1.6 um2 a side; wide, because at ss_cold the reference side conducts near threshold at VDD/2
+* NMOS input pair, two halves a side for ABBA
+* Its gates sit at VDD/2, near threshold at ss_cold, so on its own it decides a zero slowly.
+XMin1a di_p pad tail vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 0.8 um2 a side
+XMin1b di_p pad tail vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMin2a di_n n3 tail vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMin2b di_n n3 tail vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* PMOS input pair, charges the assist gates
+* A zero lowers pad and gives its PMOS VDD/2 plus the step of gate drive, so x_p rises first.
+* The pair conducts from the precharge release into the held x nodes, so x_p and x_n start
+* to rise as soon as sae_b lets them go.
+XMptail ptail pc vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMip1a x_p pad ptail vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ 0.6 um2 a side, narrow to spare C_N2
+XMip1b x_p pad ptail vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMip2a x_n n3 ptail vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMip2b x_n n3 ptail vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMxr1 x_p sae_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ small, x_p and x_n carry little
+XMxr2 x_n sae_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* assists, cross-connected beside the latch
+* x_p pulls sa_n and x_n pulls sa_p, each through a device gated by the other sense node, so that
+* once the latch has decided an assist that stays on draws no current.
+XMag1 sa_n sa_p y_n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMas1 y_n x_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMag2 sa_p sa_n y_p vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMas2 y_p x_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * cross-coupled latch
-XMln1 sa_p sa_n di_p vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ regeneration, small output load
-XMln2 sa_n sa_p di_n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ regeneration, small output load
-XMlp1 sa_p sa_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ restores the losing side
-XMlp2 sa_n sa_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ restores the losing side
+XMln1 sa_p sa_n di_p vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMln2 sa_n sa_p di_n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMlp1 sa_p sa_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMlp2 sa_n sa_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * reset while sae is low
-* The branch nodes di_p and di_n get no reset switch. They charge through the latch NMOS to about VDD - Vt, which halves their kickback onto pad and n3.
-XMrp1 sa_p sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ resets within 300 ps
-XMrp2 sa_n sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ resets within 300 ps
+XMrp1 sa_p sae vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrp2 sa_n sae vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* branch equalisers while sae is low
+* The branches start each reset from different levels, and left alone they would recharge by
+* different steps and kick pad and n3 apart during the precharge.
+XMed di_p sae_b di_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMex x_p sae_b x_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * output buffers
-* Inverters isolate sa_p and sa_n from the latch. Driven directly, the latch loads them according to the held bit and gives about 0.5 mV of hysteresis.
-XMbp1 set sa_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ light load on sa_p
+* Inverters isolate sa_p and sa_n from the latch, which would otherwise load them by the held bit.
+XMbp1 set sa_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMbp2 set sa_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ high trip, sees sa_p fall early
-XMbn1 reset sa_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ light load on sa_n
+XMbn1 reset sa_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMbn2 reset sa_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ high trip, sees sa_n fall early
 
 * set-reset latch, q = nor(reset, qb)
-XMq1 q reset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ clears q
-XMq2 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds q low
-XMq3 x1 reset vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ series pair, 1u each
-XMq4 q qb x1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ series pair, 1u each
-XMqb1 qb set vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ clears qb
-XMqb2 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds qb low
-XMqb3 x2 set vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ series pair, 1u each
-XMqb4 qb q x2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ series pair, 1u each
+XMq1 q reset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMq2 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMq3 x1 reset vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMq4 q qb x1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMqb1 qb set vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMqb2 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMqb3 x2 set vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMqb4 qb q x2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends data_rx
