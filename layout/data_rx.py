@@ -19,17 +19,20 @@ SIZE = 20.0
 # "dummy:M" copies one finger of M with every terminal on the row's rail, "ptap" and "ntap:NET" tie the
 # wells, "M=N" stands M over N so that facing gates share their poly, "space:X" leaves X um, "at:X" goes to x = X.
 ROWS = [
-    ("down", ["ptap", "dummy:XMin1a", "XMin1a", "XMin2a^", "XMin2b^", "XMin1b", "dummy:XMin1a", "XMtail"]),
-    ("up", ["ptap", "XMsn1", "XMpcn", "XMln1", "XMln2", "XMbp1", "XMbn1", "XMq1", "XMq2", "XMqb1", "XMqb2", "XMsn3", "ptap"]),
-    ("down", ["XMpcp=XMpcn", "XMlp1=XMln1", "XMlp2=XMln2", "XMbp2=XMbp1", "XMbn2=XMbn1", "XMq3=XMq1",
-              "XMq4=XMq2", "XMqb3=XMqb1", "XMqb4=XMqb2", "XMrp1", "XMrp2", "ntap:vdd"]),
-    ("up", ["ntap:vhalf", "XMsp1", "XMsp3", "ntap:vhalf"]),
+    ("down", ["ptap", "XMtail", "dummy:XMin1a", "XMin1a", "XMin2a^", "XMin2b^", "XMin1b", "dummy:XMin1a", "XMed", "XMag1",
+              "XMas1", "XMag2", "XMas2", "XMex"]),
+    ("up", ["ptap", "XMsn1", "XMen~!", "XMsn3^", "XMxr1", "XMxr2", "at:8.7", "XMpcn", "XMsbn", "XMln1", "XMln2", "XMbp1", "XMbn1",
+            "XMq1", "XMq2", "XMqb1", "XMqb2"]),
+    ("down", ["ntap:vhalf", "XMsp1", "XMep~!", "XMsp3^", "XMpcp=XMpcn", "XMsbp=XMsbn", "XMlp1=XMln1", "XMlp2=XMln2",
+              "XMbp2=XMbp1", "XMbn2=XMbn1", "XMq3=XMq1", "XMq4=XMq2", "XMqb3=XMqb1", "XMqb4=XMqb2"]),
+    ("up", ["ntap:vdd", "XMptail", "dummy:XMip1a", "XMip1a=XMin1a", "XMip2a^", "XMip2b^", "XMip1b", "dummy:XMip1a",
+            "XMrp1", "XMrp2"]),
 ]
 
 # Metal3 trunk places for the nets that meet the pad and the dummy
-TRUNK_X = {"pad": 1.6, "n3": 16.2}
-CAP_AT = (14.8, 13.6)        # lower left corner of the MIM
-PAD_VIA_Y = 17.6             # the pad's stack down to its trunk
+TRUNK_X = {"pad": 1.54, "n3": 8.68}
+CAP_AT = (7.27, 14.6)         # lower left corner of the MIM
+PAD_VIA_Y = 18.6             # the pad's stack down to its trunk
 
 # Wiring pitch and clearances
 PITCH = 0.42
@@ -490,6 +493,14 @@ plate = shapes_of(cap, "Metal5")[0].moved(pya.DVector(*CAP_AT))
 stack(trunks["n3"], CAP_AT[1] - 0.3, ["Via3", "Via4"])
 sheet = plate.enlarged(1.7, 1.7)
 box("TopMetal1", sheet.left, sheet.bottom, sheet.right, sheet.top)
+
+# A Metal4 VSS sheet under the bottom plate keeps the wiring below off n3
+floor = pya.Region(plate.enlarged(1.0, 1.0).to_itype(layout.dbu))
+floor -= pya.Region(pya.DBox(trunks["n3"] - 0.4, CAP_AT[1] - 0.7, trunks["n3"] + 0.4, CAP_AT[1] + 0.1).to_itype(layout.dbu))
+top.shapes(layer["Metal4"]).insert(floor)
+for x in (plate.left - 0.8, plate.right + 0.8):
+    for y in (plate.bottom - 0.8, plate.top + 0.8):
+        square("Via4", x, y, 0.095)
 
 # The pad and its stack to Metal3
 box("TopMetal2", 0, 0, SIZE, SIZE)
