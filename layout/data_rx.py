@@ -19,25 +19,33 @@ SIZE = 20.0
 # "dummy:M" copies one finger of M with every terminal on the row's rail, "ptap" and "ntap:NET" tie the
 # wells, "M=N" stands M over N so that facing gates share their poly, "space:X" leaves X um, "at:X" goes to x = X.
 ROWS = [
-    ("down", ["ptap", "XMtail", "dummy:XMin1a", "XMin1a", "XMin2a^", "XMin2b^", "XMin1b", "dummy:XMin1a", "XMed", "XMag1",
-              "XMas1", "XMag2", "XMas2", "XMex"]),
-    ("up", ["ptap", "XMsn1", "XMen~!", "XMsn3^", "XMxr1", "XMxr2", "at:8.7", "XMpcn", "XMsbn", "XMln1", "XMln2", "XMbp1", "XMbn1",
+    ("down", ["ptap", "space:0.45", "dummy:XMin1a", "XMin1a", "XMin2a^", "XMin2b^", "XMin1b", "dummy:XMin1a", "XMtail", "XMed", "XMag1",
+              "XMas1", "XMag2", "XMas2"]),
+    ("up", ["ptap", "XMsn1", "XMxr1", "XMxr2", "XMen~!", "XMsn3^", "at:8.7", "XMpcn", "XMsbn", "XMln1", "XMln2", "XMbp1", "XMbn1",
             "XMq1", "XMq2", "XMqb1", "XMqb2"]),
     ("down", ["ntap:vhalf", "XMsp1", "XMep~!", "XMsp3^", "XMpcp=XMpcn", "XMsbp=XMsbn", "XMlp1=XMln1", "XMlp2=XMln2",
               "XMbp2=XMbp1", "XMbn2=XMbn1", "XMq3=XMq1", "XMq4=XMq2", "XMqb3=XMqb1", "XMqb4=XMqb2"]),
-    ("up", ["ntap:vdd", "XMptail", "dummy:XMip1a", "XMip1a=XMin1a", "XMip2a^", "XMip2b^", "XMip1b", "dummy:XMip1a",
-            "XMrp1", "XMrp2"]),
+    ("up", ["ntap:vdd", "dummy:XMip1a", "XMip1a=XMin1a", "XMip2a^", "XMip2b^", "XMip1b", "dummy:XMip1a", "XMptail",
+            "XMrp1", "XMrp2", "ntap:vdd", "space:1.3", "XMex"]),
 ]
 
-# Metal3 trunk places for the nets that meet the pad and the dummy
-TRUNK_X = {"pad": 1.54, "n3": 8.68}
+# Metal3 trunk places for the nets that meet the pad and the dummy, with quiet trunks beside them
+# and no trunk left of the pad's
+TRUNK_X = {"pad": 1.54, "n3": 8.68, "vhalf": 1.96, "vss": 8.26, "vdd": 9.1}
+GUARDS = {"pad": ["vhalf"], "n3": ["vss", "vdd"]}
+FREE_X = [0.7, 1.12]
 CAP_AT = (7.27, 14.6)         # lower left corner of the MIM
 PAD_VIA_Y = 18.6             # the pad's stack down to its trunk
 
+# Nets that the routing keeps apart, and those that may shield them
+OUTER = ("pad", "n3")
+QUIET = ("vss", "vdd", "vhalf")
+
 # Wiring pitch and clearances
-PITCH = 0.42
-EDGE = 0.36                  # active edge to the first track; keeps a gate contact 0.14 from the active
-EDGE_STRIP = 0.22            # the same where only sources and drains leave
+PITCH = 0.41
+TRUNK_PITCH = 0.42
+EDGE = 0.33                  # active edge to the first track; keeps a gate contact 0.14 from the active
+EDGE_STRIP = 0.2             # the same where only sources and drains leave
 GAP = 0.25                   # between devices in a row
 TAP_GAP = 0.45               # beside an n-well tap, whose buried layer must clear the PMOS implant
 JOG = 0.35                   # a split switch's second strip leaves this far to its right
@@ -45,7 +53,7 @@ FINGER = 1.0                 # widest finger
 WELL_GAP = 2.15              # between n-wells on different nets
 BURIED_SPACE = 1.3           # the n-well taps' buried layer keeps 1 um from NMOS diffusion
 LEFT = 0.5
-BOTTOM = 0.4
+BOTTOM = 0.1
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
@@ -288,9 +296,9 @@ def cost(net, x):
     return total
 
 
-slots = [round(LEFT + 0.2 + PITCH * index, 3) for index in range(int((SIZE - 2 * LEFT) / PITCH))]
+slots = [round(LEFT + 0.2 + TRUNK_PITCH * index, 3) for index in range(int((SIZE - 2 * LEFT) / TRUNK_PITCH))]
 trunks = {net: min(slots, key=lambda slot: abs(slot - x)) for net, x in TRUNK_X.items()}
-taken = set(trunks.values())
+taken = set(trunks.values()) | set(FREE_X)
 for net in sorted(spans_of, key=lambda net: -len(spans_of[net])):
     if net in trunks or (len(spans_of[net]) < 2 and net not in LABELS):
         continue
@@ -302,8 +310,13 @@ for net in sorted(spans_of, key=lambda net: -len(spans_of[net])):
 
 
 # Tracks: left edge packing of each net's span, nearest the row first. The pad and n3 take the
-# outer tracks, away from the gate ends of the other input.
-OUTER = ("pad", "n3")
+# outer tracks, away from the gate ends of the other input, and the track inside them is the one
+# with the least switching wire beside them. A quiet net there is widened to shield them.
+GUARD_OVERLAP = 0.5          # um of switching wire beside them that calls for a guard track
+
+
+def noise(track, span):
+    return sum(max(0, min(span[1], x1) - max(span[0], x0)) for net, (x0, x1) in track if net not in QUIET)
 
 
 def pack(spans):
@@ -328,26 +341,45 @@ for channel in channels.values():
         if net in trunks:
             x0, x1 = min(x0, trunks[net]), max(x1, trunks[net])
         middle = (x0 + x1) / 2
-        spans[net] = (min(x0, middle - 0.21), max(x1, middle + 0.21))
+        spans[net] = (min(x0, middle - 0.22), max(x1, middle + 0.22))
     tracks = pack({net: span for net, span in spans.items() if net not in OUTER})
-    for net in OUTER:
-        if net in spans:
-            x0, x1 = spans[net]
-            if tracks and all(b1 + 0.6 < x0 or x1 + 0.6 < b0 for _, (b0, b1) in tracks[-1]):
-                tracks[-1] = sorted(tracks[-1] + [(net, spans[net])], key=lambda item: item[1][0])
-            else:
-                tracks.append([(net, spans[net])])
+    outer = [(net, spans[net]) for net in OUTER if net in spans]
+    if outer:
+        if tracks and all(b1 + 0.6 < x0 or x1 + 0.6 < b0 for _, (x0, x1) in outer for _, (b0, b1) in tracks[-1]):
+            tracks[-1] = sorted(tracks[-1] + outer, key=lambda item: item[1][0])
+            inner = tracks[:-1]
+        else:
+            inner, tracks = tracks, tracks + [outer]
+        if inner:
+            best = min(inner, key=lambda track: sum(noise(track, span) for _, span in outer))
+            inner.remove(best)
+            tracks = inner + [best, tracks[-1]]
+            for net, (x0, x1) in list(best):
+                if net in QUIET:
+                    others = [span for other, span in best if other != net]
+                    low = max([b1 + 0.6 for b0, b1 in others if b1 < x0] + [min(span[0] for _, span in outer)])
+                    high = min([b0 - 0.6 for b0, b1 in others if b0 > x1] + [max(span[1] for _, span in outer)])
+                    best[best.index((net, (x0, x1)))] = (net, (min(x0, low), max(x1, high)))
+            # Where switching wire still runs beside them, a track of a quiet trunk's net guards them
+            shielded = all(any(net in QUIET and x0 <= span[0] and span[1] <= x1 for net, (x0, x1) in best) for _, span in outer)
+            beyond = tracks[-3] if len(tracks) > 2 and not shielded else []
+            if sum(noise(best, span) + 0.3 * noise(beyond, span) for _, span in outer) > GUARD_OVERLAP:
+                x0, x1 = min(span[0] for _, span in outer), max(span[1] for _, span in outer)
+                guard = next((net for net in QUIET if net in trunks and x0 <= trunks[net] <= x1 and net not in spans), None)
+                if guard:
+                    tracks.insert(len(tracks) - 1, [(guard, (x0, x1))])
     channel["tracks"] = tracks
 
 # Rows and channels in y: a channel's tracks, then its rail, counted outward from the row.
 # Facing rails whose nets agree wherever they overlap are drawn once.
-SEPARATION = 0.5             # between the outermost shapes of facing channels
+SEPARATION = 0.49            # between the outermost shapes of facing channels
+RAIL_GAP = 0.48              # from a channel's last track to its rail
 
 
 def offsets(channel):
     start = EDGE if any(pin["what"] == "gate" for pin in channel["pins"]) else EDGE_STRIP
     tracks = [start + PITCH * index for index in range(len(channel["tracks"]))]
-    rail = (tracks[-1] if tracks else 0) + 0.5 if channel["rail"] else None
+    rail = (tracks[-1] if tracks else 0) + RAIL_GAP if channel["rail"] else None
     return tracks, rail
 
 
@@ -420,7 +452,7 @@ for number, row in enumerate(rows):
                 box("GatPoly", x - length / 2, reach, x + length / 2, ty)
                 square("GatPoly", x, ty, 0.15)
                 square("Cont", x, ty, 0.08)
-                box("Metal1", x - 0.15, ty - 0.155, x + 0.15, ty + 0.155)
+                box("Metal1", x - 0.16, ty - 0.145, x + 0.16, ty + 0.145)
             elif pin["what"] == "jog":
                 cy = row["y"] + contact_heights[item["cell"].cell_index()][1]
                 box("Metal1", x - JOG - 0.08, cy - 0.13, x + 0.08, cy + 0.13)
@@ -436,6 +468,8 @@ for number, row in enumerate(rows):
             square("Via1", x, ty, 0.095)
         if channel["rail"]:
             for net, x0, x1 in row["rails"]:
+                if not any(pin["rail"] and x0 - GAP <= pin["x"] <= x1 + GAP for pin in channel["pins"]):
+                    continue
                 box("Metal1", x0, channel["rail_y"] - 0.15, x1, channel["rail_y"] + 0.15)
                 if net in trunks:
                     if not x0 <= trunks[net] <= x1:
@@ -474,6 +508,9 @@ for net, x in trunks.items():
         square("Via2", x, y, 0.095)
 ends["pad"].append(PAD_VIA_Y)
 ends["n3"].append(CAP_AT[1] - 0.3)
+for net, quiet in GUARDS.items():
+    for other in quiet:
+        ends[other] += [min(ends[net]), max(ends[net])]
 for net, x in trunks.items():
     middle, half = (min(ends[net]) + max(ends[net])) / 2, max((max(ends[net]) - min(ends[net])) / 2 + 0.15, 0.36)
     box("Metal3", x - 0.1, middle - half, x + 0.1, middle + half)
@@ -518,8 +555,10 @@ shield -= pya.Region(plate.enlarged(0.6, 0.6).to_itype(layout.dbu))
 top.shapes(layer["Metal5"]).insert(shield)
 
 # Tie the shield and the sheet to vss
-for x, y in [(trunks["vss"], min(ends["vss"])), (trunks["vss"], max(ends["vss"]))]:
-    stack(x, y, ["Via3", "Via4"])
+hole = plate.enlarged(1.5, 1.5)
+for y in (min(ends["vss"]), max(ends["vss"])):
+    if not hole.contains(pya.DPoint(trunks["vss"], y)):
+        stack(trunks["vss"], y, ["Via3", "Via4"])
 for corner in [(sheet.left + 0.7, sheet.bottom + 0.7), (sheet.right - 0.7, sheet.top - 0.7),
                (sheet.left + 0.7, sheet.top - 0.7), (sheet.right - 0.7, sheet.bottom + 0.7)]:
     square("TopVia1", *corner, 0.21)
