@@ -1,10 +1,4 @@
 # data_rx slice layout
-#
-# Run with: klayout -zz -rd schematic=circuits/data_rx.spice -rd out=build/gds/data_rx.gds -r layout/data_rx.py
-# The devices, their sizes and nets come from the schematic; this file gives their places and the wiring
-# scheme. Each row of devices sends its gates to one side and its sources and drains to the other.
-# Every pin reaches a Metal2 track in the channel beside its row, and a net on more than one channel
-# gets a vertical Metal3 trunk. Metal5 is the VSS shield, and the pad is TopMetal2.
 
 import math
 import pya
@@ -14,23 +8,22 @@ OUTPUT = globals().get("out", "build/gds/data_rx.gds")
 TOP = "data_rx"
 SIZE = 20.0
 
-# Rows from the bottom: (gate side, entries). "M^" sends one device's gate the other way, "M~" swaps its
-# source and drain,
-# "dummy:M" copies one finger of M with every terminal on the row's rail, "ptap" and "ntap:NET" tie the
-# wells, "M=N" stands M over N so that facing gates share their poly, "space:X" leaves X um, "at:X" goes to x = X.
+# Rows from the bottom, each with the side its gates leave by. Sizes and nets come from the schematic.
+# "M^" sends a gate the other way, "M~" swaps source and drain, "M!" splits a switch's contacts,
+# "M=N" stands M over N to share their gate, "dummy:M" is one finger of M on the rail,
+# "space:X" leaves X um and "at:X" moves on to x = X.
 ROWS = [
-    ("down", ["ptap", "space:0.45", "dummy:XMin1a", "XMin1a", "XMin2a^", "XMin2b^", "XMin1b", "dummy:XMin1a", "XMtail", "XMed", "XMag1",
-              "XMas1", "XMag2", "XMas2"]),
-    ("up", ["ptap", "XMsn1", "XMxr1", "XMxr2", "XMen~!", "XMsn3^", "at:8.7", "XMpcn", "XMsbn", "XMln1", "XMln2", "XMbp1", "XMbn1",
-            "XMq1", "XMq2", "XMqb1", "XMqb2"]),
+    ("down", ["ptap", "space:0.45", "dummy:XMin1a", "XMin1a", "XMin2a^", "XMin2b^", "XMin1b", "dummy:XMin1a", "XMtail",
+              "XMed", "XMag1", "XMas1", "XMag2", "XMas2"]),
+    ("up", ["ptap", "XMsn1", "XMxr1", "XMxr2", "XMen~!", "XMsn3^", "at:8.7", "XMpcn", "XMsbn", "XMln1", "XMln2", "XMbp1",
+            "XMbn1", "XMq1", "XMq2", "XMqb1", "XMqb2"]),
     ("down", ["ntap:vhalf", "XMsp1", "XMep~!", "XMsp3^", "XMpcp=XMpcn", "XMsbp=XMsbn", "XMlp1=XMln1", "XMlp2=XMln2",
               "XMbp2=XMbp1", "XMbn2=XMbn1", "XMq3=XMq1", "XMq4=XMq2", "XMqb3=XMqb1", "XMqb4=XMqb2"]),
     ("up", ["ntap:vdd", "dummy:XMip1a", "XMip1a=XMin1a", "XMip2a^", "XMip2b^", "XMip1b", "dummy:XMip1a", "XMptail",
             "XMrp1", "XMrp2", "ntap:vdd", "space:1.3", "XMex"]),
 ]
 
-# Metal3 trunk places for the nets that meet the pad and the dummy, with quiet trunks beside them
-# and no trunk left of the pad's
+# Metal3 trunks of the pad and n3, with quiet trunks beside them and none left of the pad's
 TRUNK_X = {"pad": 1.54, "n3": 8.68, "vhalf": 1.96, "vss": 8.26, "vdd": 9.1}
 GUARDS = {"pad": ["vhalf"], "n3": ["vss", "vdd"]}
 FREE_X = [0.7, 1.12]
@@ -52,7 +45,7 @@ JOG = 0.35                   # a split switch's second strip leaves this far to 
 FINGER = 1.0                 # widest finger
 WELL_GAP = 2.15              # between n-wells on different nets
 BURIED_SPACE = 1.3           # the n-well taps' buried layer keeps 1 um from NMOS diffusion
-LEFT = 0.5
+LEFT = 0.5                   # margins of the rows
 BOTTOM = 0.1
 
 LAYERS = {
@@ -117,7 +110,7 @@ def shapes_of(cell, name):
     return found
 
 
-# Build one kit cell for each distinct device
+# Make one kit cell for each distinct device
 pcells = {}
 
 
@@ -135,8 +128,8 @@ def mos_cell(device, dummy=False):
     return kind, kit_cell(kind, {"w": width, "l": device["l"], "ng": "1" if dummy else str(fingers)})
 
 
-# A switch between pad and n3 keeps one contact on each strip, at opposite ends, so that its two
-# strips never face each other: their Metal1 would otherwise couple the pad to n3 by about 0.1 fF.
+# A switch between the pad and n3 keeps one contact a strip, at opposite ends, and its strips leave
+# on opposite sides. Two full strips facing each other couple the pad to n3 by about 0.1 fF.
 contact_heights = {}
 
 
@@ -206,14 +199,17 @@ for gate_side, entries in ROWS:
             if column < x:
                 raise RuntimeError(f"{name} cannot stand over {below}")
             x = column
-        items.append({"name": name, "x0": x0, "kind": kind, "dummy": name.startswith("dummy:"), "split": split, "strips": strips if terminals else [], "cell": cell, "x": x - x0, "net": net, "terminals": terminals, "flipped": flipped,
-                      "width": max(shape.right for shape in active) - x0, "height": max(shape.top for shape in active)})
+        items.append({"name": name, "cell": cell, "kind": kind, "net": net, "terminals": terminals, "x": x - x0, "x0": x0,
+                      "width": max(shape.right for shape in active) - x0, "height": max(shape.top for shape in active),
+                      "flipped": flipped, "split": split, "dummy": name.startswith("dummy:"),
+                      "strips": strips if terminals else []})
         x += items[-1]["width"] + GAP + (JOG if split else 0)
     if x - GAP > SIZE - LEFT:
         raise RuntimeError(f"row {len(rows)} is {x - GAP:.2f} um long")
-    rows.append({"gates": gate_side, "items": items, "well": any(item["kind"] == "pmos" for item in items), "height": max(item["height"] for item in items)})
+    rows.append({"gates": gate_side, "items": items, "well": any(item["kind"] == "pmos" for item in items),
+                 "height": max(item["height"] for item in items)})
 
-# Wells: runs of PMOS and n-well taps on one net
+# Group each row's PMOS and n-well taps into wells
 for row in rows:
     row["wells"] = []
     for item in row["items"]:
@@ -223,7 +219,7 @@ for row in rows:
             row["wells"][-1][1].append(item)
     row["well_spans"] = [(net, items[0]["x"] - 0.31, items[-1]["x"] + items[-1]["width"] + 0.31) for net, items in row["wells"]]
 
-# Rails: Metal1 on the far side of each row's source-drain channel, one piece per well
+# Give each row a Metal1 rail beyond its source-drain channel, one piece per well
 for row in rows:
     row["rails"] = []
     for item in row["items"]:
@@ -237,7 +233,7 @@ def rail_of(row, x):
     return next(net for net, x0, x1 in row["rails"] if x0 - GAP <= x <= x1 + GAP)
 
 
-# Pins of each row, by side: a channel is (row, side)
+# Collect each row's pins by side, a channel being (row, side)
 channels = {}
 for number, row in enumerate(rows):
     row["strip_side"] = "up" if row["gates"] == "down" else "down"
@@ -275,7 +271,7 @@ for number in range(len(rows) - 1):
 for channel in channels.values():
     channel["pins"] = [pin for pin in channel["pins"] if not pin.get("direct")]
 
-# Trunks for the nets on more than one channel or rail, where they lengthen the tracks least
+# Give a trunk to each net on more than one channel or rail, where it lengthens the tracks least
 spans_of = {}
 for key, channel in channels.items():
     for pin in channel["pins"]:
@@ -309,9 +305,9 @@ for net in sorted(spans_of, key=lambda net: -len(spans_of[net])):
     trunks[net] = slot
 
 
-# Tracks: left edge packing of each net's span, nearest the row first. The pad and n3 take the
-# outer tracks, away from the gate ends of the other input, and the track inside them is the one
-# with the least switching wire beside them. A quiet net there is widened to shield them.
+# Pack the tracks left edge first, nearest the row first. The pad and n3 take the outer track, away
+# from the gate ends of the other input, and the track inside them is the one with the least
+# switching wire beside them. A quiet net there is widened to shield them.
 GUARD_OVERLAP = 0.5          # um of switching wire beside them that calls for a guard track
 
 
@@ -360,7 +356,7 @@ for channel in channels.values():
                     low = max([b1 + 0.6 for b0, b1 in others if b1 < x0] + [min(span[0] for _, span in outer)])
                     high = min([b0 - 0.6 for b0, b1 in others if b0 > x1] + [max(span[1] for _, span in outer)])
                     best[best.index((net, (x0, x1)))] = (net, (min(x0, low), max(x1, high)))
-            # Where switching wire still runs beside them, a track of a quiet trunk's net guards them
+            # Guard them with a quiet trunk's net where switching wire still runs beside them
             shielded = all(any(net in QUIET and x0 <= span[0] and span[1] <= x1 for net, (x0, x1) in best) for _, span in outer)
             beyond = tracks[-3] if len(tracks) > 2 and not shielded else []
             if sum(noise(best, span) + 0.3 * noise(beyond, span) for _, span in outer) > GUARD_OVERLAP:
@@ -370,7 +366,7 @@ for channel in channels.values():
                     tracks.insert(len(tracks) - 1, [(guard, (x0, x1))])
     channel["tracks"] = tracks
 
-# Rows and channels in y: a channel's tracks, then its rail, counted outward from the row.
+# Stack the rows and channels in y, each channel's tracks and then its rail counted out from the row.
 # Facing rails whose nets agree wherever they overlap are drawn once.
 SEPARATION = 0.49            # between the outermost shapes of facing channels
 RAIL_GAP = 0.48              # from a channel's last track to its rail
@@ -426,7 +422,7 @@ for key, channel in channels.items():
             track_y[(key, net)] = channel["y"][index]
             box("Metal2", x0 - 0.15, channel["y"][index] - 0.1, x1 + 0.15, channel["y"][index] + 0.1)
 
-# Devices, taps, pins and rails
+# Draw the devices, taps, pins and rails
 for number, row in enumerate(rows):
     for item in row["items"]:
         place(item["cell"], item["x"], row["y"])
@@ -448,8 +444,8 @@ for number, row in enumerate(rows):
             ty = track_y[((number, side), pin["net"])]
             if pin["what"] == "gate":
                 length = next(shape.width() for shape in shapes_of(item["cell"], "GatPoly"))
-                reach = edge - 0.18 if side == "down" else edge + 0.18
-                box("GatPoly", x - length / 2, reach, x + length / 2, ty)
+                end = edge - 0.18 if side == "down" else edge + 0.18
+                box("GatPoly", x - length / 2, end, x + length / 2, ty)
                 square("GatPoly", x, ty, 0.15)
                 square("Cont", x, ty, 0.08)
                 box("Metal1", x - 0.16, ty - 0.145, x + 0.16, ty + 0.145)
@@ -478,12 +474,14 @@ for number, row in enumerate(rows):
                     square("Via1", trunks[net], channel["rail_y"], 0.095)
                     box("Metal2", trunks[net] - 0.36, channel["rail_y"] - 0.1, trunks[net] + 0.36, channel["rail_y"] + 0.1)
 
+# Join the gates of each column
 for low, high, number in columns:
     length = next(shape.width() for shape in shapes_of(low["item"]["cell"], "GatPoly"))
     box("GatPoly", low["x"] - length / 2, rows[number]["y"] + low["item"]["height"], low["x"] + length / 2, rows[number + 1]["y"])
 
-# Wells and implants of the PMOS rows. Wells of one net in adjacent rows are joined by a strap 1 um
-# wide, because the DRC deck adds a buried layer under any well 3 um wide, which the taps' own would notch.
+# Draw the wells and implants of the PMOS rows. Wells of one net in adjacent rows are joined by a
+# strap 1 um wide, because the DRC deck adds a buried layer under any well 3 um wide, which the
+# taps' own buried layer would notch.
 for row in rows:
     for net, items in row["wells"]:
         box("NWell", items[0]["x"] - 0.31, row["y"] - 0.31, items[-1]["x"] + items[-1]["width"] + 0.31, row["y"] + row["height"] + 0.31)
@@ -501,7 +499,7 @@ for lower, upper in zip(rows, rows[1:]):
                 middle = (max(x0, y0) + min(x1, y1)) / 2
                 box("NWell", middle - 0.5, lower["y"] + lower["height"], middle + 0.5, upper["y"])
 
-# Trunks and their vias
+# Draw the trunks and their vias
 ends = {net: [y for (key, name), y in track_y.items() if name == net] for net in trunks}
 for net, x in trunks.items():
     for y in ends[net]:
@@ -523,7 +521,7 @@ def stack(x, y, layers):
             square(f"Metal{index + 4}", x, y, 0.19)
 
 
-# Dummy capacitor: n3 on the bottom plate (Metal5), VSS on the top plate, which a TopMetal1 sheet widens
+# Place the dummy with n3 on its Metal5 bottom plate and VSS on its top plate, widened by a TopMetal1 sheet
 cap = layout.create_cell("cmim", "SG13_dev", {"w": devices["XCdum"]["w"], "l": devices["XCdum"]["l"]})
 place(cap, *CAP_AT)
 plate = shapes_of(cap, "Metal5")[0].moved(pya.DVector(*CAP_AT))
@@ -531,7 +529,7 @@ stack(trunks["n3"], CAP_AT[1] - 0.3, ["Via3", "Via4"])
 sheet = plate.enlarged(1.7, 1.7)
 box("TopMetal1", sheet.left, sheet.bottom, sheet.right, sheet.top)
 
-# A Metal4 VSS sheet under the bottom plate keeps the wiring below off n3
+# Floor the bottom plate with Metal4 on VSS, which keeps the wiring below off n3
 floor = pya.Region(plate.enlarged(1.0, 1.0).to_itype(layout.dbu))
 floor -= pya.Region(pya.DBox(trunks["n3"] - 0.4, CAP_AT[1] - 0.7, trunks["n3"] + 0.4, CAP_AT[1] + 0.1).to_itype(layout.dbu))
 top.shapes(layer["Metal4"]).insert(floor)
@@ -539,7 +537,7 @@ for x in (plate.left - 0.8, plate.right + 0.8):
     for y in (plate.bottom - 0.8, plate.top + 0.8):
         square("Via4", x, y, 0.095)
 
-# The pad and its stack to Metal3
+# Draw the pad and its stack down to Metal3
 box("TopMetal2", 0, 0, SIZE, SIZE)
 px, py = trunks["pad"], PAD_VIA_Y
 stack(px, py, ["Via3", "Via4"])
@@ -548,7 +546,7 @@ square("TopVia1", px, py, 0.21)
 square("TopMetal1", px, py, 0.95)
 square("TopVia2", px, py, 0.45)
 
-# Metal5 shield with holes round the pad's stack and the bottom plate
+# Cut the Metal5 shield round the pad's stack and the bottom plate
 shield = pya.Region(pya.DBox(0, 0, SIZE, SIZE).to_itype(layout.dbu))
 shield -= pya.Region(pya.DBox(px - 1.1, py - 1.1, px + 1.1, py + 1.1).to_itype(layout.dbu))
 shield -= pya.Region(plate.enlarged(0.6, 0.6).to_itype(layout.dbu))
@@ -563,7 +561,7 @@ for corner in [(sheet.left + 0.7, sheet.bottom + 0.7), (sheet.right - 0.7, sheet
                (sheet.left + 0.7, sheet.top - 0.7), (sheet.right - 0.7, sheet.bottom + 0.7)]:
     square("TopVia1", *corner, 0.21)
 
-# Labels in the top cell
+# Label the ports and the probed nets in the top cell
 for net in LABELS:
     if net == "pad":
         top.shapes(layer["TopMetal2.text"]).insert(pya.DText(net, pya.DTrans(SIZE / 2, SIZE / 2)))
