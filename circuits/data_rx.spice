@@ -9,10 +9,10 @@ XMsbp sae_b sae vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 
 * precharge switches
 * The PMOS wells sit at vhalf to drop their body effect, because the switches see only VDD/2 of gate drive.
-XMsn1 pad pc vhalf vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMsp1 pad pc_b vhalf vhalf sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMsn3 n3 pc vhalf vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMsp3 n3 pc_b vhalf vhalf sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsn1 pad pc vhalf vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMsp1 pad pc_b vhalf vhalf sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMsn3 n3 pc vhalf vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMsp3 n3 pc_b vhalf vhalf sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * reference dummy, VSS on the top plate so that it shields n3 from the pad
 XCdum vss n3 cap_cmim w=2.83u l=2.83u  $ 12.5 fF, Cc plus the pad's 5.5 fF to its shield, matches C_N2 at tt
@@ -26,20 +26,20 @@ XMtail tail sae vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68
 
 * NMOS input pair, two halves a side for ABBA
 * Its gates sit at VDD/2, near threshold at ss_cold, so on its own it decides a zero slowly.
-XMin1a di_p pad tail vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 0.8 um2 a side
-XMin1b di_p pad tail vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMin2a di_n n3 tail vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMin2b di_n n3 tail vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMin1a di_p pad tail vss sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ 1.2 um2 a side
+XMin1b di_p pad tail vss sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMin2a di_n n3 tail vss sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMin2b di_n n3 tail vss sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * PMOS input pair, charges the assist gates
 * A zero lowers pad and gives its PMOS VDD/2 plus the step of gate drive, so x_p rises first.
 * The pair conducts from the precharge release into the held x nodes, so x_p and x_n start
 * to rise as soon as sae_b lets them go.
-XMptail ptail pc vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMip1a x_p pad ptail vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ 0.6 um2 a side, narrow to spare C_N2
-XMip1b x_p pad ptail vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMip2a x_n n3 ptail vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMip2b x_n n3 ptail vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMptail ptail pc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMip1a x_p pad ptail vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 0.8 um2 a side
+XMip1b x_p pad ptail vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMip2a x_n n3 ptail vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMip2b x_n n3 ptail vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMxr1 x_p sae_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ small, x_p and x_n carry little
 XMxr2 x_n sae_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -47,9 +47,9 @@ XMxr2 x_n sae_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 * x_p pulls sa_n and x_n pulls sa_p, each through a device gated by the other sense node, so that
 * once the latch has decided an assist that stays on draws no current.
 XMag1 sa_n sa_p y_n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMas1 y_n x_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMas1 y_n x_p vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMag2 sa_p sa_n y_p vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMas2 y_p x_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMas2 y_p x_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * cross-coupled latch
 XMln1 sa_p sa_n di_p vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
