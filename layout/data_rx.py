@@ -10,18 +10,19 @@ SIZE = 20.0
 
 # Rows from the bottom, each with the side its gates leave by. Sizes and nets come from the schematic.
 # "M^" sends a gate the other way, "M~" swaps source and drain, "M!" splits a switch's contacts,
-# "M=N" stands M over N to share their gate, "dummy:M" is one finger of M on the rail,
+# "M=N" stands M over N to share their gate, "M*N" draws N fingers, "dummy:M" is one finger of M on the rail,
 # "space:X" leaves X um and "at:X" moves on to x = X.
 ROWS = [
-    ("down", ["ptap", "space:0.45", "dummy:XMin1a", "XMin1a", "XMin2a^", "XMin2b^", "XMin1b", "dummy:XMin1a", "XMtail",
-              "XMed", "XMag1", "XMas1", "XMag2", "XMas2"]),
-    ("up", ["ptap", "XMsn1", "XMxr1", "XMxr2", "XMen~!", "XMsn3^", "at:8.7", "XMpcn", "XMsbn", "XMln1", "XMln2", "XMbp1",
+    ("down", ["dummy:XMin1a*2", "XMin1a*2", "XMin2a*2^", "XMin2b*2^", "XMin1b*2", "dummy:XMin1a*2",
+              "XMtail*3", "XMed", "XMag1", "XMas1*1", "XMag2", "XMas2*1", "XMex", "XMxr1", "XMxr2"]),
+    ("up", ["ptap", "XMsn1", "XMen~!", "XMsn3^", "at:8.7", "XMpcn", "XMsbn", "XMln1", "XMln2", "XMbp1",
             "XMbn1", "XMq1", "XMq2", "XMqb1", "XMqb2"]),
     ("down", ["ntap:vhalf", "XMsp1", "XMep~!", "XMsp3^", "XMpcp=XMpcn", "XMsbp=XMsbn", "XMlp1=XMln1", "XMlp2=XMln2",
               "XMbp2=XMbp1", "XMbn2=XMbn1", "XMq3=XMq1", "XMq4=XMq2", "XMqb3=XMqb1", "XMqb4=XMqb2"]),
-    ("up", ["ntap:vdd", "dummy:XMip1a", "XMip1a=XMin1a", "XMip2a^", "XMip2b^", "XMip1b", "dummy:XMip1a", "XMptail",
-            "XMrp1", "XMrp2", "ntap:vdd", "space:1.3", "XMex"]),
+    ("up", ["dummy:XMip1a", "XMip1a=XMin1a", "XMip2a^", "XMip2b^", "XMip1b", "dummy:XMip1a", "XMptail",
+            "XMrp1", "XMrp2", "ntap:vdd"]),
 ]
+
 
 # Metal3 trunks of the pad and n3, with quiet trunks beside them and none left of the pad's
 TRUNK_X = {"pad": 1.54, "n3": 8.68, "vhalf": 1.96, "vss": 8.26, "vdd": 9.1}
@@ -39,14 +40,14 @@ PITCH = 0.41
 TRUNK_PITCH = 0.42
 EDGE = 0.33                  # active edge to the first track; keeps a gate contact 0.14 from the active
 EDGE_STRIP = 0.2             # the same where only sources and drains leave
-GAP = 0.25                   # between devices in a row
+GAP = 0.21                   # between devices in a row
 TAP_GAP = 0.45               # beside an n-well tap, whose buried layer must clear the PMOS implant
 JOG = 0.35                   # a split switch's second strip leaves this far to its right
 FINGER = 1.0                 # widest finger
 WELL_GAP = 2.15              # between n-wells on different nets
 BURIED_SPACE = 1.3           # the n-well taps' buried layer keeps 1 um from NMOS diffusion
 LEFT = 0.5                   # margins of the rows
-BOTTOM = 0.1
+BOTTOM = 0.15
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
@@ -121,8 +122,8 @@ def kit_cell(name, params):
     return pcells[key]
 
 
-def mos_cell(device, dummy=False):
-    fingers = math.ceil(microns(device["w"]) / FINGER - 1e-6)
+def mos_cell(device, dummy=False, fingers=None):
+    fingers = fingers or math.ceil(microns(device["w"]) / FINGER - 1e-6)
     width = f"{microns(device['w']) / fingers:.3f}u" if dummy else device["w"]
     kind = "pmos" if "pmos" in device["model"] else "nmos"
     return kind, kit_cell(kind, {"w": width, "l": device["l"], "ng": "1" if dummy else str(fingers)})
@@ -164,6 +165,7 @@ for gate_side, entries in ROWS:
     for entry in entries:
         flipped, swapped, split = "^" in entry, "~" in entry, "!" in entry
         name, _, below = entry.rstrip("^~!").partition("=")
+        name, _, count = name.partition("*")
         if name.startswith(("space:", "at:")):
             value = float(name.split(":")[1])
             if name.startswith("at:") and value < x:
@@ -177,7 +179,7 @@ for gate_side, entries in ROWS:
         else:
             copied = name.startswith("dummy:")
             device = devices[name.split(":")[-1]]
-            kind, cell = mos_cell(device, copied)
+            kind, cell = mos_cell(device, copied, int(count) if count else None)
             strips = strip_places(cell)
             if split:
                 gates_go = gate_side if not flipped else ("up" if gate_side == "down" else "down")
