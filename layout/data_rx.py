@@ -25,9 +25,9 @@ ROWS = [
 
 
 # Metal3 trunks of the pad and n3, with quiet trunks beside them and none left of the pad's
-TRUNK_X = {"pad": 1.54, "n3": 8.68, "vhalf": 1.96, "vss": 8.26, "vdd": 9.1}
+TRUNK_X = {"pad": 1.54, "n3": 8.68, "vhalf": 2.38, "vss": 7.84, "vdd": 9.52}
 GUARDS = {"pad": ["vhalf"], "n3": ["vss", "vdd"]}
-FREE_X = [0.7, 1.12]
+FREE_X = [0.7, 1.12, 1.96, 8.26, 9.1]
 CAP_AT = (7.27, 14.6)         # lower left corner of the MIM
 PAD_VIA_Y = 18.6             # the pad's stack down to its trunk
 
