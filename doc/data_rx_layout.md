@@ -1,0 +1,52 @@
+# Data receiver slice layout
+
+The data receiver (data_rx) is drawn under its own 20 um by 20 um TopMetal2 pad. A Metal5 sheet on VSS shields the slice from the pad, and every device lies under both, so the slice is exactly as large as its pad. The layout is made by `layout/data_rx.py` from the kit's PCells, which reads the device sizes and nets from `circuits/data_rx.spice`. You build it with `make layout`, which writes `build/gds/data_rx.gds`, and `make signoff` builds it first.
+
+![data_rx layout](data_rx_layout.png)
+
+The picture is made by `scripts/layout_picture.py build/gds/data_rx.gds doc/data_rx_layout.png`. It outlines the pad, the shield and the dummy's TopMetal1 sheet so that the devices below show.
+
+## Floorplan
+
+The devices stand in four rows, from the bottom:
+
+| Row | Devices | Gates leave |
+|---|---|---|
+| 0 | NMOS input pair in ABBA order with a dummy at each end, tail, branch equaliser, assists, x-node resets | down |
+| 1 | precharge and equaliser switches, then the NMOS halves of the inverters, latch and output gates | up |
+| 2 | vhalf well (PMOS switches and equaliser), then the PMOS halves, each over its NMOS half | down |
+| 3 | PMOS input pair in ABBA order with a dummy at each end, PMOS tail, reset devices | up |
+
+An NMOS and a PMOS of one gate in rows 1 and 2 share a single poly line. The input pairs of rows 0 and 3 stand one over the other, and the pad's devices take the outer places of each pair. Each row sends its sources and drains to a channel on one side, ending in a Metal1 supply rail, and its gates to a channel on the other side. Every pin reaches a Metal2 track, and a net that spans channels runs on a vertical Metal3 trunk.
+
+The dummy capacitor sits on Metal5 above the middle of the pairs, with n3 on its bottom plate and VSS on its top plate, so that the top plate faces the pad. A TopMetal1 sheet on VSS widens the top plate 1.7 um past the bottom plate, and a Metal4 sheet on VSS lies under it. n3 never runs on TopMetal1 or TopMetal2.
+
+## Routing rules for the pad and n3
+
+The pad and n3 are kept apart and away from switching nets:
+
+- The pad's gates leave its input devices on one side of each pair row and n3's on the other side.
+- Each switch between the pad and n3 keeps one contact a strip, at opposite ends, and its strips leave on opposite sides. Two full strips facing each other add about 0.1 fF.
+- In each channel the pad and n3 take the outer track. The track inside them is the one with the least switching wire beside them, and a quiet net there (vss, vdd or vhalf) is widened to cover them. Where switching wire is still left beside them, a quiet guard track is added.
+- Quiet trunks (vhalf beside the pad, vss and vdd beside n3) run one place away from their trunks, with the places between left empty.
+
+## Extracted figures
+
+These figures come from `signoff extract signoff/data_rx.toml data_rx` on the layout of this commit, with capacitance only. The totals add every extracted wiring capacitor on the node, and leave out the devices and the dummy capacitor itself.
+
+| Figure | Value |
+|---|---|
+| Wiring capacitance of the slice (data_rx.wiring_fF) | 114.6 fF |
+| Pad to n3 coupling | 0.047 fF |
+| Wiring capacitance on the pad | 17.8 fF |
+| Wiring capacitance on n3 | 15.4 fF |
+| Pad and n3 to pc | 0.07 fF and 0.28 fF |
+| Pad and n3 to pc_b | 0.09 fF and 0.32 fF |
+| Pad to di_n, n3 to di_p | 0.02 fF and 0.02 fF |
+| Pad to di_p, n3 to di_n | 0.10 fF and 0.08 fF |
+
+Since pc and pc_b move in opposite directions, their couplings to n3 nearly cancel at the precharge release. DRC is clean and LVS matches in `signoff run signoff/data_rx.toml --only drc,lvs`.
+
+## Planted fault
+
+`tests/faults/data_rx_n3_under_pad.patch` straps part of n3's route on TopMetal1, under the pad, beside its trunk. DRC and LVS still pass with it, while the extracted pad-to-n3 coupling rises from 0.047 fF to 0.39 fF, so only a row on that coupling can catch it.
