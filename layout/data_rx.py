@@ -12,6 +12,7 @@ SIZE = 20.0
 # "M^" sends a gate the other way, "M~" swaps source and drain, "M!" splits a switch's contacts,
 # "M=N" stands M over N to share their gate, "M*N" draws N fingers, "dummy:M" is one finger of M on the rail,
 # "space:X" leaves X um and "at:X" moves on to x = X.
+# The NMOS pair row has 1.5 um fingers, so that the pair fits one row with its tail and assists.
 ROWS = [
     ("down", ["dummy:XMin1a*2", "XMin1a*2", "XMin2a*2^", "XMin2b*2^", "XMin1b*2", "dummy:XMin1a*2",
               "XMtail*3", "XMed", "XMag1", "XMas1*1", "XMag2", "XMas2*1", "XMex", "XMxr1", "XMxr2"]),
@@ -23,8 +24,8 @@ ROWS = [
             "XMrp1", "XMrp2", "ntap:vdd"]),
 ]
 
-
-# Metal3 trunks of the pad and n3, with quiet trunks beside them and none left of the pad's
+# Metal3 trunks of the pad and n3, with quiet trunks one place away and free places between.
+# A quiet trunk right beside them would add 2.6 fF to each.
 TRUNK_X = {"pad": 1.54, "n3": 8.68, "vhalf": 2.38, "vss": 7.84, "vdd": 9.52}
 GUARDS = {"pad": ["vhalf"], "n3": ["vss", "vdd"]}
 FREE_X = [0.7, 1.12, 1.96, 8.26, 9.1]
