@@ -24,11 +24,11 @@ ROWS = [
             "XMrp1", "XMrp2", "ntap:vdd"]),
 ]
 
-# Metal3 trunks of the pad and n3, with quiet trunks one place away and free places between.
-# A quiet trunk right beside them would add 2.6 fF to each.
-TRUNK_X = {"pad": 1.54, "n3": 8.68, "vhalf": 2.38, "vss": 7.84, "vdd": 9.52}
-GUARDS = {"pad": ["vhalf"], "n3": ["vss", "vdd"]}
-FREE_X = [0.7, 1.12, 1.96, 8.26, 9.1]
+# Metal3 trunks of the pad and n3, with free places beside them and quiet trunks one place away
+# from n3's. A quiet trunk right beside them would add 2.6 fF to each.
+TRUNK_X = {"pad": 1.54, "n3": 8.68, "vss": 7.84, "vdd": 9.52}
+GUARDS = {"pad": [], "n3": ["vss", "vdd"]}
+FREE_X = [0.7, 1.12, 1.96, 2.38, 8.26, 9.1]
 CAP_AT = (7.27, 14.6)         # lower left corner of the MIM
 PAD_VIA_Y = 18.6             # the pad's stack down to its trunk
 
@@ -311,7 +311,7 @@ for net in sorted(spans_of, key=lambda net: -len(spans_of[net])):
 # Pack the tracks left edge first, nearest the row first. The pad and n3 take the outer track, away
 # from the gate ends of the other input, and the track inside them is the one with the least
 # switching wire beside them. A quiet net there is widened to shield them.
-GUARD_OVERLAP = 0.5          # um of switching wire beside them that calls for a guard track
+CLEAR_OVERLAP = 0.5          # um of switching wire beside them that calls for an empty track
 
 
 def noise(track, span):
@@ -352,6 +352,7 @@ for channel in channels.values():
         if inner:
             best = min(inner, key=lambda track: sum(noise(track, span) for _, span in outer))
             inner.remove(best)
+            inner.sort(key=lambda track: -sum(noise(track, span) for _, span in outer))
             tracks = inner + [best, tracks[-1]]
             for net, (x0, x1) in list(best):
                 if net in QUIET:
@@ -359,14 +360,11 @@ for channel in channels.values():
                     low = max([b1 + 0.6 for b0, b1 in others if b1 < x0] + [min(span[0] for _, span in outer)])
                     high = min([b0 - 0.6 for b0, b1 in others if b0 > x1] + [max(span[1] for _, span in outer)])
                     best[best.index((net, (x0, x1)))] = (net, (min(x0, low), max(x1, high)))
-            # Guard them with a quiet trunk's net where switching wire still runs beside them
+            # Leave a track empty where switching wire still runs beside them
             shielded = all(any(net in QUIET and x0 <= span[0] and span[1] <= x1 for net, (x0, x1) in best) for _, span in outer)
             beyond = tracks[-3] if len(tracks) > 2 and not shielded else []
-            if sum(noise(best, span) + 0.3 * noise(beyond, span) for _, span in outer) > GUARD_OVERLAP:
-                x0, x1 = min(span[0] for _, span in outer), max(span[1] for _, span in outer)
-                guard = next((net for net in QUIET if net in trunks and x0 <= trunks[net] <= x1 and net not in spans), None)
-                if guard:
-                    tracks.insert(len(tracks) - 1, [(guard, (x0, x1))])
+            if sum(noise(best, span) + 0.3 * noise(beyond, span) for _, span in outer) > CLEAR_OVERLAP:
+                tracks.insert(len(tracks) - 1, [])
     channel["tracks"] = tracks
 
 # Stack the rows and channels in y, each channel's tracks and then its rail counted out from the row.
