@@ -295,6 +295,14 @@ def cost(net, x):
     return total
 
 
+# A trunk beside another costs as much as CROWDING um more track
+CROWDING = 2.0
+
+
+def crowd(slot):
+    return sum(round(slot + step * TRUNK_PITCH, 3) in taken - set(FREE_X) for step in (-1, 1))
+
+
 slots = [round(LEFT + 0.2 + TRUNK_PITCH * index, 3) for index in range(int((SIZE - 2 * LEFT) / TRUNK_PITCH))]
 trunks = {net: min(slots, key=lambda slot: abs(slot - x)) for net, x in TRUNK_X.items()}
 taken = set(trunks.values()) | set(FREE_X)
@@ -303,7 +311,7 @@ for net in sorted(spans_of, key=lambda net: -len(spans_of[net])):
         continue
     xs = sorted(x for x0, x1 in spans_of[net].values() for x in (x0, x1))
     slot = min((slot for slot in slots if slot not in taken),
-               key=lambda slot: (round(cost(net, slot), 1), abs(slot - xs[len(xs) // 2])))
+               key=lambda slot: (round(cost(net, slot) + CROWDING * crowd(slot), 1), abs(slot - xs[len(xs) // 2])))
     taken.add(slot)
     trunks[net] = slot
 
