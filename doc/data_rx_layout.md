@@ -27,26 +27,26 @@ The pad and n3 are kept apart and away from switching nets:
 
 - The pad's gates leave its input devices on one side of each pair row and n3's on the other side.
 - Each switch between the pad and n3 keeps one contact a strip, at opposite ends, and its strips leave on opposite sides. Two full strips facing each other add about 0.1 fF.
-- In each channel the pad and n3 take the outer track. The track inside them is the one with the least switching wire beside them, and a quiet net there (vss, vdd or vhalf) is widened to cover them. Where switching wire is still left beside them, a quiet guard track is added.
-- Quiet trunks (vhalf beside the pad, vss and vdd beside n3) run one place away from their trunks, with the places between left empty.
+- In each channel the pad and n3 take the outer track. The track inside them is the one with the least switching wire beside them, and a quiet net there (vss, vdd or vhalf) is widened to cover them. Where switching wire is still left beside them, that track is left empty.
+- The places beside the pad's trunk stay empty, and quiet trunks (vss and vdd) run one place away from n3's. Other trunks also keep a place apart where the tracks allow.
 
 ## Extracted figures
 
 These figures come from `signoff extract signoff/data_rx.toml data_rx` on the layout of this commit, with capacitance only. The totals add every extracted wiring capacitor on the node, and leave out the devices and the dummy capacitor itself.
 
-| Figure | Value |
-|---|---|
-| Wiring capacitance of the slice (data_rx.wiring_fF) | 114.6 fF |
-| Pad to n3 coupling | 0.047 fF |
-| Wiring capacitance on the pad | 17.8 fF |
-| Wiring capacitance on n3 | 15.4 fF |
-| Pad and n3 to pc | 0.07 fF and 0.28 fF |
-| Pad and n3 to pc_b | 0.09 fF and 0.32 fF |
-| Pad to di_n, n3 to di_p | 0.02 fF and 0.02 fF |
-| Pad to di_p, n3 to di_n | 0.10 fF and 0.08 fF |
+| Figure | Pad | n3 |
+|---|---|---|
+| Wiring capacitance on the node | 15.1 fF | 13.9 fF |
+| Coupling to each other | 0.064 fF | 0.064 fF |
+| Coupling to pc | 0.10 fF | 0.21 fF |
+| Coupling to pc_b | 0.09 fF | 0.38 fF |
+| Coupling to tail | 0.45 fF | 0.12 fF |
+| Coupling to ptail | 0.25 fF | 0.48 fF |
+| Coupling to its own branch (di_p, di_n) | 0.11 fF | 0.08 fF |
+| Coupling to the other branch (di_n, di_p) | 0.08 fF | 0.25 fF |
 
-Since pc and pc_b move in opposite directions, their couplings to n3 nearly cancel at the precharge release. DRC is clean and LVS matches in `signoff run signoff/data_rx.toml --only drc,lvs`.
+The whole slice carries 103.0 fF of wiring (data_rx.wiring_fF). The internal nodes carry the most after the pad and n3, from 5 to 10 fF each on sa_p, sa_n, x_p, x_n, tail and ptail, mostly from long tracks side by side in the pair rows' channels. DRC is clean and LVS matches in `signoff run signoff/data_rx.toml --only drc,lvs`.
 
 ## Planted fault
 
-`tests/faults/data_rx_n3_under_pad.patch` straps part of n3's route on TopMetal1, under the pad, beside its trunk. DRC and LVS still pass with it, while the extracted pad-to-n3 coupling rises from 0.047 fF to 0.39 fF, so only a row on that coupling can catch it.
+`tests/faults/data_rx_n3_under_pad.patch` straps part of n3's route on TopMetal1, under the pad, beside its trunk. DRC and LVS still pass with it, while the extracted pad-to-n3 coupling rises from 0.064 fF to 0.41 fF, so only a row on that coupling can catch it.
