@@ -30,9 +30,6 @@ Rfar far_src far 1k
 Cfar far 0 5.5f
 Cgap far pad {cgap}
 
-* receiving pad to its shield
-Cpad pad 0 5.5f
-
 * device under test, loaded by one gate
 Xdut pad vhalf pc sae q vdd vss data_rx
 Xload q_b q vdd vss sg13g2_inv_1

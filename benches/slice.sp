@@ -37,7 +37,6 @@ Bfar far_src 0 V = {vddtx/2} + (v(d_out) - {vddtx/2}) * v(en) / {vddtx}
 Rfar far_src far 1.5k
 Cfar far 0 5.5f
 Cgap far pad {cgap}
-Cpad pad 0 5.5f
 
 * device under test, loaded by one gate
 Xdut pad vhalf pc sae q vdd vss data_rx
@@ -47,7 +46,6 @@ Xload q_b q vdd vss sg13g2_inv_1
 Vpc_c pc_c 0 PWL(0 {vdd} 1n {vdd} 1.04n 0)
 Vfar_c far_c 0 {vddtx/2}
 Cgap_c far_c pad_c {cgap}
-Cpad_c pad_c 0 5.5f
 Xcap pad_c vhalf pc_c 0 q_c vdd vss data_rx
 Iinject_pad 0 pad_c PULSE(0 10u 2n 10p 10p 80p 100n)
 Iinject_n3 0 xcap.n3 PULSE(0 10u 4n 10p 10p 80p 100n)

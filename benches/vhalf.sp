@@ -64,10 +64,9 @@ Xtx d pc pc_b en en_b vhalf pad_tx vddpad 0 data_tx
 Xrx pad_rx vhalf pcrx sae q vddpad 0 data_rx
 Xqload q_b q vddpad 0 sg13g2_inv_1
 
-* channel and pad loads, as in lane_tx and lane_rx
+* channel and the transmitting pad's load, as in lane_tx
 Cchannel pad_tx pad_rx {cgap}
 Cshield_tx pad_tx 0 5.5f
-Cshield_rx pad_rx 0 5.5f
 
 .control
 set num_threads=1
