@@ -2,8 +2,10 @@ data_rx input offset, stepped through the channel capacitor
 
 * sweep length, repeated in .control
 .param ncycles=169 warmup=2 period=2n cgap=7f
-* far-plate step per cycle, about 0.5 mV at the pad
-.param nstep=1.55m
+* far-plate step per cycle
+* The extracted slice has C_N2 of about 36 fF with the channel (slice bench, tt), so the far plate
+* reaches the pad through 7/36 and 3.7 mV steps sweep it over about +-60 mV in 0.7 mV steps.
+.param nstep=3.7m
 
 * supplies
 Vdd vdd 0 {vdd}

@@ -24,15 +24,15 @@ Vtx tx 0 PULSE(0 {vdd} {3n + 2*period} 20p 20p {period/2 - 20p} {period} 16)
 * far plate: VDD/2 in precharge, driven to the bit's rail while en is high
 Ven en 0 PULSE(0 {vddtx} {3n + t_drive} 40p 40p {period/2 - 40p} {period})
 Vdata d_out 0 PWL(
-+ 0 {vddtx} 4.05n {vddtx} 4.10n 0 6.05n 0 6.10n {vddtx} 10.05n {vddtx}
-+ 10.10n 0 12.05n 0 12.10n {vddtx} 14.05n {vddtx} 14.10n 0 20.05n 0
-+ 20.10n {vddtx} 28.05n {vddtx} 28.10n 0 32.05n 0 32.10n {vddtx} 34.05n {vddtx}
-+ 34.10n 0 36.05n 0 36.10n {vddtx})
++ 0 {vddtx} 4.45n {vddtx} 4.50n 0 6.45n 0 6.50n {vddtx} 10.45n {vddtx}
++ 10.50n 0 12.45n 0 12.50n {vddtx} 14.45n {vddtx} 14.50n 0 20.45n 0
++ 20.50n {vddtx} 28.45n {vddtx} 28.50n 0 32.45n 0 32.50n {vddtx} 34.45n {vddtx}
++ 34.50n 0 36.45n 0 36.50n {vddtx})
 Vexpected expected 0 PWL(
-+ 0 1 4.05n 1 4.10n 0 6.05n 0 6.10n 1 10.05n 1
-+ 10.10n 0 12.05n 0 12.10n 1 14.05n 1 14.10n 0 20.05n 0
-+ 20.10n 1 28.05n 1 28.10n 0 32.05n 0 32.10n 1 34.05n 1
-+ 34.10n 0 36.05n 0 36.10n 1)
++ 0 1 4.45n 1 4.50n 0 6.45n 0 6.50n 1 10.45n 1
++ 10.50n 0 12.45n 0 12.50n 1 14.45n 1 14.50n 0 20.45n 0
++ 20.50n 1 28.45n 1 28.50n 0 32.45n 0 32.50n 1 34.45n 1
++ 34.50n 0 36.45n 0 36.50n 1)
 Bfar far_src 0 V = {vddtx/2} + (v(d_out) - {vddtx/2}) * v(en) / {vddtx}
 Rfar far_src far 1.5k
 Cfar far 0 5.5f

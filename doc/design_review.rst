@@ -68,4 +68,50 @@ The lane plan was reviewed before circuit design by reading and hand calculation
      - The sequencer sends the clock alone for 256 cycles with tx, d and req held low, from a counter that is then clock-gated. The checker compares from the first req, and a stopped clock needs a reset.
      - tests/test_sequencer.py (no req, tx or d in the first 256 cycles at both speeds, the first req within 12 cycles after), and the lane benches, which compare 127 bits from the first req.
 
+   * - R12
+     - A zero was decided by the reference device alone, its gate at VDD/2 and then pulled lower by the decision's own kickback. Worst decision, one against zero, 164 against 550 ps at ss_cold, which gave the thin release margin, the errors under ripple and at the 1 um gap.
+     - Serious
+     - A PMOS pair on N2 and N3, switched on at the precharge release, charges the gates of two assist devices beside the latch, so a zero is decided by a PMOS with VDD/2 plus the step of gate drive. The NMOS StrongARM decides the ones as before.
+     - lane_fast prints decision_one_ps and decision_zero_ps, and doc/attempts/sense_decision.md keeps the attempts against the 1.5 ratio. prbs_500m_ripple, and the 1 um row (prbs_500m_1um) at ss_cold and ff_hot.
+   * - R13
+     - The window margins stayed positive while bits failed, because the decision was read where a sense node passed VDD/2 and not where the SR latch flipped.
+     - Serious
+     - The decision is the SR latch's set or reset input passing VDD/2, the expected one in each bit, and a bit without it has no figure.
+     - tests/test_lane_measure.py, with a shallow, short sense pulse and a set in a zero bit, both of which must give no figure.
+   * - R14
+     - N2 minus N3 at the precharge release carried up to 8.5 mV of the previous bit at ss_cold.
+     - Serious
+     - Branch equalisers and a stronger reset in the flip-flop, an N2-N3 equaliser, and a stronger transmitter precharge with its PMOS well at vhalf. The residual is read as pc starts to fall.
+     - lane_fast prints precharge_residual_mv, worst bit. Where it still misses 3 mV is listed in signoff/pending with doc/attempts/sense_decision.md.
+   * - R15
+     - The MIM dummy lies in the shield's layers under the pad, and with N3 on its top plate the pad coupled straight onto N3.
+     - Serious
+     - VSS on the MIM's top plate and N3 on its bottom plate, with a VSS sheet over it, and N3 never routed on the top metals under the pad.
+     - The row pad_n3_coupling of signoff/data_rx.toml (extracted, at most 0.1 fF) and the planted layout fault that moves N3 onto TopMetal1.
+   * - R16
+     - vhalf.startup_ns read zero at every corner, because the decoupling carries VDD/2 up with the supply.
+     - Minor
+     - startup_ns is the later of the output staying within 15 mV under the precharge load and the followers' bias within 1%, from the end of the ramp.
+     - vhalf_startup, with doc/failures/vhalf-startup-reads-zero.md.
+   * - R17
+     - A PMOS pair as wide as the NMOS pair could spend the whole sense margin in C_N2.
+     - Serious
+     - The PMOS pair is 0.8 um2 a side, the NMOS pair 1.2 um2, and the precharge switches 1.5 um.
+     - The slice bench prints c_n2_ff on the extracted slice, and sense_margin and slice_sense hold the margin there.
+   * - R18
+     - The offset bench kept its own pad estimate and swept too little at the pad once C_N2 grew.
+     - Minor
+     - The estimate left with the drawn slice, and the far plate steps are sized from the extracted C_N2 for about +-60 mV at the pad.
+     - offset_sigma on the extracted slice.
+   * - R19
+     - LVS takes a MIM's top plate first, so the dummy's plate order must be the schematic's too, and a plate swap is not an LVS-clean slip.
+     - Minor
+     - data_rx.spice has the dummy as vss, n3, and the slice configuration holds the extracted coupling and C_N2 minus C_N3.
+     - LVS in signoff/data_rx.toml, the rows pad_n3_coupling and reference_match, and the planted layout fault.
+   * - R20
+     - Neither an activity detector nor hysteresis alone defines the clock receiver's idle state under ripple or with a clock stopped high.
+     - Serious
+     - See clock_rx's idle design below.
+     - The clock bench's idle cases and the clock-stop lane bench.
+
 The reviewers also questioned the VDD/2 generator's bias headroom and the precharge switches' gate drive at 1.08 V and -20 C without showing a failure. The lane at ss_cold then showed a related case in the sense flip-flop, whose reference device conducts near threshold at VDD/2, so a zero decided too late. The input pair was widened (doc/failures/data_rx-slow-zero-at-ss-cold.md). The vhalf bench and the lane benches at ss_cold cover all three.
