@@ -7,6 +7,7 @@ lane_ripple: 127-bit PRBS7 at 500 Mb/s, 125 MHz ripple on the receiving supply
 * follows the supply and centres the edge in the window at each end.
 .param cgap=7f ripple=0.1 slow=0
 .param ripple_delay={vdd > 1.2 ? 0.98n : 1.4n}
+.model digital d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lane_digital.vvp"] delay=100e-12
 .include lane_common.spice
 
 .control
