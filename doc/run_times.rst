@@ -33,7 +33,11 @@ Each bench runs as one ngspice process on one thread. The times below are wall-c
    * - clock
      - 250 ns and an AC sweep
      - 4 corners
-     - 159 to 182
+     - 159 to 182 before the idle cases were added; 488 to 504 with them (ss_cold, ff_hot, 2026-12-23, a loaded machine)
+   * - lane_idle (two 200 ns clock stops, a 1 us reset, two warm-ups, 16 bits)
+     - 2015 ns
+     - ss_cold and ff_hot
+     - 387 and 437 (2026-12-23, a loaded machine, where lane_fast took 326 and 337)
    * - vhalf
      - about 10 us
      - 4 corners
@@ -42,6 +46,8 @@ Each bench runs as one ngspice process on one thread. The times below are wall-c
      - 88 ns
      - tt
      - 472
+
+lane_idle simulates four times as long as lane_fast but takes about 1.2 to 1.3 times as long, because for 1.4 us of its 2 us only the bench clock moves. A maximum step of 200 ps saved only about a tenth of its run time (366 and 398 s), and ngspice then backed over a co-simulation event, which voids the run, so the deck keeps the 50 ps step of the other lane benches.
 
 The 16-bit run shows that the 256-cycle warm-up costs about as much as 127 bits do, so a lane run is about half warm-up. lane_slow is no slower than lane_fast although it simulates three times as long, because the time between bit edges at 100 Mb/s is cheap.
 
