@@ -9,6 +9,7 @@ TABLE = "offset_cycles.txt"
 COLUMNS = ("tsae", "vin", "vq", "supply")
 MIN_CYCLES = 20
 MAX_STEP_MV = 1.0
+MAX_BAND_MV = 2.5
 
 
 class SweepError(Exception):
@@ -73,7 +74,7 @@ def check_timing(table):
 
 
 def find_offset(inputs_mv, bits):
-    """Return the input in mV halfway across the single 0 to 1 step."""
+    """Return the input in mV halfway across the band where the decisions turn from 0 to 1."""
     if len(inputs_mv) != len(bits):
         raise SweepError("inputs and decisions differ in length")
     steps = [later - earlier for earlier, later in zip(inputs_mv, inputs_mv[1:])]
@@ -85,10 +86,13 @@ def find_offset(inputs_mv, bits):
     changes = [index for index in range(1, len(bits)) if bits[index] != bits[index - 1]]
     if bits[0] != 0 or bits[-1] != 1:
         raise SweepError("the sweep does not run from 0 to 1, so the offset is outside it")
-    if len(changes) != 1:
-        raise SweepError(f"the decisions change {len(changes)} times, not once")
-    edge = changes[0]
-    return 0.5 * (inputs_mv[edge - 1] + inputs_mv[edge])
+    # A decision near the offset can go back once or twice, because the previous bit's kickback
+    # leaves a little of it on N2 and N3. Take the middle of such a narrow band, and refuse a wide one.
+    first = 0.5 * (inputs_mv[changes[0] - 1] + inputs_mv[changes[0]])
+    last = 0.5 * (inputs_mv[changes[-1] - 1] + inputs_mv[changes[-1]])
+    if last - first > MAX_BAND_MV:
+        raise SweepError(f"the decisions change {len(changes)} times over {last - first:.2f} mV")
+    return 0.5 * (first + last)
 
 
 def main():

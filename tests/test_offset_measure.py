@@ -124,6 +124,22 @@ def test_two_transitions(tmp_path):
     assert_rejected(tmp_path)
 
 
+def test_narrow_band_gives_its_middle(tmp_path):
+    print("one decision going back just past the offset")
+    path = write_sweep(tmp_path, 0.0)
+    edit_sweep(path, lambda lines: set_q(lines, 82, "0.0"))
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout) == pytest.approx(0.35, abs=0.01)
+
+
+def test_band_wider_than_the_limit(tmp_path):
+    print("decisions going back over 3 mV")
+    path = write_sweep(tmp_path, 0.0)
+    edit_sweep(path, lambda lines: set_q(lines, 87, "0.0"))
+    assert_rejected(tmp_path)
+
+
 def test_stale_sample(tmp_path):
     print("a sense-enable time repeated, as a failed measure leaves it")
     path = write_sweep(tmp_path, 0.0)
