@@ -15,10 +15,10 @@ SIZE = 20.0
 # The NMOS pair row has 1.5 um fingers, so that the pair fits one row with its tail and assists.
 ROWS = [
     ("down", ["dummy:XMin1a*2", "XMin1a*2", "XMin2a*2^", "XMin2b*2^", "XMin1b*2", "dummy:XMin1a*2",
-              "XMtail*3", "XMed", "XMag1", "XMas1*1", "XMag2", "XMas2*1", "XMex", "XMxr1", "XMxr2"]),
-    ("up", ["ptap", "XMsn1", "XMen~!", "XMsn3^", "at:8.7", "XMpcn", "XMsbn", "XMln1", "XMln2", "XMbp1",
+              "XMtail*3", "XMed", "XMag1", "XMag2^", "XMxr1", "XMas1*1", "XMex", "XMxr2", "XMas2*1^"]),
+    ("up", ["ptap", "XMsn1", "XMen~!", "XMsn3^", "at:8.7", "XMsbn", "XMpcn", "XMln1", "XMln2", "XMbp1",
             "XMbn1", "XMq1", "XMq2", "XMqb1", "XMqb2"]),
-    ("down", ["ntap:vhalf", "XMsp1", "XMep~!", "XMsp3^", "XMpcp=XMpcn", "XMsbp=XMsbn", "XMlp1=XMln1", "XMlp2=XMln2",
+    ("down", ["ntap:vhalf", "XMsp1", "XMep~!", "XMsp3^", "XMsbp=XMsbn", "XMpcp=XMpcn", "XMlp1=XMln1", "XMlp2=XMln2",
               "XMbp2=XMbp1", "XMbn2=XMbn1", "XMq3=XMq1", "XMq4=XMq2", "XMqb3=XMqb1", "XMqb4=XMqb2"]),
     ("up", ["dummy:XMip1a", "XMip1a=XMin1a", "XMip2a^", "XMip2b^", "XMip1b", "dummy:XMip1a", "XMptail",
             "XMrp1", "XMrp2", "ntap:vdd"]),

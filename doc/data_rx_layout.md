@@ -17,7 +17,7 @@ The devices stand in four rows, from the bottom:
 | 2 | vhalf well (PMOS switches and equaliser), then the PMOS halves, each over its NMOS half | down |
 | 3 | PMOS input pair in ABBA order with a dummy at each end, PMOS tail, reset devices | up |
 
-An NMOS and a PMOS of one gate in rows 1 and 2 share a single poly line. The input pairs of rows 0 and 3 stand one over the other, and the pad's devices take the outer places of each pair. Each row sends its sources and drains to a channel on one side, ending in a Metal1 supply rail, and its gates to a channel on the other side. Every pin reaches a Metal2 track, and a net that spans channels runs on a vertical Metal3 trunk.
+The order of the assists, x-node resets and x-node equaliser in row 0, and of the two inverter columns in rows 1 and 2, was chosen from extracted candidates for the least wiring on the x and sense nodes, as told in the attempts on the sense core wiring. An NMOS and a PMOS of one gate in rows 1 and 2 share a single poly line. The input pairs of rows 0 and 3 stand one over the other, and the pad's devices take the outer places of each pair. Each row sends its sources and drains to a channel on one side, ending in a Metal1 supply rail, and its gates to a channel on the other side. Every pin reaches a Metal2 track, and a net that spans channels runs on a vertical Metal3 trunk.
 
 The dummy capacitor sits on Metal5 above the middle of the pairs, with n3 on its bottom plate and VSS on its top plate, so that the top plate faces the pad. A TopMetal1 sheet on VSS widens the top plate 1.7 um past the bottom plate, and a Metal4 sheet on VSS lies under it. n3 never runs on TopMetal1 or TopMetal2.
 
@@ -36,17 +36,37 @@ These figures come from `signoff extract signoff/data_rx.toml data_rx` on the la
 
 | Figure | Pad | n3 |
 |---|---|---|
-| Wiring capacitance on the node | 15.1 fF | 13.9 fF |
-| Coupling to each other | 0.064 fF | 0.064 fF |
-| Coupling to pc | 0.10 fF | 0.21 fF |
+| Wiring capacitance on the node | 14.9 fF | 13.1 fF |
+| Coupling to each other | 0.062 fF | 0.062 fF |
+| Coupling to pc | 0.10 fF | 0.22 fF |
 | Coupling to pc_b | 0.09 fF | 0.38 fF |
-| Coupling to tail | 0.45 fF | 0.12 fF |
+| Coupling to tail | 0.37 fF | 0.49 fF |
 | Coupling to ptail | 0.25 fF | 0.48 fF |
-| Coupling to its own branch (di_p, di_n) | 0.11 fF | 0.08 fF |
-| Coupling to the other branch (di_n, di_p) | 0.08 fF | 0.25 fF |
+| Coupling to its own branch (di_p, di_n) | 0.10 fF | 0.08 fF |
+| Coupling to the other branch (di_n, di_p) | 0.06 fF | 0.03 fF |
 
-The whole slice carries 103.0 fF of wiring (data_rx.wiring_fF). The internal nodes carry the most after the pad and n3, from 5 to 10 fF each on sa_p, sa_n, x_p, x_n, tail and ptail, mostly from long tracks side by side in the pair rows' channels. DRC is clean and LVS matches in `signoff run signoff/data_rx.toml --only drc,lvs`.
+The sense flip-flop's internal nodes carry the most wiring after the pad and n3, mostly from long tracks side by side in the pair rows' channels and from trunks that span all four rows:
+
+| Node | Wiring |
+|---|---|
+| x_p | 7.7 fF |
+| x_n | 7.4 fF |
+| sa_p | 6.5 fF |
+| sa_n | 5.9 fF |
+| di_p | 6.1 fF |
+| di_n | 5.6 fF |
+| tail | 7.9 fF |
+| ptail | 7.0 fF |
+
+The whole slice carries 103.6 fF of wiring (data_rx.wiring_fF). DRC is clean and LVS matches in `signoff run signoff/data_rx.toml --only drc,lvs`.
+
+With this layout extracted, `signoff sim signoff/jelpadlink.toml slice --corner C --samples 0` gives:
+
+| Corner | Sensed difference | One decided | Zero decided | Errors |
+|---|---|---|---|---|
+| tt | 109.8 mV | 181 ps | 212 ps | 0 |
+| ss_cold | 100.8 mV | 377 ps | 575 ps | 0 |
 
 ## Planted fault
 
-`tests/faults/data_rx_n3_under_pad.patch` straps part of n3's route on TopMetal1, under the pad, beside its trunk. DRC and LVS still pass with it, while the extracted pad-to-n3 coupling rises from 0.064 fF to 0.41 fF, so only a row on that coupling can catch it.
+`tests/faults/data_rx_n3_under_pad.patch` straps part of n3's route on TopMetal1, under the pad, beside its trunk. DRC and LVS still pass with it, while the extracted pad-to-n3 coupling rises from 0.062 fF to 0.41 fF, so only a row on that coupling can catch it.

@@ -6,4 +6,4 @@ The first routing of the complementary receiver coupled the pad to n3 by 0.37 fF
 
 That routing then coupled n3 to pc_b by 1.85 fF and the pad to pc_b by only 0.09 fF, because the pc_b trunk ran on Metal3 beside n3's trunk for 8 um, and n3 to sae_b by 0.57 fF from an adjacent track. By charge sharing, the precharge release would then have moved n3 about 0.15 V away from the pad. The fix puts quiet trunks beside the pad's and n3's trunks, chooses the track inside each pad and n3 track for the least switching wire beside it, widens a quiet net there to cover them, and adds a quiet guard track where switching wire remains.
 
-With the quiet trunks adjacent to the pad's and n3's, they added 2.6 fF to each node, which costs sense margin, and quiet guard tracks beside the pad's and n3's tracks added 2.2 fF on the pad and 1.8 fF on n3. The quiet trunks now run one place away from n3's, none runs beside the pad's, and an empty track replaces the guard tracks. Spreading the other trunks a place apart then sped the decisions of the extracted slice. The final layout gives 15.1 fF of wiring on the pad, 13.9 fF on n3 and 0.064 fF between them.
+With the quiet trunks adjacent to the pad's and n3's, they added 2.6 fF to each node, which costs sense margin, and quiet guard tracks beside the pad's and n3's tracks added 2.2 fF on the pad and 1.8 fF on n3. The quiet trunks now run one place away from n3's, none runs beside the pad's, and an empty track replaces the guard tracks. Spreading the other trunks a place apart then sped the decisions of the extracted slice. That layout gave 15.1 fF of wiring on the pad, 13.9 fF on n3 and 0.064 fF between them.
