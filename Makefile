@@ -73,6 +73,7 @@ unit: rtl
 	python3 -m pytest -v tests
 
 signoff: rtl layout
+	signoff run signoff/data_rx.toml
 	signoff run $(CONFIG)
 
 pending:

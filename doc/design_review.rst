@@ -111,7 +111,7 @@ The lane plan was reviewed before circuit design by reading and hand calculation
    * - R20
      - Neither an activity detector nor hysteresis alone defines the clock receiver's idle state under ripple or with a clock stopped high.
      - Serious
-     - See clock_rx's idle design below.
-     - The clock bench's idle cases and the clock-stop lane bench.
+     - Hysteresis on a low-gain copy of the amplifier, larger than the ripple's swing there, together with two timeouts of 10 to 26 ns that gate ck, pc and sae (R4).
+     - As R4.
 
 The reviewers also questioned the VDD/2 generator's bias headroom and the precharge switches' gate drive at 1.08 V and -20 C without showing a failure. The lane at ss_cold then showed a related case in the sense flip-flop, whose reference device conducts near threshold at VDD/2, so a zero decided too late. The input pair was widened (doc/failures/data_rx-slow-zero-at-ss-cold.md). The vhalf bench and the lane benches at ss_cold cover all three.

@@ -25,9 +25,9 @@ Each bit has a precharge phase and a transmit phase. In the precharge phase both
 | data_tx | circuits/data_tx.spice | Inverter driver, transmission gate to the pad, VDD/2 precharge |
 | clock_tx | circuits/clock_tx.spice | Tapered inverters driving the clock pad |
 | clock_rx | circuits/clock_rx.spice | Resistive-feedback inverter, inverters, precharge and sense-enable timing, and an idle monitor (low-gain copy of the amplifier, Schmitt trigger, two timeouts) that holds ck low, pc high and sae low with no clock |
-| data_rx | circuits/data_rx.spice | Precharge gates, StrongARM, SR latch, cap_cmim dummy on N3 |
+| data_rx | circuits/data_rx.spice, layout/data_rx.py | Precharge gates and N2-N3 equaliser, NMOS StrongARM with a PMOS pair that decides zeros through two assists, SR latch, cap_cmim dummy on N3. Drawn under its pad by a KLayout script from the kit's PCells |
 | vhalf_gen | circuits/vhalf_gen.spice | Push-pull source followers with replica bias, cap_cmim decoupling |
-| lane_tx, lane_rx | circuits/lane_tx.spice, circuits/lane_rx.spice | The two dies with estimated pad and wire loads |
+| lane_tx, lane_rx | circuits/lane_tx.spice, circuits/lane_rx.spice | The two dies, with estimated pad and wire loads except the receiving data pad, which comes with the extracted data_rx |
 
 ## Results
 

@@ -14,3 +14,14 @@ Each attempt below was run on the schematic with the slice bench (benches/slice.
 | 6 | As 5, with the NMOS pair at 3 um halves (1.2 um2 a side), the PMOS pair at 2 um halves (0.8 um2 a side), 1.5 um assists and 1.5 um precharge switches | 130 / 156, 124 mV, 1.8 mV | 254 / 372, 113 mV, 2.7 mV | 88 / 92, 133 mV, 1.0 mV | Ratio 1.20, 1.46 and 1.05, and 221 / 278 at ss_hot. offset_sigma 8.3 mV with 2 um switches. Kept. |
 
 The residual in attempt 5 is read as N2 minus N3 when pc falls through 90% of VDD. Read at the middle of pc's fall it is 5 to 7 mV at ss_cold, but that figure is the switches' charge injection through a far plate that is not held firmly during the edge, and N2 minus N3 returns to under 0.5 mV once pc is low, so it says nothing of the previous bit.
+
+## Precharge residual
+
+N2 minus N3 when pc starts to fall must stay under 3 mV in every bit at every corner. Figures are the worst of 127 bits in lane_fast at the 2 um gap unless said otherwise.
+
+| Attempt | Design | Source | tt | ss_cold | ss_hot | ff_hot | Result |
+|---|---|---|---|---|---|---|---|
+| 1 | Attempt 6 above: branch equalisers, a 1 um N2-N3 equaliser, 1.5 um switches | schematic | 2.6 | 6.3 | 4.0 | 2.2 | The transmitter returns N1 to VDD/2 about 100 ps after the receiver's precharge is back, and the switches, with VDD/2 of gate drive, are still absorbing that charge at the next release (doc/failures/data_rx-precharge-residual.md) |
+| 2 | A PMOS N2-N3 equaliser of 4 to 6 um with its well at vhalf | schematic, the slice driven by the real transmitter at ss_cold | | 3.0 to 4.0 | | | Sense margin 10 mV lower and a zero 1.63 times as slow as a one at ss_cold. Dropped. |
+| 3 | The transmitter's precharge at 3 um NMOS and 4 um PMOS with its well at vhalf, and the receiver's precharge held until N1 is back | same bench, receiver phases from sources | | 2.2 to 2.8 | | | Met in that bench. In the lane the receiver's precharge can only come back later through sense enable, which shortened the precharge and gave 16.8 mV with sense enable held for a half period and 11.2 mV with it falling two stages after ck. The transmitter's precharge was kept and the receiver's timing was not changed. |
+| 4 | Attempt 3's transmitter, the slice drawn and extracted | extracted slice | 3.3 | 8.8 | 5.6 | 1.9 | Best figure. The target stays open in signoff/pending. |
