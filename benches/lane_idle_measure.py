@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Clock edges and idle levels over the lane_idle bench's clock stops."""
 
-import math
 import os
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from lane_measure import MeasureError, read_waveforms as read_lane_waveforms, value_at  # noqa: E402
 
 COLUMNS = {
     "fclk": "fclk",
@@ -21,42 +23,9 @@ SETTLE = 1e-9
 RESET_GAP = 500e-9
 
 
-class MeasureError(Exception):
-    pass
-
-
 def read_waveforms(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no waveform file {path}")
-    lines = path.read_text().split("\n")
-    header = lines[0].split()
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: first line is not a header of vector names")
-    missing = [name for name in COLUMNS.values() if name not in header]
-    if missing:
-        raise MeasureError(f"{path}: no column for {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number") from None
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two samples")
-    data = {"time": [row[0] for row in rows]}
-    for key, name in COLUMNS.items():
-        index = header.index(name)
-        data[key] = [row[index] for row in rows]
-    if any(not math.isfinite(value) for values in data.values() for value in values):
-        raise MeasureError(f"{path}: a sample is not finite")
-    return data
+    """Read the lane_idle bench's wrdata file."""
+    return read_lane_waveforms(path, COLUMNS)
 
 
 def crossings(time, values, level):
@@ -69,16 +38,6 @@ def crossings(time, values, level):
             found.append((time[index - 1] + share * (time[index] - time[index - 1]),
                           1 if after >= 0 else -1))
     return found
-
-
-def value_at(time, values, instant):
-    """Linear interpolation of values at instant."""
-    for index in range(1, len(time)):
-        if time[index] >= instant:
-            span = time[index] - time[index - 1]
-            share = 0.0 if span == 0 else (instant - time[index - 1]) / span
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    raise MeasureError(f"instant {instant:.4e} s lies past the waveform")
 
 
 def stops(data, vddtx):

@@ -32,11 +32,11 @@ The pad and n3 are kept apart and away from switching nets:
 
 ## Extracted figures
 
-These figures come from `signoff extract signoff/data_rx.toml data_rx` on the layout of this commit, with capacitance only. The totals add every extracted wiring capacitor on the node, and leave out the devices and the dummy capacitor itself.
+These figures come from `signoff extract signoff/data_rx.toml data_rx` on the layout of this commit (dummy of 2.35 um by 2.35 um), with capacitance only, on 2026-12-23. The totals add every extracted wiring capacitor on the node, and leave out the devices and the dummy capacitor itself.
 
 | Figure | Pad | n3 |
 |---|---|---|
-| Wiring capacitance on the node | 14.9 fF | 13.1 fF |
+| Wiring capacitance on the node | 14.8 fF | 12.6 fF |
 | Coupling to each other | 0.062 fF | 0.062 fF |
 | Coupling to pc | 0.10 fF | 0.22 fF |
 | Coupling to pc_b | 0.09 fF | 0.38 fF |
@@ -58,7 +58,7 @@ The sense flip-flop's internal nodes carry the most wiring after the pad and n3,
 | tail | 7.9 fF |
 | ptail | 7.0 fF |
 
-The whole slice carries 103.6 fF of wiring (data_rx.wiring_fF). DRC is clean and LVS matches in `signoff run signoff/data_rx.toml --only drc,lvs`.
+The whole slice carries 102.9 fF of wiring (data_rx.wiring_fF). DRC is clean and LVS matches in `signoff run signoff/data_rx.toml --only drc,lvs`.
 
 With this layout extracted, `signoff sim signoff/jelpadlink.toml slice --corner C --samples 0` gives:
 

@@ -24,4 +24,4 @@ N2 minus N3 when pc starts to fall must stay under 3 mV in every bit at every co
 | 1 | Attempt 6 above: branch equalisers, a 1 um N2-N3 equaliser, 1.5 um switches | schematic | 2.6 | 6.3 | 4.0 | 2.2 | The transmitter returns N1 to VDD/2 about 100 ps after the receiver's precharge is back, and the switches, with VDD/2 of gate drive, are still absorbing that charge at the next release (doc/failures/data_rx-precharge-residual.md) |
 | 2 | A PMOS N2-N3 equaliser of 4 to 6 um with its well at vhalf | schematic, the slice driven by the real transmitter at ss_cold | | 3.0 to 4.0 | | | Sense margin 10 mV lower and a zero 1.63 times as slow as a one at ss_cold. Dropped. |
 | 3 | The transmitter's precharge at 3 um NMOS and 4 um PMOS with its well at vhalf, and the receiver's precharge held until N1 is back | same bench, receiver phases from sources | | 2.2 to 2.8 | | | Met in that bench. In the lane the receiver's precharge can only come back later through sense enable, which shortened the precharge and gave 16.8 mV with sense enable held for a half period and 11.2 mV with it falling two stages after ck. The transmitter's precharge was kept and the receiver's timing was not changed. |
-| 4 | Attempt 3's transmitter, the slice drawn and extracted | extracted slice | 3.3 | 8.8 | 5.6 | 1.9 | Best figure. The target stays open in signoff/pending. |
+| 4 | Attempt 3's transmitter, the slice drawn and extracted, the dummy resized to the extracted N2 | extracted slice | 4.3 | 9.2 | 6.2 | 3.0 | Best figure on the extracted slice. The target stays open in signoff/pending. |
