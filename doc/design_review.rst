@@ -26,7 +26,7 @@ The lane plan was reviewed before circuit design by reading and hand calculation
      - A dead clock receiver passed every lane row, because the checker sampled on ck.
      - Serious
      - The checker strobes q from the bench clock at the lane's fixed latency, counts exactly 127 bits, and prints 127 minus the matches. The sense margin is a signed minimum with no skipped bits.
-     - tests/test_checker.py (known pattern, q stuck at either level, q one bit late, a decision after the strobe, strobe clock stuck, floating and unknown q), tests/test_lane_measure.py, and the planted fault with clock_rx's output tied low, which prbs_500m_tt catches with 64 errors.
+     - tests/test_checker.py (known pattern, q stuck at either level, q one bit late, a decision after the strobe, strobe clock stuck, floating and unknown q), tests/test_lane_measure.py, and the planted fault with clock_rx's recovered clock (ck_raw) tied low, which prbs_500m_tt catches.
    * - R4
      - With no forwarded clock the clock receiver rests at its trip point, so ck, pc and sae are undefined in reset and idle and toggle under ripple.
      - Serious

@@ -1,7 +1,7 @@
 Run times
 =========
 
-Each bench runs as one ngspice process on one thread. The times below are wall-clock seconds of `signoff sim` at one corner on the 8-core development machine, measured on 2026-12-22 while other benches shared the machine, so they are upper figures. All are from the schematic.
+Each bench runs as one ngspice process on one thread. The figures below come from the CI rehearsal of 2026-12-23: `.ci/run` in a fresh clone of main on the 8-core development machine, with signoff running about eight simulations at a time. A run's seconds are read from its run folder, from the deck being written to the last file of the run, so they are wall-clock seconds of one thread on a fully loaded machine. Every bench that holds data_rx simulates the extracted slice.
 
 .. list-table::
    :header-rows: 1
@@ -10,45 +10,60 @@ Each bench runs as one ngspice process on one thread. The times below are wall-c
      - Simulated time
      - Runs in CI
      - Seconds a run
+     - Seconds in all
    * - lane_fast (127 bits at 500 Mb/s after the 256-cycle warm-up)
      - 525 ns
-     - 4 corners and 8 mismatch samples
-     - 230 to 290
-   * - lane, 16 bits at 500 Mb/s after the warm-up (lane_fast's deck cut to 300 ns, plain ngspice)
-     - 300 ns
-     - none
-     - 170
+     - 4 corners at 2 um, ss_cold and ff_hot at 1 um, 8 mismatch samples
+     - 505
+     - 7072
    * - lane_slow (127 bits at 100 Mb/s)
      - 1560 ns
      - 4 corners
-     - 216 to 218 at tt
-   * - lane_ripple
+     - 428
+     - 1712
+   * - lane_ripple (100 and 200 mVpp)
      - 525 ns
-     - 3 corners
-     - 253 to 291
-   * - offset (30 samples in parallel)
-     - 344 ns each
-     - 30 samples at tt
-     - 136 to 198 for all 30
-   * - clock
-     - 250 ns and an AC sweep
-     - 4 corners
-     - 159 to 182 before the idle cases were added; 488 to 504 with them (ss_cold, ff_hot, 2026-12-23, a loaded machine)
+     - 3 corners, two ripple levels
+     - 521
+     - 3128
    * - lane_idle (two 200 ns clock stops, a 1 us reset, two warm-ups, 16 bits)
      - 2015 ns
      - ss_cold and ff_hot
-     - 387 and 437 (2026-12-23, a loaded machine, where lane_fast took 326 and 337)
-   * - vhalf
-     - about 10 us
+     - 593
+     - 1186
+   * - clock (with its idle and clock-stop instances)
+     - 250 ns and an AC sweep
      - 4 corners
-     - 43 to 62
+     - 910
+     - 3641
+   * - offset
+     - 344 ns each
+     - 30 samples at tt
+     - 103
+     - 3088
+   * - vhalf
+     - about 11 us
+     - 4 corners
+     - 120
+     - 482
    * - energy (32 bits, sequencer as kit cells)
      - 88 ns
      - tt
-     - 472
+     - 684
+     - 684
+   * - slice (signoff/data_rx.toml)
+     - 40 ns
+     - 4 corners
+     - 18
+     - 70
+   * - planted faults (clock_rx stuck low, phase_buf latch open), one lane_fast run each
+     - 525 ns
+     - tt
+     - 654
+     - 1308
 
-lane_idle simulates four times as long as lane_fast but takes about 1.2 to 1.3 times as long, because for 1.4 us of its 2 us only the bench clock moves. A maximum step of 200 ps saved only about a tenth of its run time (366 and 398 s), and ngspice then backed over a co-simulation event, which voids the run, so the deck keeps the 50 ps step of the other lane benches.
+The rehearsal's benches and faults add up to about 22,400 CPU-seconds, over the 10,000 that a 2-core machine allows within CI's 120 minutes. The lane runs cost about 1.5 to 2 times the schematic's, because the extracted slice adds about 170 capacitors and clock_rx gained its idle monitor, and because eight runs share the machine's memory. This is listed in signoff/pending (ci_cpu_budget). The 256-cycle warm-up is about half of each lane run, and the 1 um row, the mismatch samples and the ripple's stretch row are each a full lane run.
 
-The 16-bit run shows that the 256-cycle warm-up costs about as much as 127 bits do, so a lane run is about half warm-up. lane_slow is no slower than lane_fast although it simulates three times as long, because the time between bit edges at 100 Mb/s is cheap.
+lane_idle simulates four times as long as lane_fast but takes about 1.2 to 1.3 times as long, because for 1.4 us of its 2 us only the bench clock moves. A maximum step of 200 ps saved only about a tenth of its run time, and ngspice then backed over a co-simulation event, which voids the run, so the deck keeps the 50 ps step of the other lane benches. The lane decks were also tried with reltol=1e-3: the figures moved by a few ps, but the precharge residual moved by up to 1.2 mV, so the decks keep the project's 1e-4.
 
-A whole `.ci/run` in a fresh clone took 1724 s and then 1495 s on 2026-12-22 on 8 cores. The first of these runs spent 23 s on unit tests, 1370 s on every bench at every corner and sample, and 329 s on the two planted faults, each of which reruns the lane. `.ci/run` prints the time of `make test` at the end of its log.
+`.ci/run` prints the time of `make test` at the end of its log. The rehearsal ran for about 3,700 s (62 minutes) from clone to verdict. Its clock_rx_stuck_low fault was not caught, because the patch still tied the ck port, which no longer times pc and sae, so the patch was moved to ck_raw and the faults were rerun alone.

@@ -31,49 +31,58 @@ Each bit has a precharge phase and a transmit phase. In the precharge phase both
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), with estimated pad and wire loads, in the run of `signoff run signoff/jelpadlink.toml` made on 2026-12-22 by `.ci/run` in a fresh clone. Worst is the worst corner or sample of the row. The lane benches run 127 bits of PRBS7 from the first request after the sequencer's 256-cycle warm-up.
+The figures below are from the CI rehearsal of 2026-12-23, `.ci/run` in a fresh clone of main, which ran `signoff run` on signoff/data_rx.toml and signoff/jelpadlink.toml. data_rx is drawn (layout/data_rx.py) and every bench that holds it simulates the extracted slice, with capacitance only. The other blocks are schematics with estimated pad and wire loads. Worst is the worst corner or sample of the row. The lane benches run 127 bits of PRBS7 from the first request after the sequencer's 256-cycle warm-up.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| PRBS7 errors at 500 Mb/s, 2 um gap, tt (prbs_500m_tt) | 0 | 0 | tt | met |
-| PRBS7 errors at 500 Mb/s, 2 um gap, every corner (prbs_500m) | 0 | 0 | all four corners | met on the schematic; the extracted slice is not drawn yet |
-| PRBS7 errors at 500 Mb/s, 8 mismatch samples (prbs_500m_mismatch) | 0 | 0 | tt | met |
-| PRBS7 errors at 100 Mb/s (prbs_100m) | 0 | 0 | all four corners | met |
-| PRBS7 errors at 500 Mb/s, 100 mVpp ripple (prbs_500m_ripple) | 0 | 12 | ss_cold | missed (0 at ss_hot and ff_hot) |
-| Sense margin at sense enable (sense_margin) | at least 80 mV | 109 mV | ss_cold | met on the schematic |
-| Offset sigma, 30 samples (offset_sigma) | at most 10 mV | 7.0 mV | tt | met |
-| VDD/2 error at the end of precharge (vhalf_settle) | at most 15 mV | 8.8 mV | ss_hot | met |
-| VDD/2 start-up after the supply ramp (vhalf_startup) | at most 1000 ns | 0 ns | all | met; the output tracks the ramp, and the followers' bias settles within 74 ns |
-| Clock receiver phase margin (clock_stability) | at least 60 deg | 86.5 deg | ss_hot | met |
-| Clock receiver start-up (clock_startup) | at most 1000 ns | 51 ns | ss_cold | met |
-| Energy at 500 Mb/s (energy) | at most 2.2 pJ/bit | 1.63 pJ/bit | tt | met |
-| Early margin, precharge release to gate opening | at least 0 ps | 92 ps | ff_hot | met |
-| Late margin, decision to sense enable falling | at least 0 ps | 163 ps | ss_cold | met |
-| Release margin, decision to gate closing | at least 0 ps | 37 ps | ss_cold | met |
-| Gate margin, data moves only with the gate closed | at least 0 ps | 115 ps | ff_hot | met |
-| Model agreement, sequencer logic and flow rows, slice size | | | | not built yet |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| PRBS7 errors at 500 Mb/s, 2 um gap, tt (prbs_500m_tt) | 0 | 0 | tt | extracted slice | met |
+| PRBS7 errors at 500 Mb/s, 2 um gap, every corner (prbs_500m) | 0 | 0 | all four corners | extracted slice | met |
+| PRBS7 errors at 500 Mb/s, 8 mismatch samples (prbs_500m_mismatch) | 0 | 0 | tt | extracted slice | met |
+| PRBS7 errors at 500 Mb/s, 1 um gap (prbs_500m_1um, the project's own) | 0 | 0 | ss_cold, ff_hot | extracted slice | met |
+| PRBS7 errors at 100 Mb/s (prbs_100m) | 0 | 0 | all four corners | extracted slice | met |
+| PRBS7 errors at 500 Mb/s, 100 mVpp ripple (prbs_500m_ripple) | 0 | 30 | ss_cold | extracted slice | missed (0 at ss_hot and ff_hot), three attempts |
+| Sense margin at sense enable (sense_margin) | at least 80 mV | 87.4 mV | ss_hot | extracted slice | met |
+| Sense margin of the slice alone (slice_sense, signoff/data_rx.toml) | at least 80 mV | 96 mV | ss_hot | extracted slice | met |
+| Slice width and height (slice_width, slice_height) | at most 20 um | 20 um | layout | layout | met |
+| Pad to n3 coupling (pad_n3_coupling, signoff/data_rx.toml) | at most 0.1 fF | 0.062 fF | tt | extracted slice | met |
+| C_N2 minus C_N3 (reference_match, signoff/data_rx.toml) | within 1 fF | 0.70 fF | tt | extracted slice | met |
+| Offset sigma, 30 samples (offset_sigma) | at most 10 mV | 7.5 mV (mean 8.9 mV) | tt | extracted slice | met |
+| VDD/2 error at the end of precharge (vhalf_settle) | at most 15 mV | 9.4 mV | ss_hot | schematic, extracted slice as load | met |
+| VDD/2 start-up after the supply ramp (vhalf_startup) | at most 1000 ns | 275 ns | ss_cold | schematic | met |
+| Clock receiver phase margin (clock_stability) | at least 60 deg | 74.7 deg | ss_cold | schematic | met |
+| Clock receiver start-up (clock_startup) | at most 1000 ns | 55 ns | ss_cold | schematic | met |
+| Clock receiver idle and clock-stop rows (clock_idle_*, lane_stop_*, lane_reset_edges, lane_restart_errors) | see signoff/jelpadlink.toml | all met | | schematic, extracted slice | met |
+| Energy at 500 Mb/s (energy) | at most 2.2 pJ/bit | 2.00 pJ/bit | tt | extracted slice, sequencer as kit cells | met |
+| Early margin, precharge release to gate opening | at least 0 ps | 94 ps | ff_hot | extracted slice | met |
+| Late margin, decision to sense enable falling | at least 0 ps | 6 ps | ss_cold | extracted slice | met |
+| Release margin, decision to gate closing | at least 0 ps | -158 ps | ss_cold | extracted slice | missed, q right in every bit |
+| Gate margin, data moves only with the gate closed | at least 0 ps | 119 ps | ff_hot | extracted slice | met |
+| Model agreement, sequencer logic and flow rows | | | | | not built yet |
 
-The energy splits by block as follows, at tt and 500 Mb/s over 32 bits, with every joule from transistors and the sequencer as its kit cells.
+The stretch row at 200 mVpp of ripple gives 34 errors at ss_cold, and the 1 Gb/s bench is not written yet. Rows that are missed or not built are listed, with their reasons, in signoff/pending.
+
+The sense flip-flop decides a one in 401 ps and a zero in 590 ps at worst (ss_cold, from sense enable to the SR latch's input), so a zero takes at most 1.5 times as long as a one at every corner. N2 minus N3 when the precharge starts to release is 9.2 mV at ss_cold, above the 3 mV aimed at (doc/attempts/sense_decision.md).
+
+The energy splits by block as follows, at tt and 500 Mb/s over 32 bits, from the energy bench of the same rehearsal.
 
 | Block | pJ/bit |
 |---|---|
 | sequencer | 0.708 |
-| clock_tx | 0.406 |
-| phase_buf | 0.168 |
-| clock_rx | 0.166 |
-| vhalf_gen, transmitting die | 0.062 |
+| clock_tx | 0.408 |
+| clock_rx | 0.393 |
+| data_rx | 0.182 |
+| phase_buf | 0.176 |
+| vhalf_gen, transmitting die | 0.063 |
 | vhalf_gen, receiving die | 0.061 |
-| data_rx | 0.053 |
-| data_tx | 0.009 |
-| total | 1.633 |
-
-The clock receiver draws 59 to 83 uA over the corners, and its input keeps at least 271 mV of overdrive at 100 Mb/s (ss_cold).
+| data_tx | 0.010 |
+| total | 2.000 |
 
 ## Set-up
 
-You need the SG13G2 kit under `PDK_ROOT`, ngspice 45, Icarus Verilog, Yosys, Python 3 with pytest, and `signoff`, the sign-off command that this project is judged by and that it needs to run its checks. Only a last line of `SIGNOFF PASS` from `signoff run signoff/jelpadlink.toml` is signed off. Today the run ends in `SIGNOFF OPEN`, because the rows and parts in signoff/pending are not met or not built yet.
+You need the SG13G2 kit under `PDK_ROOT`, ngspice 45, Icarus Verilog, Yosys, KLayout, Python 3 with pytest, and `signoff`, the sign-off command that this project is judged by and that it needs to run its checks. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today signoff/data_rx.toml ends in `SIGNOFF PASS` and signoff/jelpadlink.toml in `SIGNOFF OPEN`, because the rows and parts in signoff/pending are not met or not built yet.
 
     make sim     # the 500 Mb/s lane at the typical corner
-    make test    # unit tests, the whole sign-off run and the open items
+    make layout  # the data receiver slice, build/gds/data_rx.gds
+    make test    # unit tests, both sign-off runs and the open items
 
-`make test` prints signoff/pending at its end. The benches are plain ngspice decks in benches/, and the sequencer and checker run in Icarus through ngspice's d_cosim. Design failures met on the way are kept in doc/failures/, the review of the plan in doc/design_review.rst, and the run times of the benches in doc/run_times.rst.
+`make test` prints signoff/pending at its end. The benches are plain ngspice decks in benches/, and the sequencer and checker run in Icarus through ngspice's d_cosim. Design failures met on the way are kept in doc/failures/, attempts at missed targets in doc/attempts/, the review of the plan in doc/design_review.rst, the slice's layout in doc/data_rx_layout.md, and the run times of the benches in doc/run_times.rst.
