@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lane_measure import MeasureError, read_waveforms as read_lane_waveforms, value_at  # noqa: E402
+from lane_measure import MeasureError, read_waveforms as read_lane_waveforms, supply, value_at  # noqa: E402
 
 COLUMNS = {
     "fclk": "fclk",
@@ -89,16 +89,6 @@ def measure(data, vdd, vddtx):
             wrong += 1
     figures["stops_wrong"] = wrong
     return figures
-
-
-def supply(name):
-    text = os.environ.get(name)
-    if text is None:
-        raise MeasureError(f"{name} is not set")
-    try:
-        return float(text)
-    except ValueError:
-        raise MeasureError(f"{name} is not a number: {text}") from None
 
 
 def main():
