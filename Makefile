@@ -82,7 +82,7 @@ pending:
 
 test: unit signoff pending
 
-# Run lane_fast at the crossing corners, outside CI; CASES picks some of them
+# Run the lane, generator and clock benches at the crossing corners, outside CI; CASES picks some
 crossings: rtl
 	scripts/crossings.sh $(CASES)
 

@@ -31,16 +31,16 @@ Cases
      - 1.08 V
      - 1.08 V
      - bcs
-   * - passives_wcs
-     - tt, 27 C
-     - 1.2 V
-     - 1.2 V
-     - wcs
-   * - passives_bcs
-     - tt, 27 C
-     - 1.2 V
-     - 1.2 V
+   * - slow_cold_passives_bcs
+     - ss, -20 C
+     - 1.08 V
+     - 1.08 V
      - bcs
+   * - fast_hot_passives_wcs
+     - ff, 85 C
+     - 1.32 V
+     - 1.32 V
+     - wcs
 
 Every case runs at the 2 um gap (7 fF) without mismatch. The supplies are set with `--at` on a sign-off corner, one name to each `--at`, because a comma in its value makes a sweep. The passives' model corners cannot be set from the command line, so the last two cases take their corners from scripts/crossings.toml, which adds them to the sign-off configuration.
 

@@ -1,0 +1,32 @@
+# ci_cpu_budget: attempts
+
+The benches, faults and flow of a whole CI run must add up to under 10,000 CPU-seconds, so that CI finishes within 120 minutes on a 2-core machine. The CI rehearsal of 2026-12-23 (`.ci/run` in a fresh clone of main at 3b0dca3) added up to about 22,400 CPU-seconds, and lane runs were about two thirds of that (doc/run_times.rst).
+
+A lane run's cost is almost all device evaluation. The rusage of one lane_fast run at tt, run alone with gear integration and reltol=1e-4, read 522 s in all, of which 470 s were matrix loads, over 101,681 accepted and 41,620 rejected time points (about 5 ps a step). The same run took about 570 s with eight simulations sharing the machine, so loading the machine costs little.
+
+## Simulator settings
+
+Each row below is one lane_fast run on the extracted slice, with seven or eight runs sharing the 8-core machine, from the run folders of the rehearsal with only the option changed. The figures are compared with the rehearsal's own run at the same corner.
+
+| Attempt | Setting | ss_cold run | tt run | Largest change in a figure | Taken |
+|---|---|---|---|---|---|
+| 0 | gear, reltol=1e-4 (the rehearsal) | 570 s | 522 s alone | none | until this change |
+| 1 | gear, reltol=1e-3 | 289 s | 317 s | late margin at ss_cold from 6.1 to 0.0 ps, precharge residual from 9.24 to 9.97 mV | no |
+| 2 | gear, reltol=3e-4 | 412 s | 461 s | late margin at ss_cold from 6.1 to 4.1 ps | no |
+| 3 | trapezoidal, reltol=1e-4 | 433 s | 488 s | 1.0 ps and 0.1 mV at each of the four corners, the 1 um gap at ss_cold and mismatch sample 5 | no |
+| 4 | trapezoidal, reltol=3e-4 | 355 s | 384 s | 0.7 ps and 0.15 mV at ss_cold and tt | yes |
+| 5 | gear, reltol=1e-4, checker flags with 100 ps edges in place of 10 ps | 573 s | not run | none, with the same number of iterations | no |
+| 6 | gear, reltol=1e-4, 128-cycle warm-up in the bench's sequencer | not run | 498 s for 397 ns | not compared | no |
+
+The kit's tool notes recommend gear integration against "timestep too small" stops. None of the eleven trapezoidal runs above stopped, and the CI rehearsal that follows this change runs every bench and sample with attempt 4.
+
+Attempt 6 shortens the simulated time by a quarter but saves only 17%, because the warm-up's clock-only cycles cost nearly as much as data bits. The recovered clock's phase is then still about 6 ps from its final value at the first bit, so the bench would no longer run the product's warm-up, and it was not taken.
+
+## Benches
+
+| Bench | Change | Before | After |
+|---|---|---|---|
+| clock | Clock stops under ripple moved to the bench clock_stop, which runs at ss_cold and ff_hot only. The open-loop halves of the AC run lost their data_rx loads, which lie after the loop. | 910 s a corner | 580 s a corner, clock_stop 154 s, both at ss_cold with gear and reltol=1e-4 |
+| offset | Maximum step of 20 ps in place of 5 ps | 120 s a sample | 54 s a sample, offsets within +0.13 to +0.17 mV of the 5 ps runs in samples 1 to 3 |
+
+The lane runs that the locked rows ask for (four corners, eight mismatch samples, 100 mVpp ripple and the 200 mVpp stretch row at three corners each, and four corners at 100 Mb/s) are 22 runs, which at about 360 s each are about 8,000 CPU-seconds before any other bench. The budget can therefore not be met by settings and bench trims alone, and the row stays in signoff/pending with the figure of the rehearsal that follows.
