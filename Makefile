@@ -6,7 +6,7 @@ KIT_SPICE   := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
 TYPICAL_LIB := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIG      := signoff/jelpadlink.toml
 
-.PHONY: all rtl layout sim test unit signoff pending crossings clean
+.PHONY: all rtl layout flow sim test unit signoff pending crossings clean
 
 all: rtl layout
 
@@ -65,6 +65,10 @@ build/gds/data_rx.gds: layout/data_rx.py circuits/data_rx.spice
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd schematic=circuits/data_rx.spice -rd out=$@ -r layout/data_rx.py
 
 layout: build/gds/data_rx.gds
+
+# Route the sequencer through the stock flow into build/flow and print its figures
+flow:
+	flow/run.sh
 
 sim: rtl
 	signoff sim $(CONFIG) lane_fast --corner tt --samples 0

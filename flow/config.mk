@@ -1,0 +1,35 @@
+# Sequencer flow configuration
+
+export DESIGN_NAME     = sequencer
+export DESIGN_NICKNAME = sequencer
+export PLATFORM        = ihp-sg13g2
+
+export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/sequencer.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(PROJECT_ROOT)/flow/sequencer.sdc
+
+# SDC_FILE is unset by the time POST_CTS_TCL runs, so the SDC is passed again under its own name.
+export SEQUENCER_SDC = $(SDC_FILE)
+
+# Timing corners
+export CORNERS = slow fast
+
+# Floorplan
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.60
+export MAKE_TRACKS      = $(PROJECT_ROOT)/flow/tracks.tcl
+
+# Clock tree and timing repair
+# Liberty's fanout limit of 8 binds the clock tree too.
+export CTS_CLUSTER_SIZE       = 8
+export CTS_BUF_DISTANCE       = 100
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(PROJECT_ROOT)/flow/post_cts.tcl
+export HOLD_SLACK_MARGIN      = 0.05
+export SETUP_SLACK_MARGIN     = 0.02
+
+# Routing
+export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
+
+# Fill without decap cells
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
