@@ -57,7 +57,9 @@ The figures below are from the CI rehearsal of 2026-12-23, `.ci/run` in a fresh 
 | Late margin, decision to sense enable falling | at least 0 ps | 6 ps | ss_cold | extracted slice | met |
 | Release margin, decision to gate closing | at least 0 ps | -158 ps | ss_cold | extracted slice | missed, q right in every bit |
 | Gate margin, data moves only with the gate closed | at least 0 ps | 119 ps | ff_hot | extracted slice | met |
-| Model agreement, sequencer logic and flow rows | | | | | not built yet |
+| Model agreement and sequencer logic rows | | | | | not built yet |
+
+The sequencer's flow rows are not from the rehearsal. In the flow run of 2026-12-23 the routed sequencer met hold at the fast corner (123.5 ps) and routing (no violation) and missed setup at the slow corner by 435.5 ps, so it must be retimed (doc/flow.rst).
 
 The stretch row at 200 mVpp of ripple gives 34 errors at ss_cold, and the 1 Gb/s bench is not written yet. Rows that are missed or not built are listed, with their reasons, in signoff/pending.
 
@@ -79,10 +81,11 @@ The energy splits by block as follows, at tt and 500 Mb/s over 32 bits, from the
 
 ## Set-up
 
-You need the SG13G2 kit under `PDK_ROOT`, ngspice 45, Icarus Verilog, Yosys, KLayout, Python 3 with pytest, and `signoff`, the sign-off command that this project is judged by and that it needs to run its checks. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today signoff/data_rx.toml ends in `SIGNOFF PASS` and signoff/jelpadlink.toml in `SIGNOFF OPEN`, because the rows and parts in signoff/pending are not met or not built yet.
+You need the SG13G2 kit under `PDK_ROOT`, ngspice 45, Icarus Verilog, Yosys, KLayout, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, Python 3 with pytest, and `signoff`, the sign-off command that this project is judged by and that it needs to run its checks. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today signoff/data_rx.toml ends in `SIGNOFF PASS` and signoff/jelpadlink.toml in `SIGNOFF OPEN`, because the rows and parts in signoff/pending are not met or not built yet.
 
     make sim     # the 500 Mb/s lane at the typical corner
     make layout  # the data receiver slice, build/gds/data_rx.gds
+    make flow    # the sequencer through the stock flow, build/flow
     make test    # unit tests, both sign-off runs and the open items
 
-`make test` prints signoff/pending at its end. The benches are plain ngspice decks in benches/, and the sequencer and checker run in Icarus through ngspice's d_cosim. Design failures met on the way are kept in doc/failures/, attempts at missed targets in doc/attempts/, the review of the plan in doc/design_review.rst, the slice's layout in doc/data_rx_layout.md, and the run times of the benches in doc/run_times.rst.
+`make test` prints signoff/pending at its end. The benches are plain ngspice decks in benches/, and the sequencer and checker run in Icarus through ngspice's d_cosim. Design failures met on the way are kept in doc/failures/, attempts at missed targets in doc/attempts/, the review of the plan in doc/design_review.rst, the slice's layout in doc/data_rx_layout.md, the sequencer's flow in doc/flow.rst, and the run times of the benches in doc/run_times.rst.
