@@ -25,6 +25,12 @@ build/rtl/lane_digital.vvp: benches/digital/lane_digital.sv benches/digital/prbs
 	@echo "compiling $@"
 	iverilog -g2012 -o $@ $^
 
+# Compile the 1 Gb/s lane testbench's digital side, which strobes q a cycle later
+build/rtl/lane_1g_digital.vvp: benches/digital/lane_digital.sv benches/digital/prbs7.sv \
+		benches/digital/lane_checker.sv rtl/sequencer.sv build/rtl/kit_cells.v
+	@echo "compiling $@"
+	iverilog -g2012 -Plane_digital.FAST_TAP=4 -o $@ $^
+
 # Compile the clock-stop testbench's digital side
 build/rtl/lane_idle_digital.vvp: benches/digital/lane_idle_digital.sv benches/digital/prbs7.sv \
 		benches/digital/lane_checker.sv rtl/sequencer.sv build/rtl/kit_cells.v
@@ -55,7 +61,7 @@ build/rtl/sequencer_energy.json: rtl/sequencer.sv
 build/rtl/sequencer_energy_cells.spice: build/rtl/sequencer_energy.json scripts/cells_to_spice.py
 	python3 scripts/cells_to_spice.py $< $(KIT_SPICE) --top sequencer --name sequencer_cells --output $@
 
-rtl: build/rtl/lane_digital.vvp build/rtl/lane_idle_digital.vvp build/rtl/energy_digital.vvp build/rtl/sequencer_energy_cells.spice
+rtl: build/rtl/lane_digital.vvp build/rtl/lane_1g_digital.vvp build/rtl/lane_idle_digital.vvp build/rtl/energy_digital.vvp build/rtl/sequencer_energy_cells.spice
 
 # Draw the data receiver slice from the kit's PCells
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -17,7 +17,7 @@ rrx rx_rippled vddrx 1
 
 * sequencer and checker in Icarus
 * Each deck defines the model digital, the d_cosim netlist of its own digital testbench.
-.model clock_osc d_osc cntl_array=[-1 1] freq_array=[1e9 1e9] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12
+.model clock_osc d_osc cntl_array=[-1 1] freq_array=[{bench_hz} {bench_hz}] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12
 .model to_digital adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1e-12 fall_delay=1e-12
 .model to_tx dac_bridge out_low=0 out_high={vddtx} t_rise=50p t_fall=50p
 .model to_flag dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p

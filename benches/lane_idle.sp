@@ -2,7 +2,7 @@ lane_idle: forwarded clock stopped high and low in mid-pattern, then a 1 us rese
 
 * run at 500 Mb/s, stop high for 200 ns, run 8 bits, stop low for 200 ns, run, reset for 1 us,
 * warm up and compare 16 bits; the schedule is in the digital testbench
-.param cgap=7f ripple=0 ripple_delay=0 slow=0
+.param cgap=7f ripple=0 ripple_delay=0 slow=0 bench_hz=1e9
 .model digital d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lane_idle_digital.vvp"] delay=100e-12
 .include lane_common.spice
 

@@ -5,7 +5,7 @@ lane_ripple: 127-bit PRBS7 at 500 Mb/s, 125 MHz ripple on the receiving supply
 * phase of every other bit. The receiver's sense window (precharge release to decision) runs from
 * 0.49 to 1.07 ns after the transmit edge at ss_hot and from 0.22 to 0.52 ns at ff_hot, so the delay
 * follows the supply and centres the edge in the window at each end.
-.param cgap=7f ripple=0.1 slow=0
+.param cgap=7f ripple=0.1 slow=0 bench_hz=1e9
 .param ripple_delay={vdd > 1.2 ? 0.98n : 1.4n}
 .model digital d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lane_digital.vvp"] delay=100e-12
 .include lane_common.spice

@@ -1,6 +1,6 @@
 lane_slow: 127-bit PRBS7 at 100 Mb/s
 
-.param cgap=7f ripple=0 ripple_delay=0 slow=1
+.param cgap=7f ripple=0 ripple_delay=0 slow=1 bench_hz=1e9
 .model digital d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lane_digital.vvp"] delay=100e-12
 .include lane_common.spice
 

@@ -31,7 +31,7 @@ The lane plan was reviewed before circuit design by reading and hand calculation
      - With no forwarded clock the clock receiver rests at its trip point, so ck, pc and sae are undefined in reset and idle and toggle under ripple.
      - Serious
      - clock_rx holds ck low, pc high and sae low with no clock. A low-gain copy of the amplifier drives a Schmitt trigger whose hysteresis is about three times the ripple's swing at its input, and two timers on it gate ck, pc and sae once the clock has stayed high or low for 10 ns (ff_hot) to 26 ns (ss_cold). The sequencer sends 256 cycles of clock before the first bit.
-     - The clock bench at every corner, with no clock and with the clock stopped high and low under 100 mVpp ripple (rows clock_idle_level, clock_idle_ripple_level, clock_idle_ripple_high_edges and clock_idle_ripple_low_edges). lane_idle at ss_cold and ff_hot, with 200 ns stops high and low in mid-pattern, a 1 us reset and 16 bits compared after the warm-up (rows lane_stop_high_edges, lane_stop_low_edges, lane_reset_edges, lane_stop_levels, lane_stop_timeout and lane_restart_errors). The warm-up is tested in tests/test_sequencer.py. lane_ripple with stops and the 1 um gap are not run.
+     - The clock bench at every corner with no clock (row clock_idle_level), and the clock_stop bench at ss_cold and ff_hot with the clock stopped high and low under 100 mVpp ripple (rows clock_idle_ripple_level, clock_idle_ripple_high_edges and clock_idle_ripple_low_edges). lane_idle at ss_cold and ff_hot, with 200 ns stops high and low in mid-pattern, a 1 us reset and 16 bits compared after the warm-up (rows lane_stop_high_edges, lane_stop_low_edges, lane_reset_edges, lane_stop_levels, lane_stop_timeout and lane_restart_errors). The warm-up is tested in tests/test_sequencer.py. lane_ripple with stops and the 1 um gap are not run.
    * - R5
      - The energy budget counted too few of the sequencer's registers.
      - Serious

@@ -2,7 +2,8 @@
 
 module lane_checker #(
     parameter int BITS = 127,
-    parameter int MAX_CYCLES_PER_BIT = 10
+    parameter int MAX_CYCLES_PER_BIT = 10,
+    parameter int FAST_TAP = 3
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -30,11 +31,13 @@ module lane_checker #(
     // Strobe q one transmit phase plus one cycle after the bit is taken
     // The bit leaves with the next rising tx, half a bit after it is taken, and q holds it
     // from the decision until the next bit's decision. The strobe leaves any decision delay
-    // under 2 ns at 500 Mb/s and under 6 ns at 100 Mb/s on the right side of it.
+    // under 2 ns at 500 Mb/s and under 6 ns at 100 Mb/s on the right side of it. From a 2 GHz
+    // bench clock the lane's fixed delays of about 1.2 ns from tx to q span more cycles, so
+    // the 1 Gb/s bench strobes one cycle later (FAST_TAP of 4).
     int         tap;
     int         compared, matched;
     logic       strobe, expected;
-    assign tap      = slow ? 11 : 3;
+    assign tap      = slow ? 11 : FAST_TAP;
     assign strobe   = taken[tap - 1];
     assign expected = sent[tap - 1];
 

@@ -2,7 +2,9 @@
 
 `timescale 1ps/1ps
 
-module lane_digital (
+module lane_digital #(
+    parameter int FAST_TAP = 3
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       slow,
@@ -34,7 +36,7 @@ module lane_digital (
         else        expected <= d;
 
     // Received bits against sent bits
-    lane_checker check (
+    lane_checker #(.FAST_TAP(FAST_TAP)) check (
         .clk(clk), .rst_n(rst_n), .slow(slow), .req(req), .din(din), .q(q),
         .errors(errors), .done(done)
     );
