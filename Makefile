@@ -6,7 +6,7 @@ KIT_SPICE   := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
 TYPICAL_LIB := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIG      := signoff/jelpadlink.toml
 
-.PHONY: all rtl layout flow sim test unit signoff pending crossings clean
+.PHONY: all rtl layout flow sim test unit signoff pending crossings plots power datasheet clean
 
 all: rtl layout
 
@@ -95,6 +95,23 @@ test: unit signoff pending
 # Run the lane, generator and clock benches at the crossing corners, outside CI; CASES picks some
 crossings: rtl
 	scripts/crossings.sh $(CASES)
+
+# Datasheet plots from the last signoff run, outside CI; the slice is swept over gap here
+RUN := build/signoff/jelpadlink/spec
+plots: layout
+	signoff sim signoff/data_rx.toml slice --corner tt --at cgap=3.5e-15,5e-15,7e-15,10e-15,14e-15 --out build/plots/slice_gap
+	python3 scripts/plots.py waveforms $(RUN)/lane_fast/tt_cgap_7e-15 doc/plots/lane_bits_tt.png
+	python3 scripts/plots.py energy $(RUN)/energy/tt_cgap_7e-15/run.log doc/plots/energy.png
+	python3 scripts/plots.py margin build/plots/slice_gap/spec/slice doc/plots/sense_margin_gap.png
+	python3 scripts/layout_picture.py build/gds/data_rx.gds doc/data_rx_layout.png
+
+# Energy at 100 Mb/s for the datasheet, outside CI
+power: rtl layout
+	signoff sim $(CONFIG) energy --corner tt --at slow=1 --out build/power
+
+# Datasheet tables from the last signoff run and make power; RUN_NAME names that run
+datasheet:
+	python3 scripts/datasheet.py --name "$(RUN_NAME)"
 
 clean:
 	rm -rf build

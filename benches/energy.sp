@@ -1,6 +1,7 @@
-energy: lane energy per bit at 500 Mb/s over 32 bits
+energy: lane energy per bit at 500 Mb/s over 32 bits, or at 100 Mb/s over 8
 
-.param cgap=7f
+.param cgap=7f slow=0
+.csparam slow_pin_high={slow}
 .include ../build/rtl/sequencer_energy_cells.spice
 .include ../circuits/lane_tx.spice
 .include ../circuits/lane_rx.spice
@@ -31,13 +32,14 @@ areset [reset_n req] [reset_d req_d] to_digital
 asource [clk reset_d req_d] [din_d] data_source
 adin [din_d] [din_source] to_analog
 xdin din din_source vdd_bench 0 sg13g2_buf_1
-xslow slow_low vdd_bench 0 sg13g2_tielo
+vslow slow_source 0 {slow*vddtx}
+xslow slow_pin slow_source vdd_bench 0 sg13g2_buf_1
 
 * sequencer as kit cells
 * The netlist is synthesised with an 8-cycle warm-up in place of 256 to keep the run short.
 * The warm-up counter is clock-gated once done and never clocks in the measured bits, so data
 * starts 248 ns earlier and the window (24 to 88 ns) holds the same 32 PRBS7 bits.
-xsequencer clk_cell reset_n slow_low din req fclk tx d vdd_sequencer 0 sequencer_cells
+xsequencer clk_cell reset_n slow_pin din req fclk tx d vdd_sequencer 0 sequencer_cells
 
 * transmitting die
 xlanetx fclk tx d data_tx clock_tx vdd_phase vdd_data_tx vdd_clock_tx vdd_gen_tx 0 lane_tx
@@ -61,9 +63,16 @@ xqload q_b q vdd_bench 0 sg13g2_inv_1
 .control
 set num_threads=1
 save vsequencer#branch vphase#branch vdata_tx#branch vclock_tx#branch vgen_tx#branch vclock_rx#branch vdata_rx#branch vgen_rx#branch vdd_sequencer vdd_data_rx clock_rx tx q
-tran 50p 88n
+* measured window
+* At 100 Mb/s data starts a slow bit later, after the mode pin's synchroniser and bit boundary.
+let slow_mode = slow_pin_high gt 0.5
+let bits = 32 - 24 * slow_mode
+let bit_time = 2n + 8n * slow_mode
+let t_from = 24n + 10n * slow_mode
+let t_to = t_from + bits * bit_time
+tran 50p $&t_to
 
-* energy of each block over 32 bits after warm-up
+* energy of each block over the window
 let supply_tx = v(vdd_sequencer)
 let supply_rx = v(vdd_data_rx)
 let p_sequencer = -supply_tx * vsequencer#branch
@@ -74,29 +83,30 @@ let p_vhalf_tx = -supply_tx * vgen_tx#branch
 let p_clock_rx = -supply_rx * vclock_rx#branch
 let p_data_rx = -supply_rx * vdata_rx#branch
 let p_vhalf_rx = -supply_rx * vgen_rx#branch
-meas tran e_sequencer integ p_sequencer from=24n to=88n
-meas tran e_phase_buf integ p_phase_buf from=24n to=88n
-meas tran e_data_tx integ p_data_tx from=24n to=88n
-meas tran e_clock_tx integ p_clock_tx from=24n to=88n
-meas tran e_vhalf_tx integ p_vhalf_tx from=24n to=88n
-meas tran e_clock_rx integ p_clock_rx from=24n to=88n
-meas tran e_data_rx integ p_data_rx from=24n to=88n
-meas tran e_vhalf_rx integ p_vhalf_rx from=24n to=88n
-let sequencer_pj = e_sequencer / 32 * 1e12
-let phase_buf_pj = e_phase_buf / 32 * 1e12
-let data_tx_pj = e_data_tx / 32 * 1e12
-let clock_tx_pj = e_clock_tx / 32 * 1e12
-let vhalf_tx_pj = e_vhalf_tx / 32 * 1e12
-let clock_rx_pj = e_clock_rx / 32 * 1e12
-let data_rx_pj = e_data_rx / 32 * 1e12
-let vhalf_rx_pj = e_vhalf_rx / 32 * 1e12
+meas tran e_sequencer integ p_sequencer from=$&t_from to=$&t_to
+meas tran e_phase_buf integ p_phase_buf from=$&t_from to=$&t_to
+meas tran e_data_tx integ p_data_tx from=$&t_from to=$&t_to
+meas tran e_clock_tx integ p_clock_tx from=$&t_from to=$&t_to
+meas tran e_vhalf_tx integ p_vhalf_tx from=$&t_from to=$&t_to
+meas tran e_clock_rx integ p_clock_rx from=$&t_from to=$&t_to
+meas tran e_data_rx integ p_data_rx from=$&t_from to=$&t_to
+meas tran e_vhalf_rx integ p_vhalf_rx from=$&t_from to=$&t_to
+let sequencer_pj = e_sequencer / bits * 1e12
+let phase_buf_pj = e_phase_buf / bits * 1e12
+let data_tx_pj = e_data_tx / bits * 1e12
+let clock_tx_pj = e_clock_tx / bits * 1e12
+let vhalf_tx_pj = e_vhalf_tx / bits * 1e12
+let clock_rx_pj = e_clock_rx / bits * 1e12
+let data_rx_pj = e_data_rx / bits * 1e12
+let vhalf_rx_pj = e_vhalf_rx / bits * 1e12
 let pj_per_bit = sequencer_pj + phase_buf_pj + data_tx_pj + clock_tx_pj + vhalf_tx_pj + clock_rx_pj + data_rx_pj + vhalf_rx_pj
 print sequencer_pj phase_buf_pj data_tx_pj clock_tx_pj vhalf_tx_pj clock_rx_pj data_rx_pj vhalf_rx_pj
 print pj_per_bit
 
-* clock pad centring, first and last 16 bits of the window
-meas tran pad_early avg v(clock_rx) from=24n to=56n
-meas tran pad_late avg v(clock_rx) from=56n to=88n
+* clock pad centring, first and last half of the window
+let t_mid = (t_from + t_to) / 2
+meas tran pad_early avg v(clock_rx) from=$&t_from to=$&t_mid
+meas tran pad_late avg v(clock_rx) from=$&t_mid to=$&t_to
 let clock_pad_drift_mv = (pad_late - pad_early) * 1e3
 print clock_pad_drift_mv
 .endc

@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+"""Datasheet plots"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import lane_measure  # noqa: E402
+
+NUMBER = r"([-+0-9.eE]+)"
+BLOCKS = ["sequencer", "phase_buf", "data_tx", "clock_tx", "vhalf_tx", "clock_rx", "data_rx", "vhalf_rx"]
+
+
+def printed(path, name):
+    """A figure that ngspice printed as 'name = value' in a run log."""
+    match = re.search(rf"^{name}\s*=\s*{NUMBER}\s*$", Path(path).read_text(), re.M)
+    if not match:
+        sys.exit(f"plots: {path} has no line for {name}")
+    return float(match.group(1))
+
+
+def caption(figure, text):
+    figure.text(0.01, 0.005, text, fontsize=7, color="0.35")
+
+
+def waveforms(arguments):
+    """Three bits of the lane, from a lane_fast run folder."""
+    columns = dict(lane_measure.COLUMNS, q="q")
+    data = lane_measure.read_waveforms(Path(arguments.run) / "lane.dat", columns)
+    time = data["time"]
+    rises = lane_measure.crossings(time, data["tx"], arguments.vddtx / 2, +1)
+    if len(rises) < arguments.first + 4:
+        sys.exit("plots: fewer transmit phases than the bits asked for")
+    start, stop = rises[arguments.first] - 0.5e-9, rises[arguments.first + 3] - 0.5e-9
+    keep = [index for index, instant in enumerate(time) if start <= instant <= stop]
+    ns = [(time[index] - start) * 1e9 for index in keep]
+
+    figure, axes = plt.subplots(4, 1, sharex=True, figsize=(7, 6.5))
+    traces = [
+        (axes[0], [("tx", "tx (sequencer)"), ("en", "en (transmit gate)")]),
+        (axes[1], [("n2", "N2 (pad)"), ("n3", "N3 (reference)")]),
+        (axes[2], [("pc", "pc"), ("sae", "sae"), ("set", "set"), ("reset", "reset")]),
+        (axes[3], [("q", "q"), ("expected", "bit sent (1 V)")]),
+    ]
+    for axis, names in traces:
+        for key, label in names:
+            axis.plot(ns, [data[key][index] for index in keep], label=label, linewidth=1)
+        axis.legend(loc="upper right", fontsize=7, ncol=len(names))
+        axis.set_ylabel("V")
+        axis.grid(alpha=0.3)
+    axes[1].set_ylim(min(data["n2"][index] for index in keep) - 0.05,
+                     max(data["n2"][index] for index in keep) + 0.05)
+    axes[-1].set_xlabel("ns")
+    axes[0].set_title("Lane at 500 Mb/s, three bits, extracted slice")
+    caption(figure, f"from {arguments.run}")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    figure.savefig(arguments.output, dpi=90)
+    print(f"plots: wrote {arguments.output}")
+
+
+def energy(arguments):
+    """Energy per bit of each block, from an energy run log."""
+    values = [printed(arguments.log, f"{block}_pj") for block in BLOCKS]
+    total = printed(arguments.log, "pj_per_bit")
+    figure, axis = plt.subplots(figsize=(7, 3.5))
+    axis.bar(BLOCKS, values, color="tab:blue")
+    for position, value in enumerate(values):
+        axis.text(position, value, f"{value:.3f}", ha="center", va="bottom", fontsize=7)
+    axis.set_ylabel("pJ per bit")
+    axis.set_title(f"Energy at 500 Mb/s, tt, {total:.2f} pJ per bit in all")
+    axis.tick_params(axis="x", labelsize=8, rotation=20)
+    axis.grid(axis="y", alpha=0.3)
+    caption(figure, f"from {arguments.log}")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(arguments.output, dpi=90)
+    print(f"plots: wrote {arguments.output}")
+
+
+def margin(arguments):
+    """Sense margin against gap: extracted slice runs, and the model's points."""
+    slice_points = []
+    for folder in sorted(Path(arguments.sweep).glob("tt_cgap_*")):
+        cgap = float(folder.name.split("_cgap_")[1].split("_")[0])
+        slice_points.append((cgap * 1e15, printed(folder / "post.log", "diff_mv")))
+    if not slice_points:
+        sys.exit(f"plots: no slice runs under {arguments.sweep}")
+    slice_points.sort()
+    figure, axis = plt.subplots(figsize=(6, 3.8))
+    axis.plot(*zip(*slice_points), "o-", label="extracted slice (slice bench)")
+    if arguments.model:
+        model_points = []
+        for line in Path(arguments.model).read_text().splitlines():
+            if line.strip() and not line.startswith("#"):
+                fields = line.split()
+                model_points.append((float(fields[0]), float(fields[1])))
+        axis.plot(*zip(*sorted(model_points)), "s--", label="model")
+    axis.axhline(80, color="tab:red", linewidth=0.8, label="80 mV limit at 7 fF")
+    axis.set_xlabel("channel capacitance (fF)")
+    axis.set_ylabel("N2 - N3 at sense enable (mV)")
+    axis.set_title("Sense margin against gap, tt")
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    caption(figure, f"from {arguments.sweep}")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(arguments.output, dpi=90)
+    print(f"plots: wrote {arguments.output}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Make a datasheet plot from a run's output")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("waveforms")
+    command.add_argument("run", help="a lane_fast run folder holding lane.dat")
+    command.add_argument("output")
+    command.add_argument("--vddtx", type=float, default=1.2)
+    command.add_argument("--first", type=int, default=40, help="first transmitted bit shown")
+    command.set_defaults(action=waveforms)
+
+    command = commands.add_parser("energy")
+    command.add_argument("log", help="an energy run's run.log")
+    command.add_argument("output")
+    command.set_defaults(action=energy)
+
+    command = commands.add_parser("margin")
+    command.add_argument("sweep", help="a slice sweep's spec/slice folder")
+    command.add_argument("output")
+    command.add_argument("--model", help="a file of gap (fF) and model difference (mV) per line")
+    command.set_defaults(action=margin)
+
+    arguments = parser.parse_args()
+    arguments.action(arguments)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,61 @@
+"""Datasheet tables"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import datasheet  # noqa: E402
+
+HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+
+
+def energy_log(path, scale):
+    lines = [f"{block}_pj = {scale * (index + 1):.4e}" for index, block in enumerate(datasheet.BLOCKS)]
+    lines.append(f"pj_per_bit = {scale * 36:.4e}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_energy_table_gives_both_speeds_and_power(tmp_path):
+    print("datasheet: energy table from two known logs")
+    table = datasheet.energy_table(energy_log(tmp_path / "fast.log", 0.1), energy_log(tmp_path / "slow.log", 0.5))
+    assert "| sequencer | 0.100 | 0.500 |" in table
+    assert "| vhalf_rx | 0.800 | 4.000 |" in table
+    assert "| total | 3.600 | 18.000 |" in table
+    # 3.6 pJ a bit at 500 Mb/s is 1.8 mW, 18 pJ at 100 Mb/s is 1.8 mW
+    assert "| power, mW | 1.800 | 1.800 |" in table
+
+
+def test_energy_table_needs_every_block(tmp_path):
+    print("datasheet: a log without a block fails")
+    fast = energy_log(tmp_path / "fast.log", 0.1)
+    slow = tmp_path / "slow.log"
+    slow.write_text(fast.read_text().replace("clock_rx_pj", "clock_rx_energy"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.energy_table(fast, slow)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.energy_table(fast, tmp_path / "missing.log")
+
+
+def test_signoff_table_reads_rows(tmp_path):
+    print("datasheet: signoff's table is read cell by cell")
+    path = tmp_path / "table.md"
+    path.write_text(HEADER + "| gain | at least 50 | 61.5 | dB | ss | 61.5 | 70 | met |\n")
+    rows = datasheet.signoff_table(path)
+    assert rows == [{"about": "gain", "limit": "at least 50", "worst": "61.5", "unit": "dB", "where": "ss",
+                     "least": "61.5", "greatest": "70", "status": "met"}]
+
+
+def test_signoff_table_rejects_garbled_or_missing(tmp_path):
+    print("datasheet: a garbled or missing table fails")
+    path = tmp_path / "table.md"
+    path.write_text(HEADER + "| gain | at least 50 | 61.5 |\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.signoff_table(path)
+    path.write_text("| Name | Value |\n|---|---|\n| gain | 1 |\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.signoff_table(path)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.signoff_table(tmp_path / "none.md")

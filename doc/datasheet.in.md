@@ -1,0 +1,59 @@
+# jelpadlink datasheet
+
+jelpadlink is a contactless data lane between two SG13G2 dies stacked face to face. Each die has a 20 um TopMetal2 mini-pad for data and a pad twenty times larger for the forwarded bit clock, and the pads couple through the oxide between the dies (7 fF at a 2 um gap, 14 fF at 1 um). The lane sends one bit per period by return-to-VDD/2 signalling: both plates and the receiver's reference node are precharged to VDD/2, the transmitter then drives its pad to a rail, and a StrongARM sense flip-flop with an SR latch decides the coupled step against a reference node that carries a dummy capacitor. It runs at 500 Mb/s from a 1 GHz clock, or at 100 Mb/s with the slow pin high.
+
+## Pins
+
+| Die | Pin | Direction | Function |
+|---|---|---|---|
+| transmitting | clk | in | 1 GHz clock, twice the bit rate at 500 Mb/s |
+| transmitting | rst_n | in | Asynchronous reset, released synchronously; a reset restarts the 256-cycle warm-up |
+| transmitting | slow | in | 1 selects 100 Mb/s (10 clock cycles a bit), 0 selects 500 Mb/s; taken at a bit boundary |
+| transmitting | din | in | Data, taken in the cycle in which req is high |
+| transmitting | req | out | High in the last cycle of each bit; low through the warm-up |
+| transmitting | data_pad, clock_pad | pad | TopMetal2 mini-pad (20 um) and clock pad |
+| receiving | data_pad, clock_pad | pad | The partner pads |
+| receiving | q | out | Received bit, held by the SR latch from its decision to the next one |
+| each die | vdd, vss | supply | 1.2 V nominal |
+
+Data from the first req onward arrives at q without loss. The received bit is valid about 1 ns after the rise of the transmit phase at 500 Mb/s at tt and holds until the next decision.
+
+## Operating range
+
+| Quantity | Range |
+|---|---|
+| Supply of each die | 1.08 to 1.32 V, each die on its own supply |
+| Temperature | -20 to 85 C |
+| Data channel | 7 fF (2 um gap) to 14 fF (1 um gap) |
+| Clock channel | twenty times the data channel |
+| Receiving supply ripple | 100 mV peak to peak at 125 MHz (not met at ss_cold, see below) |
+
+## Figures
+
+Every row of the specification and the project's own rows, from @RUN@. Worst is the worst corner or sample of the row, and Where names it. data_rx is drawn and extracted with capacitance only, and every bench that holds data_rx simulates the extracted slice, while the other analog blocks are schematics with estimated pad and wire loads. The Status column is signoff's own, which names the schematic for every bench of the lane configuration, and the Source column says what each bench holds.
+
+@ROWS@
+
+## Power
+
+Energy per bit at tt, from the energy bench with the slow pin low and high, in which every block has its own supply source and the sequencer is simulated as kit cells. The figures at 500 Mb/s are from @RUN@ (32 bits). The figures at 100 Mb/s are from `make power`, which runs the same bench with the slow pin high over 8 bits.
+
+@ENERGY@
+
+## Not met
+
+@MISSES@
+
+Attempts at each missed row are recorded in doc/attempts/, and design failures met on the way in doc/failures/.
+
+## Plots
+
+![Three bits of the lane at tt](plots/lane_bits_tt.png)
+
+![Sense margin against the channel capacitance](plots/sense_margin_gap.png)
+
+![Energy by block](plots/energy.png)
+
+![data_rx layout under its pad](data_rx_layout.png)
+
+The plots are made by `make plots` (scripts/plots.py and scripts/layout_picture.py) from the outputs of the same run. The sense margin against gap comes from the slice bench swept over the channel capacitance at tt.
