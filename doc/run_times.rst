@@ -62,6 +62,8 @@ Each bench runs as one ngspice process on one thread. The figures below come fro
      - 654
      - 1308
 
+The logic bench runs Icarus, not ngspice, once and with no corners. Its 200,000 cycles of random run and its reset test take about 9 s of one thread (timed alone on the development machine, not in the rehearsal), and its planted fault reruns it once.
+
 The rehearsal's benches and faults add up to about 22,400 CPU-seconds, over the 10,000 that a 2-core machine allows within CI's 120 minutes. The lane runs cost about 1.5 to 2 times the schematic's, because the extracted slice adds about 170 capacitors and clock_rx gained its idle monitor, and because eight runs share the machine's memory. This is listed in signoff/pending (ci_cpu_budget). The 256-cycle warm-up is about half of each lane run, and the 1 um row, the mismatch samples and the ripple's stretch row are each a full lane run.
 
 lane_idle simulates four times as long as lane_fast but takes about 1.2 to 1.3 times as long, because for 1.4 us of its 2 us only the bench clock moves. A maximum step of 200 ps saved only about a tenth of its run time, and ngspice then backed over a co-simulation event, which voids the run, so the deck keeps the 50 ps step of the other lane benches. The lane decks were also tried with reltol=1e-3: the figures moved by a few ps, but the precharge residual moved by up to 1.2 mV, so the decks keep the project's 1e-4.
