@@ -64,9 +64,18 @@ module sequencer #(
     // warm-up, so they sit behind the kit's gating cell to keep their clock energy out of
     // the bit. The half registers also run while the synchronised pin asks for 100 Mb/s,
     // because half_end_n must take the new mode at the bit boundary that applies it.
+    // Each gating cell's enable comes straight from a register, because the cell's clock pin
+    // sits near the root of the tree while the registers sit at its leaves, which leaves the
+    // enable a few hundred ps less than a cycle. half_on leads mode_slow || slow_sync by
+    // reading slow_meta, and stays on a cycle longer when 100 Mb/s ends, which is harmless.
     logic clk_half, clk_warmup;
-    sg13g2_slgcp_1 gate_half (.GCLK(clk_half), .GATE(mode_slow || slow_sync), .CLK(clk), .SCE(1'b0));
-    sg13g2_slgcp_1 gate_warmup (.GCLK(clk_warmup), .GATE(!ready), .CLK(clk), .SCE(1'b0));
+    logic half_on, warming;
+    sg13g2_slgcp_1 gate_half (.GCLK(clk_half), .GATE(half_on), .CLK(clk), .SCE(1'b0));
+    sg13g2_slgcp_1 gate_warmup (.GCLK(clk_warmup), .GATE(warming), .CLK(clk), .SCE(1'b0));
+
+    always_ff @(posedge clk or negedge rst_sync_n)
+        if (!rst_sync_n) half_on <= 1'b0;
+        else             half_on <= mode_slow || slow_meta;
 
     // Mark the last cycle of the next half
     always_ff @(posedge clk_half or negedge rst_sync_n)
@@ -106,8 +115,13 @@ module sequencer #(
 
     // Start data on the first bit that had its request
     always_ff @(posedge clk_warmup or negedge rst_sync_n)
-        if (!rst_sync_n) ready <= 1'b0;
-        else             ready <= ready || req;
+        if (!rst_sync_n) begin
+            ready   <= 1'b0;
+            warming <= 1'b1;
+        end else begin
+            ready   <= ready || req;
+            warming <= !(ready || req);
+        end
 
     // Transmit phase
     // A req always ends a bit, so the cycle after it is low and the first tx waits for ready.

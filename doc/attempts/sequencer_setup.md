@@ -1,0 +1,18 @@
+# sequencer_setup: attempts
+
+The row asks for no negative setup slack at the slow corner (1.08 V, 125 C) at 1 GHz with a 5% derate, on the routed sequencer with its extracted parasitics. Every figure below is from `make flow` (flow/run.sh) on 2026-12-23, which reads OpenSTA's worst path to each endpoint. The flow is deterministic here: the same RTL gave the same slack on every run.
+
+| Attempt | RTL and flow | Worst setup slack | Worst endpoint | Taken |
+|---|---|---|---|---|
+| 1 | The first sequencer, with the count within a half decoded through half_end | -435.5 ps | warmup[2]/D | no |
+| 2 | Retimed (R21): half_end_n and a one-hot step registered a cycle ahead, a split warm-up counter | -120.3 ps | gate_half/GATE | no |
+| 3 | As 2, with each gating cell's enable straight from a register (half_on, warming) | -22.5 ps | half_end_n/D | yes |
+| 3a | As 3, with the flow's setup margin raised from 20 to 100 ps | -26.0 ps | req/D | no |
+| 3b | As 3, with the clock tree built with balanced levels (CTS_ARGS with -balance_levels) | -22.5 ps | half_end_n/D | no |
+| 4 | As 3, with warming on the ungated clock, the run flags and slow_holds registered a cycle early | -190.3 ps | slow_holds/D | no |
+
+The kit's gating cell has its clock pin near the root of the tree, at about 0.27 ns of insertion delay at the slow corner, while the registers sit at about 0.70 ns. An enable from a register therefore has about 0.57 ns, less clock to output (0.33 ns) and the cell's setup (0.2 ns), which leaves no room for a gate. Attempt 3 removes those gates. The remaining paths, into half_end_n and req, have three gates after a clock to output of about 0.35 ns, against 0.95 ns less 0.19 ns of setup.
+
+Attempt 4 shortened those paths but changed placement and the tree, and the new registers' own next-state logic became the worst paths. It also added four registers on the ungated clock, about 0.3 pJ a bit, which the energy row cannot spare.
+
+The row stays in signoff/pending at -22.5 ps. Hold (123.4 ps at the fast corner) and routing (no violation) are met by the same run.
