@@ -56,11 +56,18 @@ Each bench runs as one ngspice process on one thread. The figures below come fro
      - 4 corners
      - 18
      - 70
+   * - model (four slice instances, three data_tx and two noise decks, then the model in Icarus)
+     - 39 ns and two .noise sweeps
+     - 4 corners
+     - 83 to 94
+     - about 360
    * - planted faults (clock_rx stuck low, phase_buf latch open), one lane_fast run each
      - 525 ns
      - tt
      - 654
      - 1308
+
+The model bench was not in the rehearsal. Its times come from its own runs by `signoff sim` with two benches sharing the machine with other work, and its planted fault (the dummy at half size) reruns it once at tt, in 84 s with its layout and extraction.
 
 The rehearsal's benches and faults add up to about 22,400 CPU-seconds, over the 10,000 that a 2-core machine allows within CI's 120 minutes. The lane runs cost about 1.5 to 2 times the schematic's, because the extracted slice adds about 170 capacitors and clock_rx gained its idle monitor, and because eight runs share the machine's memory. This is listed in signoff/pending (ci_cpu_budget). The 256-cycle warm-up is about half of each lane run, and the 1 um row, the mismatch samples and the ripple's stretch row are each a full lane run.
 
