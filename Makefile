@@ -6,7 +6,7 @@ KIT_SPICE   := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
 TYPICAL_LIB := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIG      := signoff/jelpadlink.toml
 
-.PHONY: all rtl layout sim test unit signoff pending crossings clean
+.PHONY: all rtl layout sim test unit signoff pending crossings sweeps clean
 
 all: rtl layout
 
@@ -85,6 +85,20 @@ test: unit signoff pending
 # Run lane_fast at the crossing corners, outside CI; CASES picks some of them
 crossings: rtl
 	scripts/crossings.sh $(CASES)
+
+# Error-rate sweeps of the lane model over gap and offset, outside CI
+# The model bench runs first at each corner for its parameters. The offset sigma is offset_sigma's
+# figure on the extracted slice at tt (offset bench, 30 samples).
+SWEEP_CORNERS     := tt ss_cold
+OFFSET_SIGMA_MV   := 7.5
+
+sweeps: layout
+	@for corner in $(SWEEP_CORNERS); do \
+		echo "sweeps: model bench at $$corner"; \
+		signoff sim $(CONFIG) model --corner $$corner --out build/sweeps/bench_$$corner || exit 1; \
+	done
+	python3 model/sweeps.py --offset-sigma-mv $(OFFSET_SIGMA_MV) --out build/sweeps \
+		$(foreach corner,$(SWEEP_CORNERS),$(corner)=build/sweeps/bench_$(corner)/spec/model/$(corner))
 
 clean:
 	rm -rf build

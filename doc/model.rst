@@ -1,7 +1,7 @@
 Lane model
 ==========
 
-The lane model (model/lane_model.sv) is a real-number SystemVerilog model of one data bit's path, from the transmitter's pad (N1) through the channel to the sense flip-flop's SR latch. It runs in Icarus (`iverilog -g2012`) and decides one bit on each rising edge of its clock. Its parameters come from block simulations at the same corner, which the model bench makes on the extracted data_rx slice and the data_tx schematic. The model never takes the sensed difference as a parameter. It carries the error-rate sweeps over gap and offset that are too long for transistors.
+The lane model (model/lane_model.sv) is a real-number SystemVerilog model of one data bit's path, from the transmitter's pad (N1) through the channel to the sense flip-flop's SR latch. It runs in Icarus (`iverilog -g2012`) and decides one bit on each rising edge of its clock. Its parameters come from block simulations at the same corner, which the model bench makes on the extracted data_rx slice and the data_tx schematic. The model never takes the sensed difference as a parameter. It carries the error-rate sweeps over gap and offset that are too long for transistors (doc/sweeps.rst).
 
 Equations
 ---------

@@ -109,17 +109,17 @@ module lane_model (
     // Both nodes carry the switch charge, the kickback up to the mark and the previous decision's
     // residual, each a charge over its node's capacitance, so these cancel while C_N3 matches C_N2.
     function automatic real sensed_difference(input logic bit_value, input logic previous_bit,
-                                              input logic previous_one);
+                                              input logic previous_decision);
         real c_n2, v_n1, step, v_n2, v_n3;
         c_n2 = c_n2_own + cgap;
         if (bit_value) v_n1 = previous_bit ? swing_one_after_one : swing_one_after_zero;
         else           v_n1 = previous_bit ? swing_zero_after_one : swing_zero_after_zero;
         step = cgap * v_n1 / c_n2;
         v_n2 = step + (q_sw2 + (bit_value ? q_kb2_one : q_kb2_zero)
-                       + (previous_one ? q_res2_one : q_res2_zero)) / c_n2;
+                       + (previous_decision ? q_res2_one : q_res2_zero)) / c_n2;
         v_n3 = (bit_value ? share_one : share_zero) * step
              + (q_sw3 + (bit_value ? q_kb3_one : q_kb3_zero)
-                + (previous_one ? q_res3_one : q_res3_zero)) / c_n3;
+                + (previous_decision ? q_res3_one : q_res3_zero)) / c_n3;
         return v_n2 - v_n3;
     endfunction
 

@@ -57,7 +57,9 @@ The figures below are from the CI rehearsal of 2026-12-23, `.ci/run` in a fresh 
 | Late margin, decision to sense enable falling | at least 0 ps | 6 ps | ss_cold | extracted slice | met |
 | Release margin, decision to gate closing | at least 0 ps | -158 ps | ss_cold | extracted slice | missed, q right in every bit |
 | Gate margin, data moves only with the gate closed | at least 0 ps | 119 ps | ff_hot | extracted slice | met |
-| Model agreement, sequencer logic and flow rows | | | | | not built yet |
+| Model's sensed difference against the extracted slice (model_agreement) | at most 10% | 5.4% | ss_hot | model against extracted slice, model bench runs of 2026-12-23 (doc/model.rst) | met |
+| Model bench's C_N2 minus C_N3 (model_reference_match, the project's own) | within 1 fF | 0.59 fF | tt | extracted slice, same runs | met |
+| Sequencer logic and flow rows | | | | | not built yet |
 
 The stretch row at 200 mVpp of ripple gives 34 errors at ss_cold, and the 1 Gb/s bench is not written yet. Rows that are missed or not built are listed, with their reasons, in signoff/pending.
 
@@ -85,4 +87,4 @@ You need the SG13G2 kit under `PDK_ROOT`, ngspice 45, Icarus Verilog, Yosys, KLa
     make layout  # the data receiver slice, build/gds/data_rx.gds
     make test    # unit tests, both sign-off runs and the open items
 
-`make test` prints signoff/pending at its end. The benches are plain ngspice decks in benches/, and the sequencer and checker run in Icarus through ngspice's d_cosim. Design failures met on the way are kept in doc/failures/, attempts at missed targets in doc/attempts/, the review of the plan in doc/design_review.rst, the slice's layout in doc/data_rx_layout.md, and the run times of the benches in doc/run_times.rst.
+`make test` prints signoff/pending at its end. The benches are plain ngspice decks in benches/, and the sequencer and checker run in Icarus through ngspice's d_cosim. Design failures met on the way are kept in doc/failures/, attempts at missed targets in doc/attempts/, the review of the plan in doc/design_review.rst, the slice's layout in doc/data_rx_layout.md, the real-number lane model in doc/model.rst and its error-rate sweeps (`make sweeps`) in doc/sweeps.rst, and the run times of the benches in doc/run_times.rst.
