@@ -248,3 +248,15 @@ def test_reference_needs_the_measured_bits():
     data["time"] = time
     with pytest.raises(lane_measure.NotMeasured):
         model_bench.reference(data, VDD, VDD)
+
+
+def test_main_fails_without_its_run_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model_bench.main() == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_a_deck_that_ngspice_refuses_fails(tmp_path):
+    (tmp_path / "broken.sp").write_text("broken\nR1 a 0 1k\nXnone a b missing_cell\n.control\ntran 1n 10n\n.endc\n.end\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.run_ngspice(tmp_path, "broken.sp", "broken.log")
