@@ -25,7 +25,7 @@ The switch charge and the kickback land on both nodes, so they cancel in diff wh
 Parameters
 ----------
 
-Every parameter is measured by the model bench (model/model_bench.py) in one transient deck and two noise decks at the corner being judged. The transient deck holds several instances of the extracted slice and of data_tx, each fed by kit inverters from the same phase sources, at the slice bench's timing (release at 200 ps, transmitter gate from 300 to 1300 ps, sense enable from 500 to 1200 ps after each transmit edge, 2 ns a bit). Every data_tx pad carries the transmitting pad's 5.5 fF estimate, as in lane_tx, and the channel is 7 fF (the 2 um gap). The figures below come from the model bench runs of 2026-12-23 on the extracted slice, one `signoff sim signoff/jelpadlink.toml model --corner CORNER` run each.
+Every parameter but the channel, the window and the offset is measured by the model bench (model/model_bench.py) in one transient deck and two noise decks at the corner being judged. The transient deck holds several instances of the extracted slice and of data_tx, each fed by kit inverters from the same phase sources (the capacitance copy has a release of its own), at the slice bench's timing (release at 200 ps, transmitter gate from 300 to 1300 ps, sense enable from 500 to 1200 ps after each transmit edge, 2 ns a bit). Every data_tx pad carries the transmitting pad's 5.5 fF estimate, as in lane_tx, and the channel is 7 fF (the 2 um gap). The figures below come from the model bench runs of 2026-12-23 on the extracted slice, one `signoff sim signoff/jelpadlink.toml model --corner CORNER` run each.
 
 .. list-table::
    :header-rows: 1
