@@ -260,3 +260,42 @@ def test_a_deck_that_ngspice_refuses_fails(tmp_path):
     (tmp_path / "broken.sp").write_text("broken\nR1 a 0 1k\nXnone a b missing_cell\n.control\ntran 1n 10n\n.endc\n.end\n")
     with pytest.raises(model_bench.BenchError):
         model_bench.run_ngspice(tmp_path, "broken.sp", "broken.log")
+
+
+def reference_waves(differences, bits):
+    """Reference instance: N2 - N3 of each bit at its sense mark, latch and gate edges in place."""
+    data = {name: [] for name in ["time"] + list(model_bench.BLOCK_COLUMNS)}
+    for index in range(int((ORIGIN + len(bits) * PERIOD) / STEP)):
+        t = index * STEP
+        k = int((t - ORIGIN) // PERIOD)
+        v = dict.fromkeys(model_bench.BLOCK_COLUMNS, 0.0)
+        v.update({"pcr_ref": VDD, "n2_ref": 0.6, "xref.n3": 0.6})
+        if k >= 0:
+            start = ORIGIN + k * PERIOD
+            v["tx"] = VDD * pulse(t, start, start + PERIOD / 2)
+            v["expected"] = float(bits[k])
+            v["d"] = VDD * bits[k] if t < start + 1450e-12 else VDD * bits[min(k + 1, len(bits) - 1)]
+            v["pcr_ref"] = VDD * (1 - pulse(t, start + 200e-12, start + 1250e-12, 20e-12))
+            v["sae_ref"] = VDD * pulse(t, start + 500e-12, start + 1200e-12, 200e-12)
+            v["en_ref"] = VDD * pulse(t, start + 300e-12, start + 1300e-12, 20e-12)
+            v["n2_ref"] += differences[k] * pulse(t, start + 300e-12, start + 1250e-12, 50e-12)
+            latch = "xref.set" if bits[k] else "xref.reset"
+            v[latch] = VDD * pulse(t, start + 750e-12, start + 1250e-12, 20e-12)
+        for name, value in v.items():
+            data[name].append(value)
+        data["time"].append(t)
+    return data
+
+
+def test_reference_takes_the_worst_measured_bit_and_skips_the_warmup():
+    bits = [1, 0] + [1, 0, 0, 1, 1, 0]
+    differences = [0.01, -0.01] + [0.095, -0.12, -0.11, 0.101, 0.097, -0.118]
+    found = model_bench.reference(reference_waves(differences, bits), VDD, VDD)
+    assert found["sim_diff_mv"] == pytest.approx(95.0, abs=0.05)
+
+
+def test_reference_sign_follows_the_bit_sent():
+    bits = [1, 0] + [1, 0, 0, 1, 1, 0]
+    differences = [0.01, -0.01] + [0.095, 0.02, -0.11, 0.101, 0.097, -0.118]
+    found = model_bench.reference(reference_waves(differences, bits), VDD, VDD)
+    assert found["sim_diff_mv"] == pytest.approx(-20.0, abs=0.05)
