@@ -116,7 +116,7 @@ The flow's own ``make lvs`` fails as installed, so it is not run, and the sequen
 Results
 -------
 
-The figures below come from the flow run of 2026-12-23 on rtl/sequencer.sv as of commit ae22fe8, before the sequencer is retimed. They are taken from the routed layout with its extracted parasitics. Three runs took 88 to 98 s of wall-clock time and 111 to 123 CPU-seconds on two threads, with other jobs sharing the machine, and gave the same figures.
+The figures below come from `make flow` of 2026-12-23 on the retimed sequencer with registered gating-cell enables (commit dc93e1e). They are taken from the routed layout with its extracted parasitics. The run took 86 s of wall-clock time on two threads with other jobs sharing the machine, and the same RTL gave the same figures on every run. The CI run's own figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -128,13 +128,13 @@ The figures below come from the flow run of 2026-12-23 on rtl/sequencer.sv as of
      - Status
    * - sequencer_setup
      - at least 0 ps
-     - -435.5 ps
-     - warmup[2], D pin
+     - -22.5 ps
+     - half_end_n, D pin
      - missed
    * - sequencer_hold
      - at least 0 ps
-     - 123.5 ps
-     - rst_sync_n, D pin
+     - 123.4 ps
+     - slow_sync, D pin
      - met
    * - sequencer_routing
      - at most 0
@@ -142,6 +142,6 @@ The figures below come from the flow run of 2026-12-23 on rtl/sequencer.sv as of
      -
      - met
 
-The routed block holds 137 cells besides its fillers, among them 21 registers, 2 gating cells, 15 clock buffers and 42 buffers from timing repair, in 2,321 um2 or 44% of its core, with 138 signal nets. The detailed router ended with no violation after three iterations, and the flow's own final report gives the same worst setup slack (-0.44 ns).
+The first sequencer missed setup by 435.5 ps, through four gates of the warm-up counter behind a gating cell (doc/failures/sequencer-setup-slow.md). After the retiming, the worst paths were the gating cells' enables, because each gating cell's clock pin sits near the root of the tree, at about 0.27 ns of insertion delay at the slow corner, while the registers sit at about 0.70 ns, so an enable has about 0.57 ns, less the clock to output and the cell's setup. Each enable now comes straight from a register. The remaining paths, into half_end_n and req, have three gates after a clock to output of about 0.35 ns. The attempts are in doc/attempts/sequencer_setup.md, and the row stays in signoff/pending.
 
-The worst setup path runs from one bit of the warm-up counter through an and4, a nand4, a buffer and an a21oi to another bit of the counter, and both registers are clocked behind the gating cell. Clock to output takes 0.31 ns, the four gates take 0.91 ns and the setup time is 0.20 ns, against the 1 ns period. Paths into req, tx, d, mode_slow, fclk, ready, the count and both gating cells' enables miss by 0.03 to 0.43 ns, and the flow's timing repair leaves them open. The sequencer must be retimed so that no path has more than about two gates between registers, and the row stays in signoff/pending until then. It is recorded among the design failures as "Sequencer setup missed at the slow corner".
+The energy bench takes its sequencer from a second run of the same flow with an 8-cycle warm-up (build/flow_energy, made by `make rtl`), so that the clock tree's buffers count in the sequencer's energy.

@@ -129,7 +129,7 @@ def sweep(binary, parameters, offset_sigma, bits, workers, seed):
 
 
 def table(rows, heading, unit, bits):
-    lines = [f"{heading} ({unit}),errors in {bits:,} bits,counted rate,margin of ones (mV),"
+    lines = [f"{heading} ({unit}),errors in {bits} bits,counted rate,margin of ones (mV),"
              f"margin of zeros (mV),Q,Gaussian rate"]
     for row in rows:
         counted = row["errors"] / bits

@@ -95,12 +95,14 @@ def margin(arguments):
     figure, axis = plt.subplots(figsize=(6, 3.8))
     axis.plot(*zip(*slice_points), "o-", label="extracted slice (slice bench)")
     if arguments.model:
+        # The channel is a parallel plate, 7 fF at 2 um, so C = 14 fF um / gap
         model_points = []
-        for line in Path(arguments.model).read_text().splitlines():
-            if line.strip() and not line.startswith("#"):
-                fields = line.split()
-                model_points.append((float(fields[0]), float(fields[1])))
-        axis.plot(*zip(*sorted(model_points)), "s--", label="model")
+        for row in sweep_rows(arguments.model):
+            farads = 14.0 / float(row["gap (um)"])
+            if farads <= 16:
+                margin = min(float(row["margin of ones (mV)"]), float(row["margin of zeros (mV)"]))
+                model_points.append((farads, margin))
+        axis.plot(*zip(*sorted(model_points)), "s--", label="model (worst polarity, no noise)")
     axis.axhline(80, color="tab:red", linewidth=0.8, label="80 mV limit at 7 fF")
     axis.set_xlabel("channel capacitance (fF)")
     axis.set_ylabel("N2 - N3 at sense enable (mV)")
@@ -108,6 +110,51 @@ def margin(arguments):
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     caption(figure, f"from {arguments.sweep}")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(arguments.output, dpi=90)
+    print(f"plots: wrote {arguments.output}")
+
+
+def sweep_rows(path):
+    """The rows of a model sweep's CSV table."""
+    import csv
+
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        sys.exit(f"plots: {path} has no rows")
+    return rows
+
+
+def error_rate(arguments):
+    """The model's Q against gap, and its error rate against offset."""
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.8))
+    for corner in arguments.corners:
+        rows = sweep_rows(Path(arguments.sweeps) / f"gap_{corner}.csv")
+        axes[0].plot([float(row["gap (um)"]) for row in rows], [float(row["Q"]) for row in rows], "o-",
+                     label=corner)
+    axes[0].axhline(6.94, color="tab:red", linewidth=0.8, label="Q = 6.94, 1e-12")
+    axes[0].set_xlabel("gap (um)")
+    axes[0].set_ylabel("Q, worst margin over noise sigma")
+    axes[0].set_title("Model, Q against gap")
+
+    for corner in arguments.corners:
+        rows = sweep_rows(Path(arguments.sweeps) / f"offset_{corner}.csv")
+        points = [(float(row["offset (sigma)"]), max(float(row["Gaussian rate"]), 1e-40)) for row in rows]
+        axes[1].semilogy(*zip(*points), "o-", label=f"{corner}, Gaussian estimate")
+        counted = [(float(row["offset (sigma)"]), float(row["counted rate"])) for row in rows
+                   if float(row["counted rate"]) > 0]
+        if counted:
+            axes[1].semilogy(*zip(*counted), "x", markersize=8, label=f"{corner}, counted in 10^6 bits")
+    axes[1].axhline(1e-12, color="tab:red", linewidth=0.8, label="1e-12")
+    axes[1].set_ylim(1e-40, 1)
+    axes[1].set_xlabel("offset against ones (sigma)")
+    axes[1].set_ylabel("bit error rate")
+    axes[1].set_title("Model, error rate against offset at 2 um")
+    for axis in axes:
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=7)
+    caption(figure, f"from {arguments.sweeps}")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(arguments.output, dpi=90)
     print(f"plots: wrote {arguments.output}")
@@ -132,8 +179,14 @@ def main():
     command = commands.add_parser("margin")
     command.add_argument("sweep", help="a slice sweep's spec/slice folder")
     command.add_argument("output")
-    command.add_argument("--model", help="a file of gap (fF) and model difference (mV) per line")
+    command.add_argument("--model", help="a model gap sweep's CSV table")
     command.set_defaults(action=margin)
+
+    command = commands.add_parser("error-rate")
+    command.add_argument("sweeps", help="the folder of make sweeps' tables")
+    command.add_argument("output")
+    command.add_argument("--corners", nargs="+", default=["tt", "ss_cold"])
+    command.set_defaults(action=error_rate)
 
     arguments = parser.parse_args()
     arguments.action(arguments)
