@@ -44,7 +44,9 @@ build/rtl/energy_digital.vvp: benches/digital/energy_digital.sv benches/digital/
 
 # Synthesise the sequencer to kit cells for the transistor-level energy bench
 # The warm-up is cut to 8 cycles, because its counter is clock-gated once done and never
-# clocks in the measured bits, while 256 cycles of kit cells take about half an hour.
+# clocks in the measured bits, while 256 cycles of kit cells take about half an hour. The
+# synthesised netlist has no clock tree, port buffers or timing repair; the routed one costs
+# more (energy_routed_sequencer in signoff/pending).
 ENERGY_WARMUP_CYCLES := 8
 
 build/rtl/sequencer_energy.json: rtl/sequencer.sv
@@ -58,8 +60,19 @@ build/rtl/sequencer_energy.json: rtl/sequencer.sv
 		hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
 		stat -liberty $(TYPICAL_LIB); write_json $@"
 
+# The routed sequencer with an 8-cycle warm-up, as kit cells, outside CI
+ENERGY_FLOW := build/flow_energy/results/ihp-sg13g2/sequencer/base
+
+build/rtl/sequencer_routed_cells.spice: rtl/sequencer.sv flow/config.mk flow/sequencer.sdc flow/run.sh
+	WARMUP_CYCLES=$(ENERGY_WARMUP_CYCLES) FLOW_OUT=$(CURDIR)/build/flow_energy flow/run.sh
+	yosys -q -l build/rtl/read_routed.log -p "read_liberty -lib $(TYPICAL_LIB); \
+		read_verilog $(ENERGY_FLOW)/6_final.v; hierarchy -top sequencer; write_json build/rtl/sequencer_routed.json"
+	python3 scripts/cells_to_spice.py build/rtl/sequencer_routed.json $(KIT_SPICE) --top sequencer \
+		--name sequencer_cells --ports "clk rst_n slow din req fclk tx d" --output $@
+
 build/rtl/sequencer_energy_cells.spice: build/rtl/sequencer_energy.json scripts/cells_to_spice.py
-	python3 scripts/cells_to_spice.py $< $(KIT_SPICE) --top sequencer --name sequencer_cells --output $@
+	python3 scripts/cells_to_spice.py $< $(KIT_SPICE) --top sequencer --name sequencer_cells \
+		--ports "clk rst_n slow din req fclk tx d" --output $@
 
 rtl: build/rtl/lane_digital.vvp build/rtl/lane_1g_digital.vvp build/rtl/lane_idle_digital.vvp build/rtl/energy_digital.vvp build/rtl/sequencer_energy_cells.spice
 
@@ -76,7 +89,7 @@ layout: build/gds/data_rx.gds
 flow:
 	flow/run.sh
 
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) lane_fast --corner tt --samples 0
 
 unit: rtl
@@ -96,13 +109,15 @@ test: unit signoff pending
 crossings: rtl
 	scripts/crossings.sh $(CASES)
 
-# Datasheet plots from the last signoff run, outside CI; the slice is swept over gap here
+# Datasheet plots from the last signoff run and make sweeps, outside CI; the slice is swept over gap here
 RUN := build/signoff/jelpadlink/spec
 plots: layout
 	signoff sim signoff/data_rx.toml slice --corner tt --at cgap=3.5e-15,5e-15,7e-15,10e-15,14e-15 --out build/plots/slice_gap
 	python3 scripts/plots.py waveforms $(RUN)/lane_fast/tt_cgap_7e-15 doc/plots/lane_bits_tt.png
 	python3 scripts/plots.py energy $(RUN)/energy/tt_cgap_7e-15/run.log doc/plots/energy.png
-	python3 scripts/plots.py margin build/plots/slice_gap/spec/slice doc/plots/sense_margin_gap.png
+	python3 scripts/plots.py margin build/plots/slice_gap/spec/slice doc/plots/sense_margin_gap.png \
+		--model build/sweeps/gap_tt.csv
+	python3 scripts/plots.py error-rate build/sweeps doc/plots/error_rate.png
 	python3 scripts/layout_picture.py build/gds/data_rx.gds doc/data_rx_layout.png
 
 # Energy at 100 Mb/s for the datasheet, outside CI

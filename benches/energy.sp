@@ -38,7 +38,7 @@ xslow slow_pin slow_source vdd_bench 0 sg13g2_buf_1
 * sequencer as kit cells
 * The netlist is synthesised with an 8-cycle warm-up in place of 256 to keep the run short.
 * The warm-up counter is clock-gated once done and never clocks in the measured bits, so data
-* starts 248 ns earlier and the window (24 to 88 ns) holds the same 32 PRBS7 bits.
+* starts 248 ns earlier and the window at 500 Mb/s (24 to 88 ns) holds the same 32 PRBS7 bits.
 xsequencer clk_cell reset_n slow_pin din req fclk tx d vdd_sequencer 0 sequencer_cells
 
 * transmitting die
@@ -101,7 +101,23 @@ let data_rx_pj = e_data_rx / bits * 1e12
 let vhalf_rx_pj = e_vhalf_rx / bits * 1e12
 let pj_per_bit = sequencer_pj + phase_buf_pj + data_tx_pj + clock_tx_pj + vhalf_tx_pj + clock_rx_pj + data_rx_pj + vhalf_rx_pj
 print sequencer_pj phase_buf_pj data_tx_pj clock_tx_pj vhalf_tx_pj clock_rx_pj data_rx_pj vhalf_rx_pj
-print pj_per_bit
+
+* lane activity in the window
+* A transmit phase in every bit and a change of q are required, so that a dead lane, whose
+* energy is lower, prints no figure.
+let tx_mid = v(vdd_sequencer)[0] / 2
+let rx_mid = v(vdd_data_rx)[0] / 2
+meas tran tx_last when v(tx)=$&tx_mid rise=$&bits td=$&t_from
+meas tran q_first when v(q)=$&rx_mid cross=1 td=$&t_from
+if tx_last < t_to
+  if q_first < t_to
+    print pj_per_bit
+  else
+    echo "q never changed in the window: no energy figure"
+  end
+else
+  echo "fewer transmit phases than bits in the window: no energy figure"
+end
 
 * clock pad centring, first and last half of the window
 let t_mid = (t_from + t_to) / 2

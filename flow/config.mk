@@ -6,6 +6,10 @@ export PLATFORM        = ihp-sg13g2
 
 export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/sequencer.sv
 export SYNTH_HDL_FRONTEND = slang
+
+# The energy bench's copy is built with an 8-cycle warm-up
+WARMUP_CYCLES ?= 256
+export VERILOG_TOP_PARAMS = WARMUP_CYCLES $(WARMUP_CYCLES)
 export SDC_FILE           = $(PROJECT_ROOT)/flow/sequencer.sdc
 
 # SDC_FILE is unset by the time POST_CTS_TCL runs, so the SDC is passed again under its own name.

@@ -5,7 +5,7 @@ cd "$(dirname "$0")/.."
 root=$PWD
 
 # Build in signoff's run folder when signoff runs the script, so that no two runs share a folder
-out=$root/build/flow
+out=${FLOW_OUT:-$root/build/flow}
 if [ -n "${SIGNOFF_DIR:-}" ]; then
     out=$(realpath "$SIGNOFF_DIR")/flow
 fi
@@ -18,7 +18,7 @@ for tool in openroad yosys klayout python3; do
 done
 
 # Start from an empty folder, so that no earlier run is read
-echo "flow: building the sequencer from rtl/sequencer.sv in $out"
+echo "flow: building the sequencer from rtl/sequencer.sv in $out, warm-up of ${WARMUP_CYCLES:-256} cycles"
 rm -rf "$out"
 mkdir -p "$out"
 

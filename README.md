@@ -87,4 +87,12 @@ You need the SG13G2 kit under `PDK_ROOT`, ngspice 45, Icarus Verilog, Yosys, KLa
     make flow    # the sequencer through the stock flow, build/flow
     make test    # unit tests, both sign-off runs and the open items
 
+These targets run outside CI, and their results are recorded in doc/:
+
+    make crossings  # the lane, clock and vhalf benches at the crossing corners (doc/crossings.rst)
+    make sweeps     # the model's error rate against gap and offset (doc/sweeps.rst)
+    make power      # the energy bench with the slow pin high, for the datasheet
+    make plots      # the datasheet's plots from the last sign-off run (needs matplotlib from PyPI)
+    make datasheet RUN_NAME="..."  # doc/datasheet.md from doc/datasheet.in.md and the last runs
+
 `make test` prints signoff/pending at its end. The benches are plain ngspice decks in benches/, and the sequencer and checker run in Icarus through ngspice's d_cosim. Design failures met on the way are kept in doc/failures/, attempts at missed targets in doc/attempts/, the review of the plan in doc/design_review.rst, the slice's layout in doc/data_rx_layout.md, the sequencer's flow in doc/flow.rst, the real-number lane model in doc/model.rst and its error-rate sweeps (`make sweeps`) in doc/sweeps.rst, and the run times of the benches in doc/run_times.rst.
