@@ -117,6 +117,6 @@ The lane plan was reviewed before circuit design by reading and hand calculation
      - The sequencer could miss 1 GHz at the slow corner. Its path from the slow-mode count through half_end and the phase logic to tx was about three gates after a gated register, about 1.45 ns with setup against the 0.95 ns that a 5% derate leaves.
      - Serious
      - The sequencer is retimed with its ports and their timing unchanged. The end of each half is registered a cycle ahead (half_end_n), the count within a half at 100 Mb/s is a one-hot step, and the warm-up counter is split in two halves with a registered carry and a registered end. req, d and tx take their conditions from registers, so no path has more than two gates and an input inverter between registers. The half and step registers sit behind the gating cell beside the warm-up counter, so the same nine registers clock at 500 Mb/s as before. The energy bench at tt gives the retimed sequencer 0.684 pJ a bit, against 0.708 pJ in the CI rehearsal of 2026-12-23 (run logic_energy).
-     - The logic bench (rows logic_failures and logic_reset), which compares the outputs with the port contract over 200,000 cycles of random data, mode changes and resets in mid-bit, and finds no unknown output through reset at either speed. The planted fault that ends the warm-up a cycle early, which logic_failures catches and tests/test_sequencer.py does not. lane_fast and lane_slow at tt on the retimed sequencer and the extracted slice, with no errors at either speed and early and gate margins of 123 and 170 ps at 500 Mb/s (runs logic_lane_fast and logic_lane_slow). The setup slack (sequencer_setup) waits for the sequencer's flow.
+     - The logic bench (rows logic_failures and logic_reset), which compares the outputs with the port contract over 200,000 cycles of random data, mode changes and resets in mid-bit, and finds no unknown output through reset at either speed. The planted fault that ends the warm-up a cycle early, which logic_failures catches and tests/test_sequencer.py does not. lane_fast and lane_slow at tt on the retimed sequencer and the extracted slice, with no errors at either speed and early and gate margins of 123 and 170 ps at 500 Mb/s (runs logic_lane_fast and logic_lane_slow). The flow bench (rows sequencer_setup, sequencer_hold and sequencer_routing) on the routed sequencer, where each gating cell's enable also comes from a register: setup is -22.5 ps at the slow corner and stays open with its attempts (doc/attempts/sequencer_setup.md), hold is 123.4 ps and routing has no violation. The energy bench still takes the synthesised sequencer, because the routed one with its clock tree reads 2.77 pJ a bit (doc/failures/energy-routed-sequencer.md).
 
 The reviewers also questioned the VDD/2 generator's bias headroom and the precharge switches' gate drive at 1.08 V and -20 C without showing a failure. The lane at ss_cold then showed a related case in the sense flip-flop, whose reference device conducts near threshold at VDD/2, so a zero decided too late. The input pair was widened (doc/failures/data_rx-slow-zero-at-ss-cold.md). The vhalf bench and the lane benches at ss_cold cover all three.
