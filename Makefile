@@ -111,8 +111,10 @@ crossings: rtl
 
 # Datasheet plots from the last signoff run and make sweeps, outside CI; the slice is swept over gap here
 RUN := build/signoff/jelpadlink/spec
+# The slice's rows miss away from 7 fF, so signoff sim's exit is ignored, and the plot script
+# fails on a run that printed no figure.
 plots: layout
-	signoff sim signoff/data_rx.toml slice --corner tt --at cgap=3.5e-15,5e-15,7e-15,10e-15,14e-15 --out build/plots/slice_gap
+	-signoff sim signoff/data_rx.toml slice --corner tt --at cgap=3.5e-15,5e-15,7e-15,10e-15,14e-15 --out build/plots/slice_gap
 	python3 scripts/plots.py waveforms $(RUN)/lane_fast/tt_cgap_7e-15 doc/plots/lane_bits_tt.png
 	python3 scripts/plots.py energy $(RUN)/energy/tt_cgap_7e-15/run.log doc/plots/energy.png
 	python3 scripts/plots.py margin build/plots/slice_gap/spec/slice doc/plots/sense_margin_gap.png \

@@ -1,7 +1,7 @@
 Run times
 =========
 
-Each bench runs as one ngspice process on one thread. The figures below come from the CI rehearsal of 2026-12-23: `.ci/run` in a fresh clone of main on the 8-core development machine, with signoff running about eight simulations at a time. A run's seconds are read from its run folder, from the deck being written to the last file of the run, so they are wall-clock seconds of one thread on a fully loaded machine. Every bench that holds data_rx simulates the extracted slice.
+Each bench runs as one ngspice process on one thread. The figures below come from the CI rehearsal of 2026-12-23 at commit ffde6a6: `.ci/run` in a fresh clone of main on the 8-core development machine, with signoff running up to eight simulations at a time. A run's seconds are read from its run folder, from the deck being written to the last file of the run, so they are wall-clock seconds of one thread on a loaded machine. The flow's are its CPU-seconds on two threads. Every bench that holds data_rx simulates the extracted slice, and every simulation uses trapezoidal integration at reltol=3e-4, except the clock bench, which keeps gear integration.
 
 .. list-table::
    :header-rows: 1
@@ -14,70 +14,83 @@ Each bench runs as one ngspice process on one thread. The figures below come fro
    * - lane_fast (127 bits at 500 Mb/s after the 256-cycle warm-up)
      - 525 ns
      - 4 corners at 2 um, ss_cold and ff_hot at 1 um, 8 mismatch samples
-     - 505
-     - 7072
+     - 285
+     - 3,989
    * - lane_slow (127 bits at 100 Mb/s)
      - 1560 ns
      - 4 corners
-     - 428
-     - 1712
+     - 281
+     - 1,124
    * - lane_ripple (100 and 200 mVpp)
      - 525 ns
      - 3 corners, two ripple levels
-     - 521
-     - 3128
+     - 237
+     - 1,423
    * - lane_idle (two 200 ns clock stops, a 1 us reset, two warm-ups, 16 bits)
      - 2015 ns
      - ss_cold and ff_hot
-     - 593
-     - 1186
-   * - clock (with its idle and clock-stop instances)
+     - 329
+     - 659
+   * - lane_1g (127 bits at 1 Gb/s from a 2 GHz bench clock)
+     - 272 ns
+     - tt
+     - 185
+     - 185
+   * - clock (loop gain, start-up, droop and idle state)
      - 250 ns and an AC sweep
      - 4 corners
-     - 910
-     - 3641
+     - 269
+     - 1,077
+   * - clock_stop (clock stopped high and low under ripple)
+     - 200 ns
+     - ss_cold and ff_hot
+     - 45
+     - 89
    * - offset
      - 344 ns each
      - 30 samples at tt
-     - 103
-     - 3088
+     - 32
+     - 965
    * - vhalf
      - about 11 us
      - 4 corners
-     - 120
-     - 482
+     - 61
+     - 242
    * - energy (32 bits, sequencer as kit cells)
      - 88 ns
      - tt
-     - 684
-     - 684
+     - 354
+     - 354
+   * - model (block simulations and the model in Icarus)
+     - several short decks
+     - 4 corners
+     - 65
+     - 260
+   * - logic (the sequencer's RTL in Icarus)
+     - 200,000 cycles
+     - once
+     - 6
+     - 6
+   * - flow (the stock OpenROAD flow, two threads)
+     - none
+     - once
+     - 100
+     - 123
    * - slice (signoff/data_rx.toml)
      - 40 ns
      - 4 corners
-     - 18
-     - 70
-   * - model (four slice instances, three data_tx and two noise decks, then the model in Icarus)
-     - 39 ns and two .noise sweeps
-     - 4 corners
-     - 83 to 94
-     - about 360
-   * - planted faults (clock_rx stuck low, phase_buf latch open), one lane_fast run each
-     - 525 ns
+     - 19
+     - 78
+   * - planted faults: clock_rx stuck low and phase_buf latch open (one lane_fast run each), the dummy at half size (model bench at tt with its layout), the early warm-up end (logic), n3 under the pad (data_rx extraction)
+     - 
      - tt
-     - 654
-     - 1308
-   * - flow (the sequencer through the stock OpenROAD flow, on two threads)
-     - none
-     - once
-     - 98
-     - 123
+     - 
+     - 576
 
-The logic bench runs Icarus, not ngspice, once and with no corners. Its 200,000 cycles of random run and its reset test take about 9 s of one thread (timed alone on the development machine, not in the rehearsal), and its planted fault reruns it once.
+The benches, faults and flow add up to about 11,200 CPU-seconds, over the 10,000 that CI may use on a 2-core machine, which stays listed in signoff/pending (ci_cpu_budget) with its attempts in doc/attempts/ci_cpu_budget.md. `make test` took 1,877 s from the first build step to the open list, and the whole `.ci/run` about 31 minutes. On two cores the same work takes about 95 minutes, inside CI's 120.
 
-The model bench was not in the rehearsal. Its times come from its own runs by `signoff sim` with two benches sharing the machine with other work, and its planted fault (the dummy at half size) reruns it once at tt, in 84 s with its layout and extraction.
+The 22 lane runs that the locked rows ask for (four corners and eight mismatch samples at 500 Mb/s, four corners at 100 Mb/s, and two ripple levels at three corners) take about 6,000 CPU-seconds of that. The CI rehearsal before the integration change, at commit 3b0dca3, took about 22,400 CPU-seconds, with about 505 s for each lane_fast run and 910 s for each clock run.
 
-The flow's row is not from the rehearsal but from its own run of 2026-12-23 with other jobs on the machine, and gives wall-clock seconds for the run and CPU-seconds of both threads in all. The rehearsal's benches and faults add up to about 22,400 CPU-seconds, over the 10,000 that a 2-core machine allows within CI's 120 minutes. The lane runs cost about 1.5 to 2 times the schematic's, because the extracted slice adds about 170 capacitors and clock_rx gained its idle monitor, and because eight runs share the machine's memory. This is listed in signoff/pending (ci_cpu_budget). The 256-cycle warm-up is about half of each lane run, and the 1 um row, the mismatch samples and the ripple's stretch row are each a full lane run.
+lane_idle simulates four times as long as lane_fast but takes only about 1.2 times as long, because for 1.4 us of its 2 us only the bench clock moves. A maximum step of 200 ps saved only about a tenth of its run time, and ngspice then backed over a co-simulation event, which voids the run, so the deck keeps the 50 ps step of the other lane benches.
 
-lane_idle simulates four times as long as lane_fast but takes about 1.2 to 1.3 times as long, because for 1.4 us of its 2 us only the bench clock moves. A maximum step of 200 ps saved only about a tenth of its run time, and ngspice then backed over a co-simulation event, which voids the run, so the deck keeps the 50 ps step of the other lane benches. The lane decks were also tried with reltol=1e-3: the figures moved by a few ps, but the precharge residual moved by up to 1.2 mV, so the decks keep the project's 1e-4.
-
-`.ci/run` prints the time of `make test` at the end of its log. The rehearsal ran for about 3,700 s (62 minutes) from clone to verdict. Its clock_rx_stuck_low fault was not caught, because the patch still tied the ck port, which no longer times pc and sae, so the patch was moved to ck_raw and the faults were rerun alone.
+The logic bench and the flow run once, with no corners. The model bench and its fault run about a minute a corner.

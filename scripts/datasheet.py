@@ -68,13 +68,23 @@ def signoff_table(path):
     return table
 
 
-def pending_reasons():
+def pending_reasons(own=False):
+    """Reasons of signoff/pending by row name, for signoff's rows or for the project's own."""
     reasons = {}
     for line in (ROOT / "signoff/pending").read_text().splitlines():
         if line.strip() and not line.startswith("#"):
             key, _, reason = line.partition(" ")
-            reasons[key.split(":")[-1]] = reason.strip()
+            if (":" not in key) == own:
+                reasons[key.split(":")[-1]] = reason.strip()
     return reasons
+
+
+def targets_table():
+    """The project's own open items of signoff/pending, those without a colon."""
+    out = ["| Item | State |", "|---|---|"]
+    for key, reason in pending_reasons(own=True).items():
+        out.append(f"| {key} | {reason} |")
+    return "\n".join(out)
 
 
 def rows_table(run):
@@ -98,7 +108,11 @@ def rows_table(run):
             out.append(f"| {entry['about']} ({row['name']}) | {entry['limit']}{unit} | {worst} "
                        f"| {entry['where']} | {source} | {status} |")
             if not status.startswith("met"):
-                misses.append(f"| {row['name']} | {reasons.get(row['name'], 'not listed in signoff/pending')} |")
+                if row.get("stretch"):
+                    reason = f"stretch row, which gates nothing: {worst} at {entry['where']}"
+                else:
+                    reason = reasons.get(row["name"], "not listed in signoff/pending")
+                misses.append(f"| {row['name']} | {reason} |")
     return "\n".join(out), misses
 
 
@@ -128,7 +142,7 @@ def energy_table(fast_log, slow_log):
 def main():
     parser = argparse.ArgumentParser(description="Fill the datasheet's tables from a signoff run")
     parser.add_argument("--run", default="build/signoff", help="the folder holding each configuration's run")
-    parser.add_argument("--slow-energy", default="build/power/spec/energy/tt_cgap_7e-15/run.log")
+    parser.add_argument("--slow-energy", default="build/power/spec/energy/tt_cgap_7e-15_slow_1.0/run.log")
     parser.add_argument("--name", required=True, help="the run's name, printed under every table")
     parser.add_argument("--template", default="doc/datasheet.in.md")
     parser.add_argument("--output", default="doc/datasheet.md")
@@ -138,11 +152,12 @@ def main():
         rows, misses = rows_table(run)
         energy = energy_table(run / "jelpadlink/spec/energy/tt_cgap_7e-15/run.log", ROOT / arguments.slow_energy)
         text = (ROOT / arguments.template).read_text()
-        for marker in ("@ROWS@", "@MISSES@", "@ENERGY@", "@RUN@"):
+        for marker in ("@ROWS@", "@MISSES@", "@TARGETS@", "@ENERGY@", "@RUN@"):
             if marker not in text:
                 raise DatasheetError(f"{arguments.template} has no {marker}")
         missed = "\n".join(["| Row | Reason |", "|---|---|"] + misses) if misses else "Every row is met."
         text = (text.replace("@ROWS@", rows).replace("@MISSES@", missed)
+                .replace("@TARGETS@", targets_table())
                 .replace("@ENERGY@", energy).replace("@RUN@", arguments.name))
     except (DatasheetError, OSError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"datasheet: {error}")

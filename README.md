@@ -31,56 +31,37 @@ Each bit has a precharge phase and a transmit phase. In the precharge phase both
 
 ## Results
 
-The figures below are from the CI rehearsal of 2026-12-23, `.ci/run` in a fresh clone of main, which ran `signoff run` on signoff/data_rx.toml and signoff/jelpadlink.toml. data_rx is drawn (layout/data_rx.py) and every bench that holds it simulates the extracted slice, with capacitance only. The other blocks are schematics with estimated pad and wire loads. Worst is the worst corner or sample of the row. The lane benches run 127 bits of PRBS7 from the first request after the sequencer's 256-cycle warm-up.
+The figures below are from the CI rehearsal of 2026-12-23, `.ci/run` in a fresh clone of main at ffde6a6, which ran `signoff run` on signoff/data_rx.toml (SIGNOFF PASS) and signoff/jelpadlink.toml (SIGNOFF OPEN). data_rx is drawn (layout/data_rx.py) and every bench that holds it simulates the extracted slice, with capacitance only. The other analog blocks are schematics with estimated pad and wire loads. Worst is the worst corner or sample of the row. The lane benches run 127 bits of PRBS7 from the first request after the sequencer's 256-cycle warm-up. doc/datasheet.md holds every row, generated from the same run by scripts/datasheet.py, with the power at both speeds and the plots.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| PRBS7 errors at 500 Mb/s, 2 um gap, tt (prbs_500m_tt) | 0 | 0 | tt | extracted slice | met |
-| PRBS7 errors at 500 Mb/s, 2 um gap, every corner (prbs_500m) | 0 | 0 | all four corners | extracted slice | met |
+| PRBS7 errors at 500 Mb/s, 2 um gap (prbs_500m_tt, prbs_500m) | 0 | 0 | all four corners | extracted slice | met |
 | PRBS7 errors at 500 Mb/s, 8 mismatch samples (prbs_500m_mismatch) | 0 | 0 | tt | extracted slice | met |
 | PRBS7 errors at 500 Mb/s, 1 um gap (prbs_500m_1um, the project's own) | 0 | 0 | ss_cold, ff_hot | extracted slice | met |
 | PRBS7 errors at 100 Mb/s (prbs_100m) | 0 | 0 | all four corners | extracted slice | met |
-| PRBS7 errors at 500 Mb/s, 100 mVpp ripple (prbs_500m_ripple) | 0 | 30 | ss_cold | extracted slice | missed (0 at ss_hot and ff_hot), three attempts |
+| PRBS7 errors at 500 Mb/s, 100 mVpp ripple (prbs_500m_ripple) | 0 | 30 | ss_cold (1 at ss_hot, 0 at ff_hot) | extracted slice | missed, three attempts |
 | Sense margin at sense enable (sense_margin) | at least 80 mV | 87.4 mV | ss_hot | extracted slice | met |
-| Sense margin of the slice alone (slice_sense, signoff/data_rx.toml) | at least 80 mV | 96 mV | ss_hot | extracted slice | met |
-| Slice width and height (slice_width, slice_height) | at most 20 um | 20 um | layout | layout | met |
-| Pad to n3 coupling (pad_n3_coupling, signoff/data_rx.toml) | at most 0.1 fF | 0.062 fF | tt | extracted slice | met |
-| C_N2 minus C_N3 (reference_match, signoff/data_rx.toml) | within 1 fF | 0.70 fF | tt | extracted slice | met |
 | Offset sigma, 30 samples (offset_sigma) | at most 10 mV | 7.5 mV (mean 8.9 mV) | tt | extracted slice | met |
+| Slice width and height (slice_width, slice_height) | at most 20 um | 20 um | layout | layout | met |
 | VDD/2 error at the end of precharge (vhalf_settle) | at most 15 mV | 9.4 mV | ss_hot | schematic, extracted slice as load | met |
 | VDD/2 start-up after the supply ramp (vhalf_startup) | at most 1000 ns | 275 ns | ss_cold | schematic | met |
 | Clock receiver phase margin (clock_stability) | at least 60 deg | 74.7 deg | ss_cold | schematic | met |
 | Clock receiver start-up (clock_startup) | at most 1000 ns | 55 ns | ss_cold | schematic | met |
+| Energy at 500 Mb/s (energy) | at most 2.2 pJ/bit | 2.02 pJ/bit | tt | extracted slice, sequencer synthesised without its clock tree | met (2.77 with the routed sequencer, listed) |
+| Model against the extracted slice (model_agreement) | at most 10% | 5.4% | ss_hot | model against extracted slice | met |
+| Sequencer logic bench and reset test (logic_failures, logic_reset) | 0 | 0 | RTL | Icarus | met |
+| Sequencer setup at the slow corner (sequencer_setup) | at least 0 ps | -22.5 ps | routed | OpenSTA with extracted parasitics | missed, attempts recorded |
+| Sequencer hold at the fast corner, routing (sequencer_hold, sequencer_routing) | at least 0 ps, 0 | 123.4 ps, 0 | routed | OpenSTA, detailed router | met |
+| Window margins: early, late, release, gate | at least 0 ps | 94.4, 5.4, -159.1, 119.0 ps | ff_hot, ss_cold, ss_cold, ff_hot | extracted slice | release missed, q right in every bit |
 | Clock receiver idle and clock-stop rows (clock_idle_*, lane_stop_*, lane_reset_edges, lane_restart_errors) | see signoff/jelpadlink.toml | all met | | schematic, extracted slice | met |
-| Energy at 500 Mb/s (energy) | at most 2.2 pJ/bit | 2.00 pJ/bit | tt | extracted slice, sequencer as kit cells | met |
-| Early margin, precharge release to gate opening | at least 0 ps | 94 ps | ff_hot | extracted slice | met |
-| Late margin, decision to sense enable falling | at least 0 ps | 6 ps | ss_cold | extracted slice | met |
-| Release margin, decision to gate closing | at least 0 ps | -158 ps | ss_cold | extracted slice | missed, q right in every bit |
-| Gate margin, data moves only with the gate closed | at least 0 ps | 119 ps | ff_hot | extracted slice | met |
-| Model's sensed difference against the extracted slice (model_agreement) | at most 10% | 5.4% | ss_hot | model against extracted slice, model bench runs of 2026-12-23 (doc/model.rst) | met |
-| Model bench's C_N2 minus C_N3 (model_reference_match, the project's own) | within 1 fF | 0.59 fF | tt | extracted slice, same runs | met |
+| Stretch: PRBS7 errors at 1 Gb/s (prbs_1g) | 0 | 0 | tt | extracted slice | met |
+| Stretch: PRBS7 errors at 500 Mb/s, 200 mVpp ripple | 0 | 34 | ss_cold | extracted slice | missed |
 
-The stretch row at 200 mVpp of ripple gives 34 errors at ss_cold, and the 1 Gb/s bench is not written yet. Rows that are missed or not built are listed, with their reasons, in signoff/pending.
-
-The sense flip-flop decides a one in 401 ps and a zero in 590 ps at worst (ss_cold, from sense enable to the SR latch's input), so a zero takes at most 1.5 times as long as a one at every corner. N2 minus N3 when the precharge starts to release is 9.2 mV at ss_cold, above the 3 mV aimed at (doc/attempts/sense_decision.md).
-
-The energy splits by block as follows, at tt and 500 Mb/s over 32 bits, from the energy bench of the same rehearsal.
-
-| Block | pJ/bit |
-|---|---|
-| sequencer | 0.708 |
-| clock_tx | 0.408 |
-| clock_rx | 0.393 |
-| data_rx | 0.182 |
-| phase_buf | 0.176 |
-| vhalf_gen, transmitting die | 0.063 |
-| vhalf_gen, receiving die | 0.061 |
-| data_tx | 0.010 |
-| total | 2.000 |
+Rows that are missed, and the project's own open items, are listed with their reasons in signoff/pending, which `make test` prints. The sense flip-flop decides a one in 401 ps and a zero in 590 ps at worst (ss_cold, from sense enable to the SR latch's input), so a zero takes at most 1.5 times as long as a one at every corner. The crossing runs (doc/crossings.rst) pass every case without an error, and miss the sense margin (59.1 mV) with the transmitting die at 1.08 V against a receiving die at 1.32 V.
 
 ## Set-up
 
-You need the SG13G2 kit under `PDK_ROOT`, ngspice 45, Icarus Verilog, Yosys, KLayout, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, Python 3 with pytest, and `signoff`, the sign-off command that this project is judged by and that it needs to run its checks. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today signoff/data_rx.toml ends in `SIGNOFF PASS` and signoff/jelpadlink.toml in `SIGNOFF OPEN`, because the rows and parts in signoff/pending are not met or not built yet.
+You need the SG13G2 kit under `PDK_ROOT`, ngspice 45, Icarus Verilog, Yosys, KLayout, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, Python 3 with pytest, and `signoff`, the sign-off command that this project is judged by and that it needs to run its checks. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today signoff/data_rx.toml ends in `SIGNOFF PASS` and signoff/jelpadlink.toml in `SIGNOFF OPEN`, because the rows in signoff/pending are not met.
 
     make sim     # the 500 Mb/s lane at the typical corner
     make layout  # the data receiver slice, build/gds/data_rx.gds

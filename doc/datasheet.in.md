@@ -36,13 +36,17 @@ Every row of the specification and the project's own rows, from @RUN@. Worst is 
 
 ## Power
 
-Energy per bit at tt, from the energy bench with the slow pin low and high, in which every block has its own supply source and the sequencer is simulated as kit cells. The figures at 500 Mb/s are from @RUN@ (32 bits). The figures at 100 Mb/s are from `make power`, which runs the same bench with the slow pin high over 8 bits.
+Energy per bit at tt, from the energy bench with the slow pin low and high, in which every block has its own supply source and the sequencer is simulated as kit cells synthesised without its clock tree. The figures at 500 Mb/s are from @RUN@ (32 bits). The figures at 100 Mb/s are from `make power` on the same commit, which runs the same bench with the slow pin high over 8 bits. Power is the energy per bit times the bit rate. With the stock flow's routed sequencer, clock tree and port buffers included, the bench reads 2.77 pJ a bit at 500 Mb/s, over the specification's 2.2 pJ (listed below as energy_routed_sequencer).
 
 @ENERGY@
 
 ## Not met
 
 @MISSES@
+
+The project's own open items, design targets and finds, from signoff/pending:
+
+@TARGETS@
 
 Attempts at each missed row are recorded in doc/attempts/, and design failures met on the way in doc/failures/.
 
@@ -54,6 +58,8 @@ Attempts at each missed row are recorded in doc/attempts/, and design failures m
 
 ![Energy by block](plots/energy.png)
 
+![The model's Q against gap and error rate against offset](plots/error_rate.png)
+
 ![data_rx layout under its pad](data_rx_layout.png)
 
-The plots are made by `make plots` (scripts/plots.py and scripts/layout_picture.py) from the outputs of the same run. The sense margin against gap comes from the slice bench swept over the channel capacitance at tt.
+The plots are made by `make plots` (scripts/plots.py and scripts/layout_picture.py) from the outputs of the same run and of `make sweeps`. The sense margin against gap comes from the slice bench swept over the channel capacitance at tt, beside the model's worst polarity without noise from the gap sweep. The error rates are the model's Gaussian estimates (doc/sweeps.rst), over 10^6 counted bits a point.

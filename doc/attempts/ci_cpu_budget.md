@@ -18,7 +18,7 @@ Each row below is one lane_fast run on the extracted slice, with seven or eight 
 | 5 | gear, reltol=1e-4, checker flags with 100 ps edges in place of 10 ps | 573 s | not run | none, with the same number of iterations | no |
 | 6 | gear, reltol=1e-4, 128-cycle warm-up in the bench's sequencer | not run | 498 s for 397 ns | not compared | no |
 
-The kit's tool notes recommend gear integration against "timestep too small" stops. None of the eleven trapezoidal runs above stopped, and the CI rehearsal that follows this change runs every bench and sample with attempt 4.
+The kit's tool notes recommend gear integration against "timestep too small" stops. None of the eleven trapezoidal runs above stopped, and neither did any run of the CI rehearsal that followed, at commit ffde6a6, which used attempt 4 for every bench but the clock bench. That bench took over half as long again with trapezoidal integration (more than 14 minutes against under 10 at ss_cold and ff_hot, with other runs sharing the machine), so its deck keeps gear integration at reltol=3e-4.
 
 Attempt 6 shortens the simulated time by a quarter but saves only 17%, because the warm-up's clock-only cycles cost nearly as much as data bits. The recovered clock's phase is then still about 6 ps from its final value at the first bit, so the bench would no longer run the product's warm-up, and it was not taken.
 
@@ -29,4 +29,6 @@ Attempt 6 shortens the simulated time by a quarter but saves only 17%, because t
 | clock | Clock stops under ripple moved to the bench clock_stop, which runs at ss_cold and ff_hot only. The open-loop halves of the AC run lost their data_rx loads, which lie after the loop. | 910 s a corner | 580 s a corner, clock_stop 154 s, both at ss_cold with gear and reltol=1e-4 |
 | offset | Maximum step of 20 ps in place of 5 ps | 120 s a sample | 54 s a sample, offsets within +0.13 to +0.17 mV of the 5 ps runs in samples 1 to 3 |
 
-The lane runs that the locked rows ask for (four corners, eight mismatch samples, 100 mVpp ripple and the 200 mVpp stretch row at three corners each, and four corners at 100 Mb/s) are 22 runs, which at about 360 s each are about 8,000 CPU-seconds before any other bench. The budget can therefore not be met by settings and bench trims alone, and the row stays in signoff/pending with the figure of the rehearsal that follows.
+## Result
+
+The CI rehearsal at ffde6a6 adds up to about 11,200 CPU-seconds, with about 285 s for a lane_fast run, 269 s for a clock run and 32 s for an offset sample (doc/run_times.rst). Its figures stayed within about 1 ps and 0.2 mV of the rehearsal before, except the 100 mVpp ripple row at ss_hot, which gave 1 error where it gave none before, at a corner where the row sits at its edge. The 22 lane runs that the locked rows ask for take about 6,000 CPU-seconds of the total, so settings and trims alone do not reach 10,000, and the item stays in signoff/pending with 11,200 as its best figure. On two cores the rehearsal's work takes about 95 minutes, inside CI's 120.
