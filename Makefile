@@ -48,6 +48,7 @@ build/rtl/energy_digital.vvp: benches/digital/energy_digital.sv benches/digital/
 # synthesised netlist has no clock tree, port buffers or timing repair; the routed one costs
 # more (energy_routed_sequencer in signoff/pending).
 ENERGY_WARMUP_CYCLES := 8
+SEQUENCER_PORTS      := clk rst_n slow din req fclk tx d
 
 build/rtl/sequencer_energy.json: rtl/sequencer.sv
 	@mkdir -p $(@D)
@@ -68,11 +69,11 @@ build/rtl/sequencer_routed_cells.spice: rtl/sequencer.sv flow/config.mk flow/seq
 	yosys -q -l build/rtl/read_routed.log -p "read_liberty -lib $(TYPICAL_LIB); \
 		read_verilog $(ENERGY_FLOW)/6_final.v; hierarchy -top sequencer; write_json build/rtl/sequencer_routed.json"
 	python3 scripts/cells_to_spice.py build/rtl/sequencer_routed.json $(KIT_SPICE) --top sequencer \
-		--name sequencer_cells --ports "clk rst_n slow din req fclk tx d" --output $@
+		--name sequencer_cells --ports "$(SEQUENCER_PORTS)" --output $@
 
 build/rtl/sequencer_energy_cells.spice: build/rtl/sequencer_energy.json scripts/cells_to_spice.py
 	python3 scripts/cells_to_spice.py $< $(KIT_SPICE) --top sequencer --name sequencer_cells \
-		--ports "clk rst_n slow din req fclk tx d" --output $@
+		--ports "$(SEQUENCER_PORTS)" --output $@
 
 rtl: build/rtl/lane_digital.vvp build/rtl/lane_1g_digital.vvp build/rtl/lane_idle_digital.vvp build/rtl/energy_digital.vvp build/rtl/sequencer_energy_cells.spice
 

@@ -63,7 +63,7 @@ def convert(netlist, top, orders, subckt_name, port_order=None):
             bits = cell["connections"].get(pin)
             # Leave an output that the netlist omits on a node of its own, as on the clock
             # tree's dummy loads
-            if bits is None and cell.get("port_directions", {}).get(pin) != "input" and pin in OUTPUTS:
+            if bits is None and pin in OUTPUTS:
                 pins.append(f"open_{index}_{pin.lower()}")
                 continue
             if bits is None or len(bits) != 1 or not isinstance(bits[0], int):

@@ -26,8 +26,12 @@ def printed(path, name):
     return float(match.group(1))
 
 
-def caption(figure, text):
-    figure.text(0.01, 0.005, text, fontsize=7, color="0.35")
+def save(figure, output, source):
+    """Write a plot with the run it comes from under it."""
+    figure.text(0.01, 0.005, f"from {source}", fontsize=7, color="0.35")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(output, dpi=90)
+    print(f"plots: wrote {output}")
 
 
 def waveforms(arguments):
@@ -59,10 +63,7 @@ def waveforms(arguments):
                      max(data["n2"][index] for index in keep) + 0.05)
     axes[-1].set_xlabel("ns")
     axes[0].set_title("Lane at 500 Mb/s, three bits, extracted slice")
-    caption(figure, f"from {arguments.run}")
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    figure.savefig(arguments.output, dpi=90)
-    print(f"plots: wrote {arguments.output}")
+    save(figure, arguments.output, arguments.run)
 
 
 def energy(arguments):
@@ -77,10 +78,7 @@ def energy(arguments):
     axis.set_title(f"Energy at 500 Mb/s, tt, {total:.2f} pJ per bit in all")
     axis.tick_params(axis="x", labelsize=8, rotation=20)
     axis.grid(axis="y", alpha=0.3)
-    caption(figure, f"from {arguments.log}")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(arguments.output, dpi=90)
-    print(f"plots: wrote {arguments.output}")
+    save(figure, arguments.output, arguments.log)
 
 
 def margin(arguments):
@@ -109,10 +107,7 @@ def margin(arguments):
     axis.set_title("Sense margin against gap, tt")
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
-    caption(figure, f"from {arguments.sweep}")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(arguments.output, dpi=90)
-    print(f"plots: wrote {arguments.output}")
+    save(figure, arguments.output, arguments.sweep)
 
 
 def sweep_rows(path):
@@ -154,10 +149,7 @@ def error_rate(arguments):
     for axis in axes:
         axis.grid(alpha=0.3)
         axis.legend(fontsize=7)
-    caption(figure, f"from {arguments.sweeps}")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(arguments.output, dpi=90)
-    print(f"plots: wrote {arguments.output}")
+    save(figure, arguments.output, arguments.sweeps)
 
 
 def main():

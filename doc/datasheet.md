@@ -102,7 +102,7 @@ Energy per bit at tt, from the energy bench with the slow pin low and high, in w
 
 | Row | Reason |
 |---|---|
-| prbs_500m_ripple | 30 errors at ss_cold and 1 at ss_hot with 100 mVpp ripple on the extracted slice (0 at ff_hot), in the CI rehearsal of 2026-12-23 at ffde6a6; the previous rehearsal, with gear integration at reltol=1e-4, gave 0 at ss_hot, so that corner sits at the edge; the slice's inner wiring slows a zero to about 590 ps at ss_cold, and the low half of the ripple pushes it past sense enable; three attempts in doc/attempts/prbs_500m_ripple.md |
+| prbs_500m_ripple | 30 errors at ss_cold and 1 at ss_hot with 100 mVpp ripple on the extracted slice (0 at ff_hot), in the CI rehearsal of 2026-12-23 at ffde6a6; the previous rehearsal, with gear integration at reltol=1e-4, gave 0 at ss_hot, so that corner sits at the edge; in the failing run the SR latch is set or reset the right way in every bit and q is right 1.9 ns after every transmit rise, but q passes its bridge threshold up to 1.78 ns after the rise, past the checker's fixed strobe about 1.8 ns after it (strobe_margin); the slice's inner wiring slows a zero to about 590 ps at ss_cold, and the low half of the ripple pushes it past sense enable; three attempts in doc/attempts/prbs_500m_ripple.md |
 | sequencer_setup | -22.5 ps at the slow corner on the routed sequencer (make flow, 2026-12-23): after the retiming and registered gating-cell enables, the paths into half_end_n and req keep three gates after the clock-to-output, against 0.95 ns less setup; attempts in doc/attempts/sequencer_setup.md |
 | prbs_500m_ripple_200m | stretch row, which gates nothing: 34 at ss_cold cgap=7e-15 ripple=0.2 |
 | release_margin | -159.1 ps at ss_cold on the extracted slice (2.3 ps at ss_hot), CI rehearsal of 2026-12-23 at ffde6a6: a zero is decided 590 ps after sense enable, after the transmitter has released N1, although q is right in every bit; attempts in doc/attempts/window_margins.md |
@@ -115,6 +115,7 @@ The project's own open items, design targets and finds, from signoff/pending:
 | ci_cpu_budget | the benches, faults and flow of the CI rehearsal of 2026-12-23 at ffde6a6 add up to about 11,200 CPU-seconds (doc/run_times.rst), against 10,000 for a 2-core machine (22,400 before trapezoidal integration at reltol=3e-4, the clock bench's split and the offset sweep's 20 ps steps); the 22 lane runs of the locked rows alone take about 6,000; six attempts in doc/attempts/ci_cpu_budget.md |
 | precharge_residual | N2 minus N3 under 3 mV when pc starts to fall: 9.4 mV at ss_cold, 6.4 mV at ss_hot, 4.4 mV at tt and 3.1 mV at ff_hot on the extracted slice (CI rehearsal of 2026-12-23 at ffde6a6); four attempts in doc/attempts/sense_decision.md |
 | energy_routed_sequencer | the energy row is met with the sequencer synthesised without its clock tree; with the stock flow's routed netlist in its place the energy bench read 2.77 pJ a bit at tt (sequencer 1.48 pJ against 0.68), against 2.2 (doc/failures/energy-routed-sequencer.md); the energy bench keeps the synthesised netlist until the tree is cut down |
+| strobe_margin | no printed margin covers q against the checker's fixed strobe: read from the waveforms of the CI rehearsal at 95b74b0, q passes 60% or 40% of the supply up to 1.69 ns after the transmit rise in lane_fast at ss_cold, 1.63 ns at ss_hot and 1.78 ns with 100 mVpp ripple at ss_hot, where one bit is strobed wrong, against a strobe about 1.8 ns after the rise; the lane measure does not print it yet |
 | crossing_split_supply | sense margin 59.1 mV against 80 mV at ff_hot with the transmitting die at 1.08 V and the receiving die at 1.32 V (make crossings, 2026-12-23, doc/crossings.rst), with no error in 127 bits; N2 steps by half the transmitting supply, so the split with the low transmitter gives the smallest step; not mended yet |
 | data_tx_precharge | seen by the model bench: data_tx's precharge leaves N1 pattern-dependent by about 10 to 20 mV at the receiver's release, and 40 to 56 mV high in the first bits after start-up; not looked into yet |
 | slice_far_plate | benches/slice.sp drives the channel's far plate from a behavioural source behind 1.5 kohm in place of data_tx, so the slice bench's step has the bench's edges, not the transmitter's; the lane benches drive it from data_tx |
