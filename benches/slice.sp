@@ -52,8 +52,13 @@ Iinject_n3 0 xcap.n3 PULSE(0 10u 4n 10p 10p 80p 100n)
 
 .control
 set num_threads=1
-save tx en d_out expected pad xdut.n3 pc sae q xdut.set xdut.reset xdut.sa_p xdut.sa_n pad_c xcap.n3
+save tx en d_out expected pad xdut.n3 pc sae q xdut.set xdut.reset xdut.sa_p xdut.sa_n pad_c xcap.n3 xdut.boost
 tran 5p 40n
+
+* lowest level of the boosted tail source, and the tail's largest gate to source voltage
+meas tran boost_min_v min v(xdut.boost) from=5n to=40n
+let tail_vgs = v(sae) - v(xdut.boost)
+meas tran tail_vgs_max_v max tail_vgs from=5n to=40n
 
 * node capacitances, N2's with the channel to a held far plate
 meas tran vpad_before find v(pad_c) at=1.95n

@@ -4,8 +4,8 @@
 * phase inverses
 XMpcn pc_b pc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum, drives only the switch gates
 XMpcp pc_b pc vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMsbn sae_b sae vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum, drives the x resets and the branch equaliser
-XMsbp sae_b sae vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsbn sae_b sae vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ pulls the boost capacitor down faster than the tail current can hold sae_b up
+XMsbp sae_b sae vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ recharges the boost capacitor early in the precharge
 
 * precharge switches
 * The PMOS wells sit at vhalf to drop their body effect, because the switches see only VDD/2 of gate drive.
@@ -15,41 +15,28 @@ XMsn3 n3 pc vhalf vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68
 XMsp3 n3 pc_b vhalf vhalf sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * reference dummy, VSS on the top plate so that it shields n3 from the pad
-XCdum vss n3 cap_cmim w=2.35u l=2.35u  $ 8.7 fF, so that C_N3 matches the extracted C_N2 with the channel at tt
+XCdum vss n3 cap_cmim w=2.45u l=2.45u  $ 9.4 fF, so that C_N3 matches the extracted C_N2 with the channel at tt
 
 * N2-N3 equaliser, clears the previous bit's difference whatever the switches leave
 XMen pad pc n3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ clears N2 against N3 faster than the switches through vhalf
 XMep pad pc_b n3 vhalf sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* sense flip-flop tail
-XMtail tail sae vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sets the decision time, 401 ps for a one at ss_cold
+* sense flip-flop tail, its source boosted below vss at sense enable
+* sae_b falls as sae rises, so the MOS capacitor takes boost to about -0.27 V at ss_cold and lifts
+* every deciding device's gate drive by as much. At ff_hot boost stops at -0.24 V, so the tail sees
+* at most 1.56 V gate to source and the junctions on boost at most 0.24 V forward, within the
+* kit's 1.6 V ratings for sg13_lv_nmos.
+XMtail tail sae boost vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sets the decision time with the boost
+XMboost boost sae_b boost vss sg13_lv_nmos w=4u l=0.7u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 2 um2 of gate, about 30 fF in inversion, sized so the tail stays within its rating at ff_hot
+XMhold boost sae_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ holds boost at vss while sae is low, off once sae_b falls
 
-* NMOS input pair, two halves a side for ABBA
-* Its gates sit at VDD/2, near threshold at ss_cold, so on its own it decides a zero slowly.
+* input pair, two halves a side for ABBA
+* The boost gives the reference device VDD/2 plus about 0.27 V of gate drive, so a zero is decided
+* nearly as fast as a one.
 XMin1a di_p pad tail vss sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ 1.2 um2 a side
 XMin1b di_p pad tail vss sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMin2a di_n n3 tail vss sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMin2b di_n n3 tail vss sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-
-* PMOS input pair, charges the assist gates
-* A zero lowers pad and gives its PMOS VDD/2 plus the step of gate drive, so x_p rises first.
-* The pair conducts from the precharge release into the held x nodes, so x_p and x_n start
-* to rise as soon as sae_b lets them go.
-XMptail ptail pc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ opens at the precharge release, so the PMOS pair conducts before sae
-XMip1a x_p pad ptail vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 0.8 um2 a side
-XMip1b x_p pad ptail vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMip2a x_n n3 ptail vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMip2b x_n n3 ptail vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMxr1 x_p sae_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ small, x_p and x_n carry little
-XMxr2 x_n sae_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* assists, cross-connected beside the latch
-* x_p pulls sa_n and x_n pulls sa_p, each through a device gated by the other sense node, so that
-* once the latch has decided an assist that stays on draws no current.
-XMag1 sa_n sa_p y_n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ gated by the other sense node, so it stops once the latch decides
-XMas1 y_n x_p vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ wider than the gate device, since x_p rises only part way
-XMag2 sa_p sa_n y_p vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMas2 y_p x_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * cross-coupled latch
 XMln1 sa_p sa_n di_p vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ small, to keep sa_p and sa_n light
@@ -65,7 +52,6 @@ XMrp2 sa_n sae vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 * The branches start each reset from different levels, and left alone they would recharge by
 * different steps and kick pad and n3 apart during the precharge.
 XMed di_p sae_b di_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum, only evens the branches in reset
-XMex x_p sae_b x_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * output buffers
 * Inverters isolate sa_p and sa_n from the latch, which would otherwise load them by the held bit.

@@ -12,16 +12,15 @@ SIZE = 20.0
 # "M^" sends a gate the other way, "M~" swaps source and drain, "M!" splits a switch's contacts,
 # "M=N" stands M over N to share their gate, "M*N" draws N fingers, "dummy:M" is one finger of M on the rail,
 # "space:X" leaves X um and "at:X" moves on to x = X.
-# The NMOS pair row has 1.5 um fingers, so that the pair fits one row with its tail and assists.
+# The input pair row has 1.5 um fingers, so that the pair fits one row with its tail and boost capacitor.
 ROWS = [
     ("down", ["dummy:XMin1a*2", "XMin1a*2", "XMin2a*2^", "XMin2b*2^", "XMin1b*2", "dummy:XMin1a*2",
-              "XMtail*3", "XMed", "XMag1", "XMag2^", "XMxr1", "XMas1*1", "XMex", "XMxr2", "XMas2*1^"]),
-    ("up", ["ptap", "XMsn1", "XMen~!", "XMsn3^", "at:8.7", "XMsbn", "XMpcn", "XMln1", "XMln2", "XMbp1",
+              "XMtail*3", "XMboost*4", "XMhold", "XMed"]),
+    ("up", ["ptap", "XMsn1", "XMen~!", "XMsn3^", "at:8.7", "XMsbn*2", "XMpcn", "XMln1", "XMln2", "XMbp1",
             "XMbn1", "XMq1", "XMq2", "XMqb1", "XMqb2"]),
     ("down", ["ntap:vhalf", "XMsp1", "XMep~!", "XMsp3^", "XMsbp=XMsbn", "XMpcp=XMpcn", "XMlp1=XMln1", "XMlp2=XMln2",
               "XMbp2=XMbp1", "XMbn2=XMbn1", "XMq3=XMq1", "XMq4=XMq2", "XMqb3=XMqb1", "XMqb4=XMqb2"]),
-    ("up", ["dummy:XMip1a", "XMip1a=XMin1a", "XMip2a^", "XMip2b^", "XMip1b", "dummy:XMip1a", "XMptail",
-            "XMrp1", "XMrp2", "ntap:vdd"]),
+    ("up", ["at:9", "XMrp1", "XMrp2", "ntap:vdd"]),
 ]
 
 # Metal3 trunks of the pad and n3, with free places beside them and quiet trunks one place away
