@@ -19,17 +19,11 @@ build/rtl/kit_cells.v: $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp
 	   cat $(KIT_VERILOG)/sg13g2_udp.v; } > $@
 	@grep -q 'module sg13g2_slgcp_1' $@
 
-# Compile the lane testbench's digital side for d_cosim
+# Compile the lane testbenches' digital side for d_cosim, at every bit rate
 build/rtl/lane_digital.vvp: benches/digital/lane_digital.sv benches/digital/prbs7.sv \
 		benches/digital/lane_checker.sv rtl/sequencer.sv build/rtl/kit_cells.v
 	@echo "compiling $@"
 	iverilog -g2012 -o $@ $^
-
-# Compile the 1 Gb/s lane testbench's digital side, which strobes q a cycle later
-build/rtl/lane_1g_digital.vvp: benches/digital/lane_digital.sv benches/digital/prbs7.sv \
-		benches/digital/lane_checker.sv rtl/sequencer.sv build/rtl/kit_cells.v
-	@echo "compiling $@"
-	iverilog -g2012 -Plane_digital.FAST_TAP=4 -o $@ $^
 
 # Compile the clock-stop testbench's digital side
 build/rtl/lane_idle_digital.vvp: benches/digital/lane_idle_digital.sv benches/digital/prbs7.sv \
@@ -75,7 +69,7 @@ build/rtl/sequencer_energy_cells.spice: build/rtl/sequencer_energy.json scripts/
 	python3 scripts/cells_to_spice.py $< $(KIT_SPICE) --top sequencer --name sequencer_cells \
 		--ports "$(SEQUENCER_PORTS)" --output $@
 
-rtl: build/rtl/lane_digital.vvp build/rtl/lane_1g_digital.vvp build/rtl/lane_idle_digital.vvp build/rtl/energy_digital.vvp build/rtl/sequencer_energy_cells.spice
+rtl: build/rtl/lane_digital.vvp build/rtl/lane_idle_digital.vvp build/rtl/energy_digital.vvp build/rtl/sequencer_energy_cells.spice
 
 # Draw the data receiver slice from the kit's PCells
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

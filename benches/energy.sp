@@ -48,9 +48,10 @@ xlanetx fclk tx d data_tx clock_tx vdd_phase vdd_data_tx vdd_clock_tx vdd_gen_tx
 cchannel_data data_tx data_rx {cgap}
 cchannel_clock clock_tx clock_rx {20*cgap}
 
-* receiving die
-xlanerx data_rx clock_rx q vdd_clock_rx vdd_data_rx vdd_gen_rx 0 lane_rx
-xqload q_b q vdd_bench 0 sg13g2_inv_1
+* receiving die, its register and clock loaded by the receiving logic's kit cells
+xlanerx data_rx clock_rx q rx_data rx_clk vdd_clock_rx vdd_data_rx vdd_gen_rx 0 lane_rx
+xdata_load rx_data_b rx_data vdd_bench 0 sg13g2_inv_1
+xclock_load rx_clk_b rx_clk vdd_bench 0 sg13g2_inv_1
 
 * clock pad start
 * The receiving clock pad rests at its trip point and takes about 3 R_f C_in (250 ns) to

@@ -1,12 +1,12 @@
 lane_1g: 127-bit PRBS7 at 1 Gb/s from a 2 GHz bench clock
 
 .param cgap=7f ripple=0 ripple_delay=0 slow=0 bench_hz=2e9
-.model digital d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lane_1g_digital.vvp"] delay=100e-12
+.model digital d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lane_digital.vvp"] delay=100e-12
 .include lane_common.spice
 
 .control
 set num_threads=1
-save tx data_rx xlanerx.xdata.n3 xlanerx.sae xlanerx.pc xlanerx.ck xlanerx.xdata.sa_p xlanerx.xdata.sa_n xlanerx.xdata.set xlanerx.xdata.reset q xlanetx.en xlanetx.d_out expected done err7 err6 err5 err4 err3 err2 err1 err0
+save tx data_rx xlanerx.xdata.n3 xlanerx.sae xlanerx.pc xlanerx.ck xlanerx.xdata.sa_p xlanerx.xdata.sa_n xlanerx.xdata.set xlanerx.xdata.reset q rx_clk rx_data xlanetx.en xlanetx.d_out expected done err7 err6 err5 err4 err3 err2 err1 err0
 tran 50p 272n
 
 * error count from the checker's bus at the end of the run
@@ -19,6 +19,6 @@ print errors compared_all
 * waveforms for the window measurements
 set wr_singlescale
 set wr_vecnames
-wrdata lane.dat tx xlanerx.sae xlanerx.pc q xlanerx.ck data_rx xlanerx.xdata.n3 expected xlanerx.xdata.sa_p xlanerx.xdata.sa_n xlanerx.xdata.set xlanerx.xdata.reset xlanetx.en xlanetx.d_out
+wrdata lane.dat tx xlanerx.sae xlanerx.pc q xlanerx.ck data_rx xlanerx.xdata.n3 expected xlanerx.xdata.sa_p xlanerx.xdata.sa_n xlanerx.xdata.set xlanerx.xdata.reset xlanetx.en xlanetx.d_out rx_clk rx_data
 .endc
 .end

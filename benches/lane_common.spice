@@ -25,8 +25,8 @@ rrx rx_rippled vddrx 1
 aclock 0 clk clock_osc
 vreset reset_n 0 pwl(0 0 4n 0 4.05n {vdd})
 vslow slow_pin 0 {slow*vdd}
-areset [reset_n slow_pin q] [reset_d slow_d q_d] to_digital
-adigital [clk reset_d slow_d q_d] [fclk_d tx_d d_d expected_d done_d e7 e6 e5 e4 e3 e2 e1 e0] digital
+areset [reset_n slow_pin rx_clk rx_data] [reset_d slow_d rx_clk_d rx_data_d] to_digital
+adigital [clk reset_d slow_d rx_clk_d rx_data_d] [fclk_d tx_d d_d expected_d done_d e7 e6 e5 e4 e3 e2 e1 e0] digital
 aphases [fclk_d tx_d d_d] [fclk_seq tx_seq d_seq] to_tx
 aflags [expected_d done_d e7 e6 e5 e4 e3 e2 e1 e0] [expected done err7 err6 err5 err4 err3 err2 err1 err0] to_flag
 
@@ -42,6 +42,7 @@ xlanetx fclk tx d data_tx clock_tx vddtx vddtx vddtx vddtx 0 lane_tx
 cchannel_data data_tx data_rx {cgap}
 cchannel_clock clock_tx clock_rx {20*cgap}
 
-* receiving die, q loaded by a kit inverter
-xlanerx data_rx clock_rx q vddrx vddrx vddrx 0 lane_rx
-xqload q_b q vddrx 0 sg13g2_inv_1
+* receiving die, its register and clock loaded by the receiving logic's kit cells
+xlanerx data_rx clock_rx q rx_data rx_clk vddrx vddrx vddrx 0 lane_rx
+xdata_load rx_data_b rx_data vddrx 0 sg13g2_inv_1
+xclock_load rx_clk_b rx_clk vddrx 0 sg13g2_inv_1

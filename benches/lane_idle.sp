@@ -8,9 +8,9 @@ lane_idle: forwarded clock stopped high and low in mid-pattern, then a 1 us rese
 
 .control
 set num_threads=1
-save fclk clock_rx xlanerx.ck xlanerx.pc xlanerx.sae xlanerx.xclock.amp xlanerx.xclock.mon xlanerx.xclock.s xlanerx.xclock.t_high xlanerx.xclock.t_low xlanerx.xclock.alive q done err7 err6 err5 err4 err3 err2 err1 err0
+save fclk clock_rx xlanerx.ck xlanerx.pc xlanerx.sae xlanerx.xclock.amp xlanerx.xclock.mon xlanerx.xclock.s xlanerx.xclock.t_high xlanerx.xclock.t_low xlanerx.xclock.alive q rx_clk rx_data done err7 err6 err5 err4 err3 err2 err1 err0
 
-tran 50p 2015n
+tran 50p 2020n
 
 * error count from the checker's bus at the end of the run
 let last = length(time) - 1

@@ -19,6 +19,8 @@ COLUMNS = {
     "en": "xlanetx.en",
     "d_out": "xlanetx.d_out",
 }
+# The lane benches also write the receiver's output register
+LANE_COLUMNS = dict(COLUMNS, q="q", rx_clk="rx_clk")
 
 
 class MeasureError(Exception):
@@ -187,6 +189,41 @@ def measure(data, vdd, vddtx, bits=BITS):
     }
 
 
+def setup_margin(data, vdd, vddtx, bits=BITS):
+    """Setup of q to the rx_clk rise that registers it, worst over the first transmitted bits.
+
+    A bit is registered on the first rx_clk rise after the next transmit phase starts, and its
+    q may move until the next bit's sense enable rises, so a q that settles after that edge
+    gives a negative setup.
+    """
+    time = data["time"]
+    tx_rises = crossings(time, data["tx"], vddtx / 2, +1)
+    if len(tx_rises) < bits + 1:
+        raise NotMeasured(f"only {len(tx_rises)} transmit phases, expected {bits + 1}")
+    clock_rises = crossings(time, data["rx_clk"], vdd / 2, +1)
+    sae_rises = crossings(time, data["sae"], vdd / 2, +1)
+    q_moves = sorted(crossings(time, data["q"], vdd / 2, +1) + crossings(time, data["q"], vdd / 2, -1))
+
+    worst = math.inf
+    for bit in range(bits):
+        start, following = tx_rises[bit], tx_rises[bit + 1]
+        after = tx_rises[bit + 2] if bit + 2 < len(tx_rises) else time[-1]
+        own_sae = first_after(sae_rises, start, following)
+        edge = first_after(clock_rises, following, after)
+        next_sae = first_after(sae_rises, following, after)
+        if own_sae is None or edge is None or next_sae is None:
+            raise NotMeasured(f"bit {bit}: no sense enable or no registering rx_clk edge")
+
+        # Check that q holds the bit sent before the next decision can move it
+        one = value_at(time, data["expected"], own_sae) > 0.5
+        if (value_at(time, data["q"], next_sae) > vdd / 2) != one:
+            raise NotMeasured(f"bit {bit}: q does not hold the bit sent at the next sense enable")
+        # A q that has not crossed since the run began has been steady since then
+        last = max((instant for instant in q_moves if instant < next_sae), default=time[0])
+        worst = min(worst, edge - last)
+    return {"setup_margin_ps": 1e12 * worst}
+
+
 def supply(name):
     text = os.environ.get(name)
     if text is None:
@@ -202,8 +239,10 @@ def main():
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise MeasureError("SIGNOFF_DIR is not set")
-        figures = measure(read_waveforms(Path(folder) / "lane.dat"),
-                          supply("SIGNOFF_VDD"), supply("SIGNOFF_VDDTX"))
+        data = read_waveforms(Path(folder) / "lane.dat", LANE_COLUMNS)
+        vdd, vddtx = supply("SIGNOFF_VDD"), supply("SIGNOFF_VDDTX")
+        figures = measure(data, vdd, vddtx)
+        figures.update(setup_margin(data, vdd, vddtx))
     except NotMeasured as error:
         print(f"lane_measure: {error}, so no figure is printed", file=sys.stderr)
         return 0

@@ -12,7 +12,7 @@ lane_ripple: 127-bit PRBS7 at 500 Mb/s, 125 MHz ripple on the receiving supply
 
 .control
 set num_threads=1
-save tx vddrx data_rx xlanerx.xdata.n3 xlanerx.sae xlanerx.pc xlanerx.ck xlanerx.xdata.sa_p xlanerx.xdata.sa_n xlanerx.xdata.set xlanerx.xdata.reset q xlanetx.en xlanetx.d_out expected done err7 err6 err5 err4 err3 err2 err1 err0
+save tx vddrx data_rx xlanerx.xdata.n3 xlanerx.sae xlanerx.pc xlanerx.ck xlanerx.xdata.sa_p xlanerx.xdata.sa_n xlanerx.xdata.set xlanerx.xdata.reset q rx_clk rx_data xlanetx.en xlanetx.d_out expected done err7 err6 err5 err4 err3 err2 err1 err0
 tran 50p 525n
 
 * error count from the checker's bus at the end of the run
@@ -25,6 +25,6 @@ print errors compared_all
 * waveforms for the window measurements
 set wr_singlescale
 set wr_vecnames
-wrdata lane.dat tx vddrx xlanerx.sae xlanerx.pc q xlanerx.ck data_rx xlanerx.xdata.n3 expected xlanerx.xdata.sa_p xlanerx.xdata.sa_n xlanerx.xdata.set xlanerx.xdata.reset xlanetx.en xlanetx.d_out
+wrdata lane.dat tx vddrx xlanerx.sae xlanerx.pc q xlanerx.ck data_rx xlanerx.xdata.n3 expected xlanerx.xdata.sa_p xlanerx.xdata.sa_n xlanerx.xdata.set xlanerx.xdata.reset xlanetx.en xlanetx.d_out rx_clk rx_data
 .endc
 .end

@@ -35,20 +35,34 @@ def run_case(image, case, *plusargs):
     return int(found.group(1)), int(found.group(2))
 
 
-@pytest.mark.parametrize("case", ["ideal", "slow_ideal"])
-def test_known_pattern_has_no_errors(bench, case):
-    assert run_case(bench, case) == (0, 1)
+FAST = "+half_ps=250"
 
 
-@pytest.mark.parametrize("case", ["ideal", "slow_ideal"])
-@pytest.mark.parametrize("latency", [100, 1800])
-def test_decision_delay_inside_the_window_has_no_errors(bench, case, latency):
+@pytest.mark.parametrize("case, plusargs", [("ideal", ()), ("slow_ideal", ()), ("ideal", (FAST, "+decision_ps=600"))])
+def test_known_pattern_has_no_errors(bench, case, plusargs):
+    assert run_case(bench, case, *plusargs) == (0, 1)
+
+
+# The next rising rx_clk comes a bit period plus 300 ps after tx rises, and the decision must
+# come after the rx_clk of its own phase and before that next one.
+@pytest.mark.parametrize("case, latency", [("ideal", 400), ("ideal", 2200), ("slow_ideal", 400), ("slow_ideal", 10200)])
+def test_decision_anywhere_before_the_next_edge_has_no_errors(bench, case, latency):
     assert run_case(bench, case, f"+decision_ps={latency}") == (0, 1)
 
 
-def test_decision_after_the_strobe_fails(bench):
-    errors, _ = run_case(bench, "ideal", "+decision_ps=2200")
+@pytest.mark.parametrize("case, latency", [("ideal", 2400), ("slow_ideal", 10400)])
+def test_q_moving_after_the_edge_fails(bench, case, latency):
+    errors, done = run_case(bench, case, f"+decision_ps={latency}")
+    assert errors >= 32 and done == 1
+
+
+def test_q_moving_after_the_edge_fails_at_1g(bench):
+    errors, _ = run_case(bench, "ideal", FAST, "+decision_ps=1400")
     assert errors >= 32
+
+
+def test_late_clock_is_not_a_late_decision(bench):
+    assert run_case(bench, "ideal", "+clock_ps=700", "+decision_ps=2600") == (0, 1)
 
 
 @pytest.mark.parametrize("case, count", [("stuck_low", 64), ("stuck_high", 63)])
@@ -61,8 +75,18 @@ def test_one_bit_late_fails(bench):
     assert errors >= 32
 
 
-def test_stuck_strobe_clock_counts_every_bit(bench):
+def test_stuck_receiving_clock_counts_every_bit(bench):
     assert run_case(bench, "clock_stuck") == (127, 0)
+
+
+def test_missing_clock_edge_leaves_done_low(bench):
+    errors, done = run_case(bench, "drop_edge")
+    assert done == 0 and errors >= 1
+
+
+def test_spare_clock_edge_fails(bench):
+    errors, _ = run_case(bench, "spare_edge")
+    assert errors >= 32
 
 
 @pytest.mark.parametrize("case", ["floating", "unknown"])

@@ -2,13 +2,12 @@
 
 `timescale 1ps/1ps
 
-module lane_digital #(
-    parameter int FAST_TAP = 3
-) (
+module lane_digital (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       slow,
-    input  logic       q,
+    input  logic       rx_clk,
+    input  logic       rx_data,
     output logic       fclk,
     output logic       tx,
     output logic       d,
@@ -36,9 +35,9 @@ module lane_digital #(
         else        expected <= d;
 
     // Received bits against sent bits
-    lane_checker #(.FAST_TAP(FAST_TAP)) check (
-        .clk(clk), .rst_n(rst_n), .slow(slow), .req(req), .din(din), .q(q),
-        .errors(errors), .done(done)
+    lane_checker check (
+        .clk(clk), .rst_n(rst_n), .req(req), .din(din), .tx(tx),
+        .rx_clk(rx_clk), .rx_data(rx_data), .errors(errors), .done(done)
     );
 
 endmodule

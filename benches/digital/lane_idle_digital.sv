@@ -12,7 +12,8 @@ module lane_idle_digital #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       slow,
-    input  logic       q,
+    input  logic       rx_clk,
+    input  logic       rx_data,
     output logic       fclk,
     output logic       tx,
     output logic       d,
@@ -70,8 +71,8 @@ module lane_idle_digital #(
 
     // Received bits against sent bits, from the first request after the second reset
     lane_checker #(.BITS(BITS)) check (
-        .clk(lane_clk), .rst_n(lane_rst_n), .slow(slow), .req(req), .din(din), .q(q),
-        .errors(errors), .done(done)
+        .clk(lane_clk), .rst_n(lane_rst_n), .req(req), .din(din), .tx(tx),
+        .rx_clk(rx_clk), .rx_data(rx_data), .errors(errors), .done(done)
     );
 
 endmodule

@@ -14,8 +14,13 @@ module schedule_tb;
     // Bench clock, 1 GHz
     always #500 clk = !clk;
 
+    // Ideal receiving clock and register, 300 ps after fclk and 150 ps from clock to output
+    logic rx_clk = 1'b0, rx_data = 1'b0;
+    always @(fclk) rx_clk <= #300 fclk;
+    always @(posedge rx_clk) rx_data <= #150 q;
+
     lane_idle_digital dut (
-        .clk(clk), .rst_n(rst_n), .slow(1'b0), .q(q),
+        .clk(clk), .rst_n(rst_n), .slow(1'b0), .rx_clk(rx_clk), .rx_data(rx_data),
         .fclk(fclk), .tx(tx), .d(d), .expected(expected), .done(done), .errors(errors)
     );
 
