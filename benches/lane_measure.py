@@ -187,6 +187,27 @@ def measure(data, vdd, vddtx, bits=BITS):
     }
 
 
+def sense_delay(data, vdd, vddtx, bits=BITS):
+    """Earliest and latest sense enable after the transmitter's gate opens, over the transmitted bits."""
+    time = data["time"]
+    tx_rises = crossings(time, data["tx"], vddtx / 2, +1)
+    if len(tx_rises) < bits:
+        raise NotMeasured(f"only {len(tx_rises)} transmit phases, expected {bits}")
+    opens = crossings(time, data["en"], vddtx / 2, +1)
+    sae_rises = crossings(time, data["sae"], vdd / 2, +1)
+
+    delays = []
+    for bit in range(bits):
+        start = tx_rises[bit]
+        end = tx_rises[bit + 1] if bit + 1 < len(tx_rises) else time[-1]
+        opened = first_after(opens, start, end)
+        sae_rise = first_after(sae_rises, start, end)
+        if opened is None or sae_rise is None:
+            raise NotMeasured(f"bit {bit}: no gate opening or sense enable rise")
+        delays.append(1e12 * (sae_rise - opened))
+    return {"sae_after_gate_min_ps": min(delays), "sae_after_gate_max_ps": max(delays)}
+
+
 def supply(name):
     text = os.environ.get(name)
     if text is None:
@@ -202,8 +223,9 @@ def main():
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise MeasureError("SIGNOFF_DIR is not set")
-        figures = measure(read_waveforms(Path(folder) / "lane.dat"),
-                          supply("SIGNOFF_VDD"), supply("SIGNOFF_VDDTX"))
+        data = read_waveforms(Path(folder) / "lane.dat")
+        figures = measure(data, supply("SIGNOFF_VDD"), supply("SIGNOFF_VDDTX"))
+        figures.update(sense_delay(data, supply("SIGNOFF_VDD"), supply("SIGNOFF_VDDTX")))
     except NotMeasured as error:
         print(f"lane_measure: {error}, so no figure is printed", file=sys.stderr)
         return 0
