@@ -17,8 +17,12 @@ COLUMNS = {
 
 # A stop is a gap in the forwarded clock longer than this
 GAP = 100e-9
-# The last pad edge reaches ck well within this
+# The idle levels are read this long before the clock starts again
 SETTLE = 1e-9
+# ck's response to the gap's last pad edge comes within this, and is not counted
+# It comes 0.6 ns after the edge at ss_cold in steady running, and 1.0 ns in the first bits
+# after a clock stop, while the receiving pad recentres.
+RESPONSE = 1.5e-9
 # The reset is the one low gap longer than this
 RESET_GAP = 500e-9
 
@@ -72,7 +76,7 @@ def measure(data, vdd, vddtx):
     wrong = 0
     for name, (start, end) in stops(data, vddtx).items():
         inside = [(instant, direction) for instant, direction in ck_edges
-                  if start + SETTLE <= instant < end]
+                  if start + RESPONSE <= instant < end]
         if name == "stop_high":
             if not inside or inside[0][1] > 0:
                 raise MeasureError("ck never fell while the clock was stopped high")

@@ -26,11 +26,12 @@ def fclk_at(t, stops):
     return int(t // 1e-9) % 2
 
 
-def idle_waves(timeout=12e-9, stops=STOPS, glitch=None, stuck_pc=None):
+def idle_waves(timeout=12e-9, stops=STOPS, glitch=None, stuck_pc=None, late=None):
     """fclk toggles every ns outside the gaps, and ck follows it 0.3 ns later.
 
     ck falls a timeout after a stop high begins. glitch = (gap, width) puts a ck pulse
-    in the middle of that gap, and stuck_pc = gap holds pc low over that gap's last 10 ns."""
+    in the middle of that gap, stuck_pc = gap holds pc low over that gap's last 10 ns, and
+    late = (gap, delay) makes ck follow that gap's first edge after delay."""
     rows = []
     for index in range(int(END / STEP)):
         t = index * STEP
@@ -39,6 +40,8 @@ def idle_waves(timeout=12e-9, stops=STOPS, glitch=None, stuck_pc=None):
         for number, (start, end, level) in enumerate(stops):
             if level and timeout is not None and start + timeout <= t < end + DELAY:
                 ck = 0
+            if late and late[0] == number and start + DELAY <= t < start + late[1]:
+                ck = fclk_at(start - STEP, stops)
             if glitch and glitch[0] == number:
                 middle = (start + end) / 2
                 if middle <= t < middle + glitch[1]:
@@ -82,6 +85,12 @@ def test_pulse_in_a_stop_counts_two_edges(tmp_path, gap, name):
     assert figures[name] == 2
     others = {"stop_high_edges", "stop_low_edges", "reset_edges"} - {name}
     assert all(figures[other] == 0 for other in others)
+
+
+@pytest.mark.parametrize("gap, name", [(1, "stop_low_edges"), (2, "reset_edges")])
+def test_late_response_to_the_last_edge_is_not_counted(tmp_path, gap, name):
+    assert run(tmp_path, late=(gap, 1.2e-9))[name] == 0
+    assert run(tmp_path, late=(gap, 1.8e-9))[name] == 1
 
 
 def test_clock_stopped_high_without_timeout_fails(tmp_path):
