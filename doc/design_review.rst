@@ -25,8 +25,8 @@ The lane plan was reviewed before circuit design by reading and hand calculation
    * - R3
      - A dead clock receiver passed every lane row, because the checker sampled on ck.
      - Serious
-     - The checker strobes q from the bench clock at the lane's fixed latency, counts exactly 127 bits, and prints 127 minus the matches. The sense margin is a signed minimum with no skipped bits.
-     - tests/test_checker.py (known pattern, q stuck at either level, q one bit late, a decision after the strobe, strobe clock stuck, floating and unknown q), tests/test_lane_measure.py, and the planted fault with clock_rx's recovered clock (ck_raw) tied low, which prbs_500m_tt catches.
+     - The checker reads the receiver's registered output (rx_data) on the receiver's own clock (rx_clk), lines each edge up with the bit sent two transmit phases before it, counts exactly 127 bits, and prints 127 minus the matches. A dead clock gives no edge, so no bit matches. The sense margin is a signed minimum with no skipped bits.
+     - tests/test_checker.py (known patterns at the three rates, q stuck at either level, q one bit late, q moving after the rx_clk edge, rx_clk stuck, a dropped and a spare edge, floating and unknown q), tests/test_lane_measure.py, and the planted fault with clock_rx's recovered clock (ck_raw) tied low, which prbs_500m_tt catches.
    * - R4
      - With no forwarded clock the clock receiver rests at its trip point, so ck, pc and sae are undefined in reset and idle and toggle under ripple.
      - Serious
