@@ -12,14 +12,14 @@ The devices stand in four rows, from the bottom:
 
 | Row | Devices | Gates leave |
 |---|---|---|
-| 0 | NMOS input pair in ABBA order with a dummy at each end, tail, branch equaliser, assists, x-node resets | down |
+| 0 | Input pair in ABBA order with a dummy at each end, tail, boost capacitor (a 4 um by 0.7 um NMOS in four fingers), boost hold device, branch equaliser | down |
 | 1 | precharge and equaliser switches, then the NMOS halves of the inverters, latch and output gates | up |
 | 2 | vhalf well (PMOS switches and equaliser), then the PMOS halves, each over its NMOS half | down |
-| 3 | PMOS input pair in ABBA order with a dummy at each end, PMOS tail, reset devices | up |
+| 3 | sense-node reset devices and their n-well tap | up |
 
-The order of the assists, x-node resets and x-node equaliser in row 0, and of the two inverter columns in rows 1 and 2, was chosen from extracted candidates for the least wiring on the x and sense nodes, as told in the attempts on the sense core wiring. An NMOS and a PMOS of one gate in rows 1 and 2 share a single poly line. The input pairs of rows 0 and 3 stand one over the other, and the pad's devices take the outer places of each pair. Each row sends its sources and drains to a channel on one side, ending in a Metal1 supply rail, and its gates to a channel on the other side. Every pin reaches a Metal2 track, and a net that spans channels runs on a vertical Metal3 trunk.
+The boost capacitor is a MOS device in the core's own row, not a MIM, because a MIM's plates would lie in the shield's layers under the pad, where a plate that swings at sense enable couples to the pad and moves N2 alone. An NMOS and a PMOS of one gate in rows 1 and 2 share a single poly line, and the pad's devices take the outer places of the pair. Each row sends its sources and drains to a channel on one side, ending in a Metal1 supply rail, and its gates to a channel on the other side. Every pin reaches a Metal2 track, and a net that spans channels runs on a vertical Metal3 trunk.
 
-The dummy capacitor sits on Metal5 above the middle of the pairs, with n3 on its bottom plate and VSS on its top plate, so that the top plate faces the pad. A TopMetal1 sheet on VSS widens the top plate 1.7 um past the bottom plate, and a Metal4 sheet on VSS lies under it. n3 never runs on TopMetal1 or TopMetal2.
+The dummy capacitor sits on Metal5 above the middle of the rows, with n3 on its bottom plate and VSS on its top plate, so that the top plate faces the pad. A TopMetal1 sheet on VSS widens the top plate 1.7 um past the bottom plate, and a Metal4 sheet on VSS lies under it. n3 never runs on TopMetal1 or TopMetal2.
 
 ## Routing rules for the pad and n3
 
@@ -32,41 +32,40 @@ The pad and n3 are kept apart and away from switching nets:
 
 ## Extracted figures
 
-These figures come from `signoff extract signoff/data_rx.toml data_rx` on the layout of this commit (dummy of 2.35 um by 2.35 um), with capacitance only, on 2026-12-23. The totals add every extracted wiring capacitor on the node, and leave out the devices and the dummy capacitor itself.
+These figures come from `signoff extract signoff/data_rx.toml data_rx` on the layout of this commit (dummy of 2.45 um by 2.45 um), with capacitance only, on 2026-12-23. Each total adds every extracted capacitor on the node, the pad's own plate over the shield included, and leaves out the devices and the dummy capacitor itself. The coupling bench of the slice configuration prints the same totals (`coupling.pad_wiring_ff` and one figure for each inner node).
 
 | Figure | Pad | n3 |
 |---|---|---|
-| Wiring capacitance on the node | 14.8 fF | 12.6 fF |
-| Coupling to each other | 0.062 fF | 0.062 fF |
-| Coupling to pc | 0.10 fF | 0.22 fF |
-| Coupling to pc_b | 0.09 fF | 0.38 fF |
-| Coupling to tail | 0.37 fF | 0.49 fF |
-| Coupling to ptail | 0.25 fF | 0.48 fF |
-| Coupling to its own branch (di_p, di_n) | 0.10 fF | 0.08 fF |
-| Coupling to the other branch (di_n, di_p) | 0.06 fF | 0.03 fF |
+| Wiring capacitance on the node | 13.1 fF | 10.8 fF |
+| Coupling to each other | 0.043 fF | 0.043 fF |
+| Coupling to pc | 0.11 fF | 0.16 fF |
+| Coupling to pc_b | 0.10 fF | 0.25 fF |
+| Coupling to tail | 0.43 fF | 0.12 fF |
+| Coupling to its own branch (di_p, di_n) | 0.11 fF | 0.08 fF |
+| Coupling to the other branch (di_n, di_p) | 0.09 fF | 0.24 fF |
 
-The sense flip-flop's internal nodes carry the most wiring after the pad and n3, mostly from long tracks side by side in the pair rows' channels and from trunks that span all four rows:
+The inner nodes of the sense flip-flop still run through the channels, so each carries more than the 3 fF aimed at:
 
 | Node | Wiring |
 |---|---|
-| x_p | 7.7 fF |
-| x_n | 7.4 fF |
-| sa_p | 6.5 fF |
-| sa_n | 5.9 fF |
-| di_p | 6.1 fF |
-| di_n | 5.6 fF |
-| tail | 7.9 fF |
-| ptail | 7.0 fF |
+| tail | 7.1 fF |
+| boost | 5.5 fF |
+| di_p | 7.9 fF |
+| di_n | 5.8 fF |
+| sa_p | 5.2 fF |
+| sa_n | 5.7 fF |
 
-The whole slice carries 102.9 fF of wiring (data_rx.wiring_fF). DRC is clean and LVS matches in `signoff run signoff/data_rx.toml --only drc,lvs`.
+The whole slice carries 82.7 fF of extracted capacitance between distinct nets. DRC is clean and LVS matches in `signoff run signoff/data_rx.toml`, which ends in SIGNOFF PASS.
 
-With this layout extracted, `signoff sim signoff/jelpadlink.toml slice --corner C --samples 0` gives:
+With this layout extracted, `signoff run signoff/data_rx.toml` (2026-12-23) gives, from its slice bench:
 
-| Corner | Sensed difference | One decided | Zero decided | Errors |
-|---|---|---|---|---|
-| tt | 109.8 mV | 181 ps | 212 ps | 0 |
-| ss_cold | 100.8 mV | 377 ps | 575 ps | 0 |
+| Corner | Sensed difference | One decided | Zero decided | Precharge residual | Lowest boost | Largest tail gate to source | Errors |
+|---|---|---|---|---|---|---|---|
+| tt | 136.4 mV | 133 ps | 142 ps | 0.8 mV | -0.24 V | 1.29 V | 0 |
+| ss_cold | 121.3 mV | 216 ps | 244 ps | 1.7 mV | -0.26 V | 1.22 V | 0 |
+| ss_hot | 122.6 mV | 226 ps | 247 ps | 1.1 mV | -0.21 V | 1.16 V | 0 |
+| ff_hot | 149.8 mV | 95 ps | 100 ps | 0.5 mV | -0.23 V | 1.40 V | 0 |
 
 ## Planted fault
 
-`tests/faults/data_rx_n3_under_pad.patch` straps part of n3's route on TopMetal1, under the pad, beside its trunk. DRC and LVS still pass with it, while the extracted pad-to-n3 coupling rises from 0.062 fF to 0.41 fF, so only a row on that coupling can catch it.
+`tests/faults/data_rx_n3_under_pad.patch` straps part of n3's route on TopMetal1, under the pad, beside its trunk. DRC and LVS still pass with it, while the extracted pad-to-n3 coupling rises from 0.043 fF to 0.39 fF, so only a row on that coupling can catch it.
