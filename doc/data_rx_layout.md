@@ -12,7 +12,7 @@ The devices stand in four rows, from the bottom:
 
 | Row | Devices | Gates leave |
 |---|---|---|
-| 0 | Input pair in ABBA order with a dummy at each end, tail, boost capacitor (a 4 um by 0.7 um NMOS in four fingers), boost hold device, branch equaliser | down |
+| 0 | Input pair in ABBA order with a dummy at each end, tail, boost capacitor (a 4 um by 0.9 um NMOS in four fingers), boost hold device, branch equaliser | down |
 | 1 | precharge and equaliser switches, then the NMOS halves of the inverters, latch and output gates | up |
 | 2 | vhalf well (PMOS switches and equaliser), then the PMOS halves, each over its NMOS half | down |
 | 3 | sense-node reset devices and their n-well tap | up |
@@ -49,22 +49,22 @@ The inner nodes of the sense flip-flop still run through the channels, so each c
 | Node | Wiring |
 |---|---|
 | tail | 7.1 fF |
-| boost | 5.5 fF |
-| di_p | 7.9 fF |
-| di_n | 5.8 fF |
+| boost | 5.8 fF |
+| di_p | 8.1 fF |
+| di_n | 5.9 fF |
 | sa_p | 5.2 fF |
 | sa_n | 5.7 fF |
 
-The whole slice carries 82.7 fF of extracted capacitance between distinct nets. DRC is clean and LVS matches in `signoff run signoff/data_rx.toml`, which ends in SIGNOFF PASS.
+The whole slice carries 83.4 fF of extracted capacitance between distinct nets. DRC is clean and LVS matches in `signoff run signoff/data_rx.toml`, which ends in SIGNOFF PASS.
 
 With this layout extracted, `signoff run signoff/data_rx.toml` (2026-12-23) gives, from its slice bench:
 
 | Corner | Sensed difference | One decided | Zero decided | Precharge residual | Lowest boost | Largest tail gate to source | Errors |
 |---|---|---|---|---|---|---|---|
-| tt | 136.4 mV | 133 ps | 142 ps | 0.8 mV | -0.24 V | 1.29 V | 0 |
-| ss_cold | 121.3 mV | 216 ps | 244 ps | 1.7 mV | -0.26 V | 1.22 V | 0 |
-| ss_hot | 122.6 mV | 226 ps | 247 ps | 1.1 mV | -0.21 V | 1.16 V | 0 |
-| ff_hot | 149.8 mV | 95 ps | 100 ps | 0.5 mV | -0.23 V | 1.40 V | 0 |
+| tt | 136.3 mV | 123 ps | 130 ps | 0.8 mV | -0.28 V | 1.36 V | 0 |
+| ss_cold | 120.9 mV | 191 ps | 207 ps | 2.1 mV | -0.30 V | 1.27 V | 0 |
+| ss_hot | 122.5 mV | 201 ps | 215 ps | 1.1 mV | -0.25 V | 1.23 V | 0 |
+| ff_hot | 149.8 mV | 90 ps | 94 ps | 0.5 mV | -0.28 V | 1.47 V | 0 |
 
 ## Planted fault
 

@@ -17,12 +17,14 @@ Slice figures come from `signoff sim signoff/data_rx.toml slice --corner C --sam
 | 4 | As 3 at 3.9 um, with the N2-N3 equaliser at 3 um | schematic | 140 / 154, 161.9, 7.5, -0.29 | 97 / 107, 174.9, 6.0, -0.25 | | | The residual did not move, so it is not the equaliser's strength. Dropped |
 | 5 | As 2 with an NMOS capacitor in the core (gate on sae_b, source and drain on the boosted node) in place of the MIM: 4 um by 0.8 um, 4 um by 0.6 um and 4 um by 0.5 um | schematic | 132 / 145, -0.34; 144 / 163, -0.30; 158 / 187, 187.9, 7.1, -0.27 | 4 by 0.5: 100 / 112, 210.2, 5.8, -0.25 | 66 / 71, -0.34; 69 / 75, -0.28; 72 / 80, 229.3, 3.9, -0.24 | 4 by 0.5: 165 / 190, 191.3, 6.4, -0.22 | Flat over the corners, and it does not face the pad |
 | 6 | Attempt 5 at 4 um by 0.5 um, drawn in the existing rows | extracted | 285 / 383, 121.8, 1.4, -0.21 | 161 / 185, 136.0, 0.6, -0.18 | | | The wiring on tail and boost halves the boost |
-| 7 | As 6 with the capacitor at 4 um by 0.7 um and 4 um by 0.9 um | extracted | 216 / 246, 121.0, 1.7, -0.26 and 190 / 207, 120.5, 2.0, -0.30 | | 95 / 101, 149.0, 0.3, -0.23 and 89 / 94, 148.9, 0.3, -0.28 | | 0.9 um takes boost to -0.28 V at ff_hot. 0.7 um kept |
-| 8 | Attempt 7 at 0.7 um with the dummy at 2.45 um square, from `signoff run signoff/data_rx.toml` (SIGNOFF PASS) | extracted | 216 / 244, 121.3, 1.7, -0.26 | 133 / 142, 136.4, 0.8, -0.24 | 95 / 100, 149.8, 0.5, -0.23 | 226 / 247, 122.6, 1.1, -0.21 | Kept, C_N2 minus C_N3 -0.06 fF at tt |
+| 7 | As 6 with the capacitor at 4 um by 0.7 um and 4 um by 0.9 um | extracted | 216 / 246, 121.0, 1.7, -0.26 and 190 / 207, 120.5, 2.0, -0.30 | | 95 / 101, 149.0, 0.3, -0.23 and 89 / 94, 148.9, 0.3, -0.28 | | 0.7 um kept first, sized on sae's high level less the lowest boost |
+| 8 | Attempt 7 at 0.7 um with the dummy at 2.45 um square, from `signoff run signoff/data_rx.toml` (SIGNOFF PASS) | extracted | 216 / 244, 121.3, 1.7, -0.26 | 133 / 142, 136.4, 0.8, -0.24 | 95 / 100, 149.8, 0.5, -0.23 | 226 / 247, 122.6, 1.1, -0.21 | Largest tail gate to source 1.40 V at ff_hot, measured |
+| 9 | As 8 with the capacitor at 1.0 um | extracted | 184 / 198, 120.7, 2.2, -0.31 | | 88 / 92, 149.8, 0.5, -0.30 | | Tail gate to source 1.51 V at ff_hot, 7 ps gained over 0.9 um. Dropped |
+| 10 | As 8 with the capacitor at 0.9 um, from `signoff run signoff/data_rx.toml` (SIGNOFF PASS) | extracted | 191 / 207, 120.9, 2.1, -0.30 | 123 / 130, 136.3, 0.8, -0.28 | 90 / 94, 149.8, 0.5, -0.28 | 201 / 215, 122.5, 1.1, -0.25 | Kept. Tail gate to source 1.47 V at ff_hot, C_N2 minus C_N3 -0.05 fF at tt |
 
 The residual of the schematic runs is the same in every bit and of both polarities. It is the bench's pc inverter overshooting to 1.17 V at the start of its fall while the schematic's C_N3 is 2.5 fF above its C_N2, so it carries no previous bit. It falls to 1.7 mV or less once the extracted N2 and the dummy agree.
 
-The boost is limited by the tail's gate to source voltage at ff_hot. Attempts 2, 3 and 5 were sized on sae's high level minus the lowest boost, which overstates it. The kept slice measures the largest v(sae) - v(boost) directly: 1.40 V at ff_hot, 1.29 V at tt, 1.22 V at ss_cold and 1.17 V at ss_hot, because boost recovers before sae is fully up. A capacitor between 0.7 um and 0.9 um long may therefore still be within the limit, and was not tried.
+The boost is limited by the tail's gate to source voltage at ff_hot. Attempts 2 to 7 were sized on sae's high level minus the lowest boost, which overstates it. From attempt 8 the slice bench measures the largest v(sae) - v(boost) directly, and it is lower because boost recovers before sae is fully up. With the kept 0.9 um capacitor it is 1.47 V at ff_hot, 1.36 V at tt, 1.27 V at ss_cold and 1.23 V at ss_hot.
 
 The hold device and the capacitor draw no static current, and the PMOS tail that conducted from the precharge release is gone, so the core adds no static current at tt.
 
@@ -30,22 +32,30 @@ The hold device and the capacitor draw no static current, and the PMOS tail that
 
 | Run | Design | Errors | Sensed difference | One / zero decision | Release margin | Late margin | Early margin | Residual |
 |---|---|---|---|---|---|---|---|---|
-| lane_fast, ss_cold, 2 um gap | kept (attempt 8) | 0 | 110.0 mV | 236 / 260 ps | 160.0 ps | 335.9 ps | 185.4 ps | 10.3 mV |
-| lane_fast, ss_cold, 1 um gap | kept | 0 | 173.8 mV | 214 / 247 ps | 188.3 ps | 343.3 ps | 201.3 ps | 19.8 mV |
-| lane_fast, ss_hot, 2 um gap | kept | 0 | 109.9 mV | 244 / 260 ps | 140.6 ps | 308.8 ps | 200.0 ps | 6.6 mV |
-| lane_fast, ss_hot, 1 um gap | kept | 0 | 174.7 mV | 221 / 247 ps | 162.7 ps | 316.7 ps | 209.6 ps | 12.9 mV |
-| lane_fast, tt, 2 um gap | kept | 0 | 122.9 mV | 143 / 150 ps | 468.9 ps | 569.6 ps | 127.8 ps | 3.9 mV |
-| lane_fast, tt, 1 um gap | kept | 0 | 194.2 mV | 131 / 144 ps | 479.2 ps | 574.4 ps | 132.4 ps | 9.7 mV |
-| lane_fast, ff_hot, 2 um gap | kept | 0 | 138.4 mV | 99 / 104 ps | 606.7 ps | 678.7 ps | 98.5 ps | 2.5 mV |
-| lane_fast, ff_hot, 1 um gap | kept | 0 | 217.1 mV | 92 / 101 ps | 610.9 ps | 681.5 ps | 100.1 ps | 5.9 mV |
-| lane_fast, ss_cold, 2 um gap | kept, with the N2-N3 equaliser at 2 um | 0 | 102.7 mV | 248 / 271 ps | 148.8 ps | 325.3 ps | 184.4 ps | 6.9 mV |
+| lane_fast, ss_cold, 2 um gap | attempt 10, kept | 0 | 109.6 mV | 210 / 224 ps | 195.6 ps | 371.5 ps | 185.4 ps | 10.2 mV |
+| lane_fast, ss_cold, 1 um gap | attempt 10, kept | 0 | 172.9 mV | 196 / 218 ps | 217.3 ps | 372.6 ps | 201.3 ps | 19.7 mV |
+| lane_ripple, ss_cold, 100 mVpp | attempt 10, kept | 0 | 106.0 mV | 241 / 254 ps | 87.3 ps | 316.9 ps | 175.5 ps | 11.0 mV |
+| lane_ripple, ss_cold, 200 mVpp | attempt 10, kept | 12 | 99.5 mV | 283 / 291 ps | -54.9 ps | 249.9 ps | 162.0 ps | 6.2 mV |
+| lane_ripple, ss_cold, 100 mVpp | attempt 8 | 0 | 106.3 mV | 278 / 298 ps | 42.7 ps | 272.4 ps | 175.5 ps | 10.9 mV |
+| lane_ripple, ss_cold, 200 mVpp | attempt 8 | 12 | 99.6 mV | 339 / 348 ps | -109.2 ps | 196.7 ps | 162.1 ps | 6.2 mV |
+| lane_fast, ss_cold, 2 um gap | attempt 8 | 0 | 110.0 mV | 236 / 260 ps | 160.0 ps | 335.9 ps | 185.4 ps | 10.3 mV |
+| lane_fast, ss_cold, 1 um gap | attempt 8 | 0 | 173.8 mV | 214 / 247 ps | 188.3 ps | 343.3 ps | 201.3 ps | 19.8 mV |
+| lane_fast, ss_hot, 2 um gap | attempt 8 | 0 | 109.9 mV | 244 / 260 ps | 140.6 ps | 308.8 ps | 200.0 ps | 6.6 mV |
+| lane_fast, ss_hot, 1 um gap | attempt 8 | 0 | 174.7 mV | 221 / 247 ps | 162.7 ps | 316.7 ps | 209.6 ps | 12.9 mV |
+| lane_fast, tt, 2 um gap | attempt 8 | 0 | 122.9 mV | 143 / 150 ps | 468.9 ps | 569.6 ps | 127.8 ps | 3.9 mV |
+| lane_fast, tt, 1 um gap | attempt 8 | 0 | 194.2 mV | 131 / 144 ps | 479.2 ps | 574.4 ps | 132.4 ps | 9.7 mV |
+| lane_fast, ff_hot, 2 um gap | attempt 8 | 0 | 138.4 mV | 99 / 104 ps | 606.7 ps | 678.7 ps | 98.5 ps | 2.5 mV |
+| lane_fast, ff_hot, 1 um gap | attempt 8 | 0 | 217.1 mV | 92 / 101 ps | 610.9 ps | 681.5 ps | 100.1 ps | 5.9 mV |
+| lane_fast, ss_cold, 2 um gap | attempt 8, with the N2-N3 equaliser at 2 um | 0 | 102.7 mV | 248 / 271 ps | 148.8 ps | 325.3 ps | 184.4 ps | 6.9 mV |
 
-The previous core gave 401 / 590 ps and a release margin of -159 ps at ss_cold in the same bench.
+The previous core gave 401 / 590 ps and a release margin of -159 ps at ss_cold in the same bench, and 30 errors with 100 mVpp of ripple and 34 with 200 mVpp at ss_cold in the CI rehearsal. With 100 mVpp the release margin is still under the 100 ps aimed at, and the 200 mVpp case, a stretch row, still fails.
+
+The boost also takes the branch nodes below VSS, so the losing sense node dips to about -0.1 V at ss_cold before the reset, with its junctions 0.1 V forward.
 
 The lane's residual at ss_cold is +7 to +10 mV in every data bit, whatever the bits before and after it, so it is a shift of N3 against N2, not a memory of the previous bit. It forms in the 100 ps before pc falls, while pc overshoots to 1.16 V at the start of its fall: N2 rises by about 20 mV and N3 by about 6 mV. The wider equaliser cut it to 6.9 mV but cost 7 mV of sensed difference and 11 ps, so it was not kept. Its source on the transmitting side or in the clock receiver's edge was not found, and the 3 mV aim is not met at ss_cold.
 
-offset_sigma on the kept slice, from `signoff sim signoff/jelpadlink.toml offset --corner tt` (30 samples, extracted slice, 2026-12-23), is 7.45 mV.
+offset_sigma on attempt 8's slice, from `signoff sim signoff/jelpadlink.toml offset --corner tt` (30 samples, extracted slice, 2026-12-23), is 7.45 mV.
 
 ## Layout
 
-The core is drawn in the existing script's rows (attempt 8). A rewrite that places the core by hand, with the pairs' drains and the latch joined on Metal1 and Metal2 inside the core, was not started, so the aims of at most about 7 fF on the pad's net and 3 fF on each inner node are not met. The figures above are the drawn slice's, with 13.1 fF on the pad's net and 5.2 to 7.9 fF on the inner nodes.
+The core is drawn in the existing script's rows (attempts 8 and 10). A rewrite that places the core by hand, with the pairs' drains and the latch joined on Metal1 and Metal2 inside the core, was not started, so the aims of at most about 7 fF on the pad's net and 3 fF on each inner node are not met. The figures above are the drawn slice's, with 13.1 fF on the pad's net and 5.2 to 7.9 fF on the inner nodes.

@@ -4,4 +4,4 @@ On the schematic, a 4 um by 0.5 um NMOS capacitor from sae_b to the tail's sourc
 
 Cause: the boosted node and the tail run through the rows' channels, and carry 5.5 fF and 7.1 fF of extracted wiring. The capacitor's charge is shared with that wiring as well as with the tail and input devices' junctions, so the node moves less.
 
-Fix: the capacitor is 0.7 um long (2.8 um2 of gate), which gives -0.26 V and 216 and 244 ps at ss_cold on the extracted slice. It was not made longer, because at ff_hot the boost must leave the tail's gate to source voltage within the model's 1.6 V limit. At 0.7 um the tail sees at most 1.40 V there. Shorter wiring on the boosted node and the tail would give the same boost from a smaller capacitor.
+Fix: the capacitor is 0.9 um long (3.6 um2 of gate), which gives -0.30 V and 191 and 207 ps at ss_cold on the extracted slice. It was not made longer, because at ff_hot the boost must leave the tail's gate to source voltage within the model's 1.6 V limit, and the tail sees 1.47 V there at 0.9 um. Shorter wiring on the boosted node and the tail would give the same boost from a smaller capacitor.

@@ -8,4 +8,4 @@ Fix: the transmitter's precharge switches are wider, with the PMOS well at vhalf
 
 ## With the boosted core
 
-With the boosted core on the extracted slice, lane_fast shows 10.3 mV at ss_cold, 6.6 mV at ss_hot, 3.9 mV at tt and 2.5 mV at ff_hot. At ss_cold it is +7 to +10 mV in every data bit, whatever the bits before and after it, so it no longer carries the previous bit. It forms in the 100 ps before pc falls, while pc overshoots to 1.16 V at the start of its fall: N2 rises by about 20 mV and N3 by about 6 mV. An equaliser of 2 um in place of 1 um brought it to 6.9 mV but took 7 mV off the sense margin, so it was not kept. What moves N2 more than N3 at that instant was not found, and the 3 mV aim is not met at ss_cold and ss_hot.
+With the boosted core on the extracted slice (capacitor at 0.7 um), lane_fast shows 10.3 mV at ss_cold, 6.6 mV at ss_hot, 3.9 mV at tt and 2.5 mV at ff_hot, and 10.2 mV at ss_cold with the kept 0.9 um capacitor. At ss_cold it is +7 to +10 mV in every data bit, whatever the bits before and after it, so it no longer carries the previous bit. It forms in the 100 ps before pc falls, while pc overshoots to 1.16 V at the start of its fall: N2 rises by about 20 mV and N3 by about 6 mV. An equaliser of 2 um in place of 1 um brought it to 6.9 mV but took 7 mV off the sense margin, so it was not kept. What moves N2 more than N3 at that instant was not found, and the 3 mV aim is not met at ss_cold and ss_hot.
