@@ -34,6 +34,10 @@ The hold device and the capacitor draw no static current, and the PMOS tail that
 |---|---|---|---|---|---|---|---|---|
 | lane_fast, ss_cold, 2 um gap | attempt 10, kept | 0 | 109.6 mV | 210 / 224 ps | 195.6 ps | 371.5 ps | 185.4 ps | 10.2 mV |
 | lane_fast, ss_cold, 1 um gap | attempt 10, kept | 0 | 172.9 mV | 196 / 218 ps | 217.3 ps | 372.6 ps | 201.3 ps | 19.7 mV |
+| lane_fast, ss_hot, 2 um gap | attempt 10, kept | 0 | 109.8 mV | 218 / 230 ps | 170.1 ps | 338.5 ps | 200.0 ps | 6.5 mV |
+| lane_fast, ss_hot, 1 um gap | attempt 10, kept | 0 | 174.2 mV | 203 / 223 ps | 186.6 ps | 340.8 ps | 209.6 ps | 12.8 mV |
+| lane_fast, ff_hot, 2 um gap | attempt 10, kept | 0 | 138.4 mV | 94 / 98 ps | 612.1 ps | 684.4 ps | 98.3 ps | 2.5 mV |
+| lane_fast, ff_hot, 1 um gap | attempt 10, kept | 0 | 217.1 mV | 88 / 96 ps | 615.8 ps | 686.6 ps | 100.2 ps | 5.9 mV |
 | lane_ripple, ss_cold, 100 mVpp | attempt 10, kept | 0 | 106.0 mV | 241 / 254 ps | 87.3 ps | 316.9 ps | 175.5 ps | 11.0 mV |
 | lane_ripple, ss_cold, 200 mVpp | attempt 10, kept | 12 | 99.5 mV | 283 / 291 ps | -54.9 ps | 249.9 ps | 162.0 ps | 6.2 mV |
 | lane_ripple, ss_cold, 100 mVpp | attempt 8 | 0 | 106.3 mV | 278 / 298 ps | 42.7 ps | 272.4 ps | 175.5 ps | 10.9 mV |
@@ -54,7 +58,7 @@ The boost also takes the branch nodes below VSS, so the losing sense node dips t
 
 The lane's residual at ss_cold is +7 to +10 mV in every data bit, whatever the bits before and after it, so it is a shift of N3 against N2, not a memory of the previous bit. It forms in the 100 ps before pc falls, while pc overshoots to 1.16 V at the start of its fall: N2 rises by about 20 mV and N3 by about 6 mV. The wider equaliser cut it to 6.9 mV but cost 7 mV of sensed difference and 11 ps, so it was not kept. Its source on the transmitting side or in the clock receiver's edge was not found, and the 3 mV aim is not met at ss_cold.
 
-offset_sigma on attempt 8's slice, from `signoff sim signoff/jelpadlink.toml offset --corner tt` (30 samples, extracted slice, 2026-12-23), is 7.45 mV.
+offset_sigma from `signoff sim signoff/jelpadlink.toml offset --corner tt` (30 samples, extracted slice, 2026-12-23) is 7.45 mV on attempt 8's slice and 7.78 mV on the kept slice (attempt 10).
 
 ## Layout
 
