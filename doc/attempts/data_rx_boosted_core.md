@@ -22,7 +22,7 @@ Slice figures come from `signoff sim signoff/data_rx.toml slice --corner C --sam
 | 9 | As 8 with the capacitor at 1.0 um | extracted | 184 / 198, 120.7, 2.2, -0.31 | | 88 / 92, 149.8, 0.5, -0.30 | | Tail gate to source 1.51 V at ff_hot, 7 ps gained over 0.9 um. Dropped |
 | 10 | As 8 with the capacitor at 0.9 um, from `signoff run signoff/data_rx.toml` (SIGNOFF PASS) | extracted | 191 / 207, 120.9, 2.1, -0.30 | 123 / 130, 136.3, 0.8, -0.28 | 90 / 94, 149.8, 0.5, -0.28 | 201 / 215, 122.5, 1.1, -0.25 | Kept. Tail gate to source 1.47 V at ff_hot, C_N2 minus C_N3 -0.05 fF at tt |
 
-The residual of the schematic runs is the same in every bit and of both polarities. It is the bench's pc inverter overshooting to 1.17 V at the start of its fall while the schematic's C_N3 is 2.5 fF above its C_N2, so it carries no previous bit. It falls to 1.7 mV or less once the extracted N2 and the dummy agree.
+The residual of the schematic runs is the same in every bit and of both polarities. It is the bench's pc inverter overshooting to 1.17 V at the start of its fall while the schematic's C_N3 is 2.5 fF above its C_N2, so it carries no previous bit. It falls to 2.1 mV or less once the extracted N2 and the dummy agree.
 
 The boost is limited by the tail's gate to source voltage at ff_hot. Attempts 2 to 7 were sized on sae's high level minus the lowest boost, which overstates it. From attempt 8 the slice bench measures the largest v(sae) - v(boost) directly, and it is lower because boost recovers before sae is fully up. With the kept 0.9 um capacitor it is 1.47 V at ff_hot, 1.36 V at tt, 1.27 V at ss_cold and 1.23 V at ss_hot.
 
