@@ -118,5 +118,20 @@ The lane plan was reviewed before circuit design by reading and hand calculation
      - Serious
      - The sequencer is retimed with its ports and their timing unchanged. The end of each half is registered a cycle ahead (half_end_n), the count within a half at 100 Mb/s is a one-hot step, and the warm-up counter is split in two halves with a registered carry and a registered end. req, d and tx take their conditions from registers, so no path has more than two gates and an input inverter between registers. The half and step registers sit behind the gating cell beside the warm-up counter, so the same nine registers clock at 500 Mb/s as before. The energy bench at tt gives the retimed sequencer 0.684 pJ a bit, against 0.708 pJ in the CI rehearsal of 2026-12-23 (run logic_energy).
      - The logic bench (rows logic_failures and logic_reset), which compares the outputs with the port contract over 200,000 cycles of random data, mode changes and resets in mid-bit, and finds no unknown output through reset at either speed. The planted fault that ends the warm-up a cycle early, which logic_failures catches and tests/test_sequencer.py does not. lane_fast and lane_slow at tt on the retimed sequencer and the extracted slice, with no errors at either speed and early and gate margins of 123 and 170 ps at 500 Mb/s (runs logic_lane_fast and logic_lane_slow). The flow bench (rows sequencer_setup, sequencer_hold and sequencer_routing) on the routed sequencer, where each gating cell's enable also comes from a register: setup is -22.5 ps at the slow corner and stays open with its attempts (doc/attempts/sequencer_setup.md), hold is 123.4 ps and routing has no violation. The energy bench still takes the synthesised sequencer, because the routed one with its clock tree reads 2.77 pJ a bit (doc/failures/energy-routed-sequencer.md).
+   * - R22
+     - The drawn slice decided too late at the slow corners. At ss_cold a one took 401 ps and a zero 590 ps from sense enable, so the transmitter released N1 159 ps before the decision, a zero was held 5 ps before sense enable fell, and 100 mVpp of ripple gave 30 errors. The inner nodes carried 6 to 8 fF of router wiring each, C_N2 had grown to 34.9 fF, and the input devices' gates at VDD/2 leave little drive at ss and -20 C.
+     - Serious
+     - The tail's source (boost) is taken below VSS at sense enable by a 4 um by 0.9 um NMOS capacitor from sae_b, with a 1 um NMOS holding it at VSS while sae is low. This raises every deciding device's gate drive by about 0.3 V, so the PMOS pair, its tail and the assists were removed, and the core is a plain StrongARM. A MOS capacitor in the core was chosen over a MIM, whose top plate would face the pad and swing at sense enable. The tail's largest gate to source voltage is 1.47 V at ff_hot, within the model's 1.6 V. The dummy is resized to the new extracted N2. The core is still drawn in the channel-routed rows, and the hand-placed core is listed as slice_wiring in signoff/pending.
+     - lane_fast on the extracted slice: a one in 210 ps and a zero in 224 ps at ss_cold, release margin 195.6 ps and late margin 371.5 ps there, and no errors at the four corners and at the 1 um gap (doc/attempts/data_rx_boosted_core.md). The rows release_margin, late_margin and prbs_500m_ripple (no errors at ss_cold and ss_hot with 100 mVpp), the slice configuration's SIGNOFF PASS with its sensed difference of 120.9 mV at ss_cold, and offset_sigma (7.78 mV). The slice's coupling bench prints each inner node's extracted wiring.
+   * - R23
+     - Sense enable follows the receiving die's six-stage delay line, not the data. It rises 295 ps after the transmitter's gate opens at ss_cold and 156 ps at ff_hot, moves by 140 ps from bit to bit under ripple, and with the transmitting die at 1.08 V against 1.32 V at ff_hot the sense margin is 59 mV.
+     - Serious
+     - Not built yet. A timer from a kit resistor into a gate capacitance, which follows the supply less, was tried and is not finished. The delay line is unchanged.
+     - lane_measure prints sae_after_gate_min_ps and sae_after_gate_max_ps (tests/test_sense_delay.py). The item stays open as sense_enable_tracking and crossing_split_supply in signoff/pending.
+   * - R24
+     - The checker sampled q at a fixed time, about 1.8 ns after the transmit phase starts, and at ss_hot under ripple counted a right bit as wrong where q crossed at 1.78 ns.
+     - Minor
+     - lane_rx registers q in a kit flip-flop (sg13g2_dfrbpq_1) on ck's next rising edge, which starts the next transmit phase, and gives rx_data and rx_clk. The checker reads rx_data on rx_clk and has no fixed strobe.
+     - The project row register_setup (q's setup to that edge, worst bit, at least 0 ps at every corner, 100 ps aimed), which reads 1028 ps at ss_cold (doc/attempts/register_setup.md). tests/test_checker.py gives the checker a q that moves after the rx_clk edge and expects errors, and tests/test_lane_measure.py holds the setup figure to known answers.
 
 The reviewers also questioned the VDD/2 generator's bias headroom and the precharge switches' gate drive at 1.08 V and -20 C without showing a failure. The lane at ss_cold then showed a related case in the sense flip-flop, whose reference device conducts near threshold at VDD/2, so a zero decided too late. The input pair was widened (doc/failures/data_rx-slow-zero-at-ss-cold.md). The vhalf bench and the lane benches at ss_cold cover all three.
