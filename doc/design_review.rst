@@ -126,7 +126,7 @@ The lane plan was reviewed before circuit design by reading and hand calculation
    * - R23
      - Sense enable follows the receiving die's six-stage delay line, not the data. It rises 295 ps after the transmitter's gate opens at ss_cold and 156 ps at ff_hot, moves by 140 ps from bit to bit under ripple, and with the transmitting die at 1.08 V against 1.32 V at ff_hot the sense margin is 59 mV.
      - Serious
-     - Not built yet. A timer from a kit resistor into a gate capacitance, which follows the supply less, was tried and is not finished. The delay line is unchanged.
+     - Not built yet. The delay line is unchanged. A timer from a kit poly resistor into a gate capacitance with a threshold detector, with a larger clock amplifier, met the low split's sense margin (82.8 mV) and gave a 102.2 ps early margin with the transmitting die faster, but the receiver fell idle for 300 ns at ss_cold, so it was taken out (doc/attempts/sense_enable.md). Note that at the low split N2 minus N3 settles at about 84 mV, so sense enable must come about 160 ps after the transmitter's gate opens there.
      - lane_measure prints sae_after_gate_min_ps and sae_after_gate_max_ps (tests/test_sense_delay.py). The item stays open as sense_enable_tracking and crossing_split_supply in signoff/pending.
    * - R24
      - The checker sampled q at a fixed time, about 1.8 ns after the transmit phase starts, and at ss_hot under ripple counted a right bit as wrong where q crossed at 1.78 ns.
