@@ -94,3 +94,68 @@ The 22 lane runs that the locked rows ask for (four corners and eight mismatch s
 lane_idle simulates four times as long as lane_fast but takes only about 1.2 times as long, because for 1.4 us of its 2 us only the bench clock moves. A maximum step of 200 ps saved only about a tenth of its run time, and ngspice then backed over a co-simulation event, which voids the run, so the deck keeps the 50 ps step of the other lane benches.
 
 The logic bench and the flow run once, with no corners. The model bench and its fault run about a minute a corner.
+
+Later rehearsal
+---------------
+
+The CI rehearsal of 2026-12-23 at commit 8f1bedf ran the boosted sense core and the receiver's output register. You should read CI's budget from it as the user and system time of `time .ci/run`, which is 10,042 s and 88 s, 10,130 CPU-seconds in all, over the 10,000 that a 2-core machine allows (ci_cpu_budget in signoff/pending). `make test` took 1,842 s and the whole `.ci/run` 30 minutes 42 seconds on 8 cores. The wall-clock seconds of its run folders, read as above, are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds a run
+     - Seconds in all
+   * - lane_fast
+     - 14
+     - 257
+     - 3,600
+   * - lane_ripple
+     - 6
+     - 264
+     - 1,586
+   * - clock
+     - 4
+     - 291
+     - 1,163
+   * - lane_slow
+     - 4
+     - 232
+     - 926
+   * - lane_idle
+     - 2
+     - 348
+     - 697
+   * - offset
+     - 30
+     - 21
+     - 622
+   * - energy
+     - 1
+     - 412
+     - 412
+   * - model
+     - 4
+     - 61
+     - 243
+   * - lane_1g
+     - 1
+     - 234
+     - 234
+   * - vhalf
+     - 4
+     - 50
+     - 199
+   * - flow
+     - 1
+     - 146
+     - 146
+   * - clock_stop
+     - 2
+     - 45
+     - 89
+   * - logic
+     - 1
+     - 7
+     - 7

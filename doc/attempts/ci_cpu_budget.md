@@ -32,3 +32,11 @@ Attempt 6 shortens the simulated time by a quarter but saves only 17%, because t
 ## Result
 
 The CI rehearsal at ffde6a6 adds up to about 11,200 CPU-seconds, with about 285 s for a lane_fast run, 269 s for a clock run and 32 s for an offset sample (doc/run_times.rst). Its figures stayed within about 1 ps and 0.2 mV of the rehearsal before, except the 100 mVpp ripple row at ss_hot, which gave 1 error where it gave none before, at a corner where the row sits at its edge. The 22 lane runs that the locked rows ask for take about 6,000 CPU-seconds of the total, so settings and trims alone do not reach 10,000, and the item stays in signoff/pending with 11,200 as its best figure. On two cores the rehearsal's work takes about 95 minutes, inside CI's 120.
+
+## Measured as the run's CPU time
+
+From the CI rehearsal of 2026-12-23 at commit 8f1bedf the budget is read as the user and system time of `time .ci/run` in a fresh clone of main on the 8-core machine, not as the sum of the run folders' wall-clock seconds, which overstates it on a loaded machine.
+
+| Attempt | Change | User time | System time | In all | Result |
+|---|---|---|---|---|---|
+| 7 | The boosted sense core (fewer devices in the extracted slice), the receiver's output register in every lane bench, and lane_idle 5 ns longer | 10,042 s | 88 s | 10,130 s | 1.3% over 10,000. `make test` took 1,842 s of wall-clock time. The item stays open. |
