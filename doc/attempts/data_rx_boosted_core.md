@@ -63,3 +63,7 @@ offset_sigma from `signoff sim signoff/jelpadlink.toml offset --corner tt` (30 s
 ## Layout
 
 The core is drawn in the existing script's rows (attempts 8 and 10). A rewrite that places the core by hand, with the pairs' drains and the latch joined on Metal1 and Metal2 inside the core, was not started, so the aims of at most about 7 fF on the pad's net and 3 fF on each inner node are not met. The figures above are the drawn slice's, with 13.1 fF on the pad's net and 5.2 to 7.9 fF on the inner nodes.
+
+## Bits read in the CI rehearsal
+
+In the CI rehearsal at 8f1bedf, bits 40 to 47 were read from the run folders at the two slowest cases: lane_fast at ss_hot and lane_ripple at ss_cold with 100 mVpp. Both polarities are included. Every one set the latch 186 to 236 ps after sense enable, and every zero reset it 198 to 252 ps after. q held the bit at the next sense enable, and rx_data carried it after the registering rx_clk edge. N2 minus N3 at sense enable was +110 to +116 mV for a one and -136 to -141 mV for a zero. The difference between the two is the precharge residual's shift of N3 against N2, which takes from the ones' margin. In the 200 mVpp stretch case at ss_cold (7 errors), the lane measure stops at bit 45, where the latch was never reset, and prints no margin. At ss_hot (2 errors) it prints a release margin of -57 ps. So no case with errors reports a positive margin.
