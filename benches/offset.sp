@@ -1,10 +1,11 @@
 data_rx input offset, stepped through the channel capacitor
 
 * sweep length, repeated in .control
-.param ncycles=169 warmup=2 period=2n cgap=7f
+.param ncycles=113 warmup=2 period=2n cgap=7f
 * far-plate step per cycle
 * The extracted slice has C_N2 of about 36 fF with the channel (slice bench, tt), so the far plate
-* reaches the pad through 7/36 and 3.7 mV steps sweep it over about +-60 mV in 0.7 mV steps.
+* reaches the pad through 7/36 and 3.7 mV steps sweep it over about +-40 mV in 0.7 mV steps,
+* four sigma at the 10 mV limit. A sample whose offset lies outside the sweep fails the measurement.
 .param nstep=3.7m
 
 * supplies
@@ -41,10 +42,10 @@ set num_threads=1
 save v(vdd) v(pad) v(xdut.n3) v(sae) v(q)
 
 * Steps of at most 20 ps read each offset within 0.2 mV of 5 ps steps, in half the time.
-tran 20p 344n
+tran 20p 232n
 
 * sample every sweep cycle
-let ncycles = 169
+let ncycles = 113
 let warmup = 2
 let vsupply = v(vdd)[0]
 let level = 0.1 * vsupply
