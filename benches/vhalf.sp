@@ -93,7 +93,7 @@ let fast_settled = late lt 1.0e-6
 set fast_settled = "$&fast_settled"
 meas tran iidle avg i(vgen) from=1.2u to=1.6u
 let iidle_ua = -iidle * 1e6
-echo "generator idle current is $&iidle_ua uA"
+print iidle_ua
 
 * long ramp under the precharge load, start-up then settling
 * 274 bits from the pattern's start, 254 of them after the ramp. Start-up is judged on
@@ -174,7 +174,7 @@ end
 * report the generator's supply current
 meas tran irun avg i(vgen) from=10.1u to=10.5u
 let irun_ua = -irun * 1e6
-echo "generator current with the pattern is $&irun_ua uA"
+print irun_ua
 .endc
 
 .end

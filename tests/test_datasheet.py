@@ -39,6 +39,30 @@ def test_energy_table_needs_every_block(tmp_path):
         datasheet.energy_table(fast, tmp_path / "missing.log")
 
 
+def test_static_table_adds_both_generators(tmp_path):
+    print("datasheet: static currents from two known logs")
+    clock = tmp_path / "clock.log"
+    clock.write_text("pm_deg = 7.0e+01\nidle_ua = 4.25e+01\n")
+    vhalf = tmp_path / "vhalf.log"
+    vhalf.write_text("iidle_ua = 2.5e+01\nirun_ua = 9.9e+01\n")
+    table = datasheet.static_table(clock, vhalf)
+    assert "| clock_rx | 42.5 uA |" in table
+    assert "| 25.0 uA each |" in table
+    assert "| total of both dies | 92.5 uA |" in table
+
+
+def test_static_table_needs_both_figures(tmp_path):
+    print("datasheet: a run log without its idle current fails")
+    clock = tmp_path / "clock.log"
+    clock.write_text("idd_ua = 4.25e+01\n")
+    vhalf = tmp_path / "vhalf.log"
+    vhalf.write_text("iidle_ua = 2.5e+01\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.static_table(clock, vhalf)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.static_table(vhalf, tmp_path / "missing.log")
+
+
 def test_signoff_table_reads_rows(tmp_path):
     print("datasheet: signoff's table is read cell by cell")
     path = tmp_path / "table.md"

@@ -40,6 +40,10 @@ Energy per bit at tt, from the energy bench with the slow pin low and high, in w
 
 @ENERGY@
 
+Static currents at tt flow whatever the bit rate, so the 100 Mb/s mode pays them in every bit. They come from @RUN@. data_rx, phase_buf, data_tx, clock_tx and the sequencer have no bias path, and their leakage was not measured.
+
+@STATIC@
+
 ## Not met
 
 @MISSES@
