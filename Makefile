@@ -105,16 +105,19 @@ crossings: rtl
 	scripts/crossings.sh $(CASES)
 
 # Datasheet plots from the last signoff run and make sweeps, outside CI; the slice is swept over gap here
+# RUN_NAME names the signoff run and SWEEPS_NAME the make sweeps run, each by date, commit and command.
 RUN := build/signoff/jelpadlink/spec
+PLOTS_NAME = make plots on $(shell date +%F) at $(shell git rev-parse --short HEAD)
 # The slice's rows miss away from 7 fF, so signoff sim's exit is ignored, and the plot script
 # fails on a run that printed no figure.
 plots: layout
+	@test -n "$(RUN_NAME)" && test -n "$(SWEEPS_NAME)" || { echo "plots: give RUN_NAME and SWEEPS_NAME" >&2; exit 1; }
 	-signoff sim signoff/data_rx.toml slice --corner tt --at cgap=3.5e-15,5e-15,7e-15,10e-15,14e-15 --out build/plots/slice_gap
-	python3 scripts/plots.py waveforms $(RUN)/lane_fast/tt_cgap_7e-15 doc/plots/lane_bits_tt.png
-	python3 scripts/plots.py energy $(RUN)/energy/tt_cgap_7e-15/run.log doc/plots/energy.png
+	python3 scripts/plots.py waveforms $(RUN)/lane_fast/tt_cgap_7e-15 doc/plots/lane_bits_tt.png --name "$(RUN_NAME)"
+	python3 scripts/plots.py energy $(RUN)/energy/tt_cgap_7e-15/run.log doc/plots/energy.png --name "$(RUN_NAME)"
 	python3 scripts/plots.py margin build/plots/slice_gap/spec/slice doc/plots/sense_margin_gap.png \
-		--model build/sweeps/gap_tt.csv
-	python3 scripts/plots.py error-rate build/sweeps doc/plots/error_rate.png
+		--model build/sweeps/gap_tt.csv --name "$(PLOTS_NAME) and $(SWEEPS_NAME)"
+	python3 scripts/plots.py error-rate build/sweeps doc/plots/error_rate.png --name "$(SWEEPS_NAME)"
 	python3 scripts/layout_picture.py build/gds/data_rx.gds doc/data_rx_layout.png
 
 # Energy at 100 Mb/s for the datasheet, outside CI

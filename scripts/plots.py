@@ -26,9 +26,11 @@ def printed(path, name):
     return float(match.group(1))
 
 
-def save(figure, output, source):
-    """Write a plot with the run it comes from under it."""
-    figure.text(0.01, 0.005, f"from {source}", fontsize=7, color="0.35")
+def save(figure, output, name, bench):
+    """Write a plot with the run and bench it comes from under it."""
+    if not name.strip():
+        sys.exit("plots: the run has no name")
+    figure.text(0.01, 0.005, f"{bench}, {name}", fontsize=7, color="0.35")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(output, dpi=90)
     print(f"plots: wrote {output}")
@@ -63,7 +65,7 @@ def waveforms(arguments):
                      max(data["n2"][index] for index in keep) + 0.05)
     axes[-1].set_xlabel("ns")
     axes[0].set_title("Lane at 500 Mb/s, three bits, extracted slice")
-    save(figure, arguments.output, arguments.run)
+    save(figure, arguments.output, arguments.name, "lane_fast at tt, 2 um gap")
 
 
 def energy(arguments):
@@ -78,7 +80,7 @@ def energy(arguments):
     axis.set_title(f"Energy at 500 Mb/s, tt, {total:.2f} pJ per bit in all")
     axis.tick_params(axis="x", labelsize=8, rotation=20)
     axis.grid(axis="y", alpha=0.3)
-    save(figure, arguments.output, arguments.log)
+    save(figure, arguments.output, arguments.name, "energy bench at tt")
 
 
 def margin(arguments):
@@ -107,7 +109,7 @@ def margin(arguments):
     axis.set_title("Sense margin against gap, tt")
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
-    save(figure, arguments.output, arguments.sweep)
+    save(figure, arguments.output, arguments.name, "slice bench at tt over the gap, and the model")
 
 
 def sweep_rows(path):
@@ -149,7 +151,7 @@ def error_rate(arguments):
     for axis in axes:
         axis.grid(alpha=0.3)
         axis.legend(fontsize=7)
-    save(figure, arguments.output, arguments.sweeps)
+    save(figure, arguments.output, arguments.name, "lane model, make sweeps")
 
 
 def main():
@@ -180,6 +182,8 @@ def main():
     command.add_argument("--corners", nargs="+", default=["tt", "ss_cold"])
     command.set_defaults(action=error_rate)
 
+    for command in commands.choices.values():
+        command.add_argument("--name", required=True, help="the run that made the data, by date, commit and command")
     arguments = parser.parse_args()
     arguments.action(arguments)
 
