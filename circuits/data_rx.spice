@@ -15,7 +15,7 @@ XMsn3 n3 pc vhalf vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68
 XMsp3 n3 pc_b vhalf vhalf sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * reference dummy, VSS on the top plate so that it shields n3 from the pad
-XCdum vss n3 cap_cmim w=2.45u l=2.45u  $ 9.4 fF, so that C_N3 matches the extracted C_N2 with the channel at tt
+XCdum vss n3 cap_cmim w=2.41u l=2.41u  $ 9.1 fF, so that C_N3 matches the extracted C_N2 with the channel at tt
 
 * N2-N3 equaliser, clears the previous bit's difference whatever the switches leave
 XMen pad pc n3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ clears N2 against N3 faster than the switches through vhalf

@@ -1,6 +1,5 @@
 # data_rx slice layout
 
-import math
 import pya
 
 SCHEMATIC = globals().get("schematic", "circuits/data_rx.spice")
@@ -8,55 +7,13 @@ OUTPUT = globals().get("out", "build/gds/data_rx.gds")
 TOP = "data_rx"
 SIZE = 20.0
 
-# Rows from the bottom, each with the side its gates leave by. Sizes and nets come from the schematic.
-# "M^" sends a gate the other way, "M~" swaps source and drain, "M!" splits a switch's contacts,
-# "M=N" stands M over N to share their gate, "M*N" draws N fingers, "dummy:M" is one finger of M on the rail,
-# "space:X" leaves X um and "at:X" moves on to x = X.
-# The input pair row has 1.5 um fingers, so that the pair fits one row with its tail and boost capacitor.
-ROWS = [
-    ("down", ["dummy:XMin1a*2", "XMin1a*2", "XMin2a*2^", "XMin2b*2^", "XMin1b*2", "dummy:XMin1a*2",
-              "XMtail*3", "XMboost*4", "XMhold", "XMed"]),
-    ("up", ["ptap", "XMsn1", "XMen~!", "XMsn3^", "at:8.7", "XMsbn*2", "XMpcn", "XMln1", "XMln2", "XMbp1",
-            "XMbn1", "XMq1", "XMq2", "XMqb1", "XMqb2"]),
-    ("down", ["ntap:vhalf", "XMsp1", "XMep~!", "XMsp3^", "XMsbp=XMsbn", "XMpcp=XMpcn", "XMlp1=XMln1", "XMlp2=XMln2",
-              "XMbp2=XMbp1", "XMbn2=XMbn1", "XMq3=XMq1", "XMq4=XMq2", "XMqb3=XMqb1", "XMqb4=XMqb2"]),
-    ("up", ["at:9", "XMrp1", "XMrp2", "ntap:vdd"]),
-]
-
-# Metal3 trunks of the pad and n3, with free places beside them and quiet trunks one place away
-# from n3's. A quiet trunk right beside them would add 2.6 fF to each.
-TRUNK_X = {"pad": 1.54, "n3": 8.68, "vss": 7.84, "vdd": 9.52}
-GUARDS = {"pad": [], "n3": ["vss", "vdd"]}
-FREE_X = [0.7, 1.12, 1.96, 2.38, 8.26, 9.1]
-CAP_AT = (7.27, 14.6)         # lower left corner of the MIM
-PAD_VIA_Y = 18.6             # the pad's stack down to its trunk
-
-# Nets that the routing keeps apart, and those that may shield them
-OUTER = ("pad", "n3")
-QUIET = ("vss", "vdd", "vhalf")
-
-# Wiring pitch and clearances
-PITCH = 0.41
-TRUNK_PITCH = 0.42
-EDGE = 0.33                  # active edge to the first track; keeps a gate contact 0.14 from the active
-EDGE_STRIP = 0.2             # the same where only sources and drains leave
-GAP = 0.21                   # between devices in a row
-TAP_GAP = 0.45               # beside an n-well tap, whose buried layer must clear the PMOS implant
-JOG = 0.35                   # a split switch's second strip leaves this far to its right
-FINGER = 1.0                 # widest finger
-WELL_GAP = 2.15              # between n-wells on different nets
-BURIED_SPACE = 1.3           # the n-well taps' buried layer keeps 1 um from NMOS diffusion
-LEFT = 0.5                   # margins of the rows
-BOTTOM = 0.15
-
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
     "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
     "TopVia2": (133, 0), "TopMetal2": (134, 0), "NWell": (31, 0), "pSD": (14, 0),
-    "Metal2.text": (10, 25), "Metal3.text": (30, 25), "TopMetal2.text": (134, 25),
+    "Metal1.text": (8, 25), "Metal2.text": (10, 25), "TopMetal2.text": (134, 25),
 }
-LABELS = ["pad", "vhalf", "pc", "sae", "q", "vdd", "vss", "n3", "set", "reset", "sa_p", "sa_n"]
 
 
 # Read the devices
@@ -71,15 +28,8 @@ def read_schematic(path):
         elif inside and line[:1].upper() == "X":
             words = line.split()
             params = dict(word.split("=") for word in words if "=" in word)
-            nets = [word for word in words[1:] if "=" not in word]
-            model = nets.pop()
-            devices[words[0]] = {"model": model, "nets": nets, **params}
+            devices[words[0]] = params
     return devices
-
-
-def microns(text):
-    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
-    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text) * 1e6
 
 
 devices = read_schematic(SCHEMATIC)
@@ -88,6 +38,7 @@ layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 top = layout.create_cell(TOP)
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+WIDTH = {"GatPoly": 0.13, "Metal1": 0.16}
 
 
 def box(name, x0, y0, x1, y1):
@@ -99,14 +50,24 @@ def square(name, x, y, half):
     box(name, x - half, y - half, x + half, y + half)
 
 
-def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+def wire(name, *points, width=None):
+    half = (width or WIDTH.get(name, 0.2)) / 2
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        box(name, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
+def via(x, y, low, high):
+    for level in range(low, high):
+        square(f"Via{level}", x, y, 0.095)
+    for level in range(low, high + 1):
+        square(f"Metal{level}", x, y, 0.15 if level in (low, high) and level < 3 else 0.19)
 
 
 def shapes_of(cell, name):
     found, iterator = [], cell.begin_shapes_rec(layer[name])
     while not iterator.at_end():
-        found.append(iterator.shape().dbox.transformed(iterator.dtrans()))
+        if iterator.shape().is_box():
+            found.append(iterator.shape().dbox.transformed(iterator.dtrans()))
         iterator.next()
     return found
 
@@ -122,21 +83,10 @@ def kit_cell(name, params):
     return pcells[key]
 
 
-def mos_cell(device, dummy=False, fingers=None):
-    fingers = fingers or math.ceil(microns(device["w"]) / FINGER - 1e-6)
-    width = f"{microns(device['w']) / fingers:.3f}u" if dummy else device["w"]
-    kind = "pmos" if "pmos" in device["model"] else "nmos"
-    return kind, kit_cell(kind, {"w": width, "l": device["l"], "ng": "1" if dummy else str(fingers)})
-
-
-# A switch between the pad and n3 keeps one contact a strip, at opposite ends, and its strips leave
-# on opposite sides. Two full strips facing each other couple the pad to n3 by about 0.1 fF.
-contact_heights = {}
-
-
+# A switch between the pad and n3 keeps one contact a strip, at opposite ends. Two full strips
+# facing each other couple the pad to n3 by about 0.1 fF.
 def split_cell(cell, ends):
     result = layout.create_cell(cell.name + "_split_" + "".join(ends))
-    contact_heights[result.cell_index()] = []
     skipped = {layout.layer(8, 0), layout.layer(8, 2), layer["Cont"]}
     for index in layout.layer_indexes():
         if index not in skipped:
@@ -145,409 +95,359 @@ def split_cell(cell, ends):
                 result.shapes(index).insert(iterator.shape(), iterator.trans())
                 iterator.next()
     contacts = shapes_of(cell, "Cont")
-    for (x, end) in zip(strip_places(cell), ends):
+    strips = sorted({round(shape.center().x, 3) for shape in shapes_of(cell, "Metal1")})
+    for x, end in zip(strips, ends):
         column = [shape for shape in contacts if abs(shape.center().x - x) < 0.01]
         contact = max(column, key=lambda shape: shape.center().y if end == "up" else -shape.center().y)
         result.shapes(layer["Cont"]).insert(contact)
-        contact_heights[result.cell_index()].append(contact.center().y)
-        result.shapes(layer["Metal1"]).insert(pya.DBox(x - 0.08, contact.center().y - 0.13, x + 0.08, contact.center().y + 0.13))
+        result.shapes(layer["Metal1"]).insert(contact.enlarged(0.0, 0.05))
     return result
 
 
-def strip_places(cell):
-    return sorted({round(shape.center().x, 3) for shape in shapes_of(cell, "Metal1")})
+# Place a device with its active's lower left corner at (x, y)
+def mos(name, x, y, fingers=1, kind="nmos", w=None, split=None):
+    params = devices.get(name, {})
+    w = w or params["w"]
+    l = params.get("l", "0.2u")
+    cell = kit_cell(kind, {"w": w, "l": l, "ng": str(fingers)})
+    strips = sorted({round(shape.center().x, 3) for shape in shapes_of(cell, "Metal1")})
+    gates = sorted({round(shape.center().x, 3) for shape in shapes_of(cell, "GatPoly")})
+    height = max(shape.top for shape in shapes_of(cell, "Activ"))
+    width = max(shape.right for shape in shapes_of(cell, "Activ"))
+    if split:
+        cell = split_cell(cell, split)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    return {"s": [x + strip for strip in strips], "g": [x + gate for gate in gates], "bottom": y,
+            "top": y + height, "right": x + width, "length": float(l.rstrip("u"))}
 
 
-# Place the rows in x
-rows = []
-for gate_side, entries in ROWS:
-    x, items, previous_well = LEFT, [], None
-    for entry in entries:
-        flipped, swapped, split = "^" in entry, "~" in entry, "!" in entry
-        name, _, below = entry.rstrip("^~!").partition("=")
-        name, _, count = name.partition("*")
-        if name.startswith(("space:", "at:")):
-            value = float(name.split(":")[1])
-            if name.startswith("at:") and value < x:
-                raise RuntimeError(f"row {len(rows)} is already at {x:.2f} um, past {value} um")
-            x = x + value if name.startswith("space:") else value
-            continue
-        if name.startswith(("ptap", "ntap")):
-            kind, net = (name.split(":") + ["vss"])[:2]
-            cell = kit_cell("ntap1", {"w": "1u", "l": "0.78u"}) if kind == "ntap" else kit_cell("ptap1", {"w": "0.78u", "l": "0.78u"})
-            terminals = None
-        else:
-            copied = name.startswith("dummy:")
-            device = devices[name.split(":")[-1]]
-            kind, cell = mos_cell(device, copied, int(count) if count else None)
-            strips = strip_places(cell)
-            if split:
-                gates_go = gate_side if not flipped else ("up" if gate_side == "down" else "down")
-                strips_go = "up" if gates_go == "down" else "down"
-                cell = split_cell(cell, [strips_go, gates_go])
-            rail = "vdd" if kind == "pmos" else "vss"
-            drain, gate, source, bulk = [rail] * 4 if copied else device["nets"]
-            net = bulk if kind == "pmos" else None
-            terminals = (source, gate, drain) if swapped else (drain, gate, source)
-        if kind in ("pmos", "ntap") and previous_well not in (None, net):
-            x += WELL_GAP
-        previous_well = net if kind in ("pmos", "ntap") else previous_well
-        if items and "ntap" in (kind, items[-1]["kind"]):
-            x += TAP_GAP - GAP
-        active = shapes_of(cell, "Activ")
-        x0 = min(shape.left for shape in active)
-        if below:
-            column = next(item["x"] + item["x0"] for row in rows for item in row["items"] if item["name"] == below)
-            if column < x:
-                raise RuntimeError(f"{name} cannot stand over {below}")
-            x = column
-        items.append({"name": name, "cell": cell, "kind": kind, "net": net, "terminals": terminals, "x": x - x0, "x0": x0,
-                      "width": max(shape.right for shape in active) - x0, "height": max(shape.top for shape in active),
-                      "flipped": flipped, "split": split, "dummy": name.startswith("dummy:"),
-                      "strips": strips if terminals else []})
-        x += items[-1]["width"] + GAP + (JOG if split else 0)
-    if x - GAP > SIZE - LEFT:
-        raise RuntimeError(f"row {len(rows)} is {x - GAP:.2f} um long")
-    rows.append({"gates": gate_side, "items": items, "well": any(item["kind"] == "pmos" for item in items),
-                 "height": max(item["height"] for item in items)})
-
-# Group each row's PMOS and n-well taps into wells
-for row in rows:
-    row["wells"] = []
-    for item in row["items"]:
-        if item["kind"] in ("pmos", "ntap"):
-            if not row["wells"] or row["wells"][-1][0] != item["net"]:
-                row["wells"].append((item["net"], []))
-            row["wells"][-1][1].append(item)
-    row["well_spans"] = [(net, items[0]["x"] - 0.31, items[-1]["x"] + items[-1]["width"] + 0.31) for net, items in row["wells"]]
-
-# Give each row a Metal1 rail beyond its source-drain channel, one piece per well
-for row in rows:
-    row["rails"] = []
-    for item in row["items"]:
-        net = item["net"] if item["kind"] in ("pmos", "ntap") else "vss"
-        if not row["rails"] or row["rails"][-1][0] != net:
-            row["rails"].append([net, item["x"], 0])
-        row["rails"][-1][2] = item["x"] + item["width"]
+# Contact a gate at height y, the head moved by dx from the gate
+def head(device, index, y, dx=0.0):
+    x, length = device["g"][index], device["length"]
+    edge = device["top"] if y > device["top"] else device["bottom"]
+    box("GatPoly", x - length / 2, edge, x + length / 2, y)
+    if dx:
+        box("GatPoly", x, y - 0.15, x + dx, y + 0.15)
+    square("GatPoly", x + dx, y, 0.15)
+    square("Cont", x + dx, y, 0.08)
+    square("Metal1", x + dx, y, 0.15)
+    return x + dx, y
 
 
-def rail_of(row, x):
-    return next(net for net, x0, x1 in row["rails"] if x0 - GAP <= x <= x1 + GAP)
+# Extend a strip to height y on Metal1
+def strap(x, y0, y1):
+    wire("Metal1", (x, y0), (x, y1))
 
 
-# Collect each row's pins by side, a channel being (row, side)
-channels = {}
-for number, row in enumerate(rows):
-    row["strip_side"] = "up" if row["gates"] == "down" else "down"
-    for side in ("up", "down"):
-        channels[(number, side)] = {"pins": [], "rail": side == row["strip_side"]}
-    for item in row["items"]:
-        gate_side, strip_side = row["gates"], row["strip_side"]
-        if item["flipped"]:
-            gate_side, strip_side = strip_side, gate_side
-        pins = []
-        if item["terminals"] is None:
-            pins.append((item["net"], item["x"] + item["width"] / 2, strip_side, "tap"))
-        else:
-            drain, gate, source = item["terminals"]
-            gates = sorted({round(shape.center().x, 3) for shape in shapes_of(item["cell"], "GatPoly")})
-            pins += [(source if index % 2 == 0 else drain, item["x"] + x, strip_side, "strip") for index, x in enumerate(item["strips"])]
-            pins += [(gate, item["x"] + x, gate_side, "gate") for x in gates]
-            if item["split"]:
-                net, x, _, _ = pins[1]
-                pins[1] = (net, x + JOG, gate_side, "jog")
-        for net, x, side, what in pins:
-            if item.get("dummy"):
-                side = row["strip_side"]
-            to_rail = what != "jog" and side == row["strip_side"] and net == rail_of(row, x)
-            channels[(number, side)]["pins"].append({"net": net, "x": x, "what": what, "item": item, "rail": to_rail})
-
-# Gates of a column: a PMOS gate facing an NMOS gate of the same net joins it in poly and needs no track
-columns = []
-for number in range(len(rows) - 1):
-    for low in channels[(number, "up")]["pins"]:
-        for high in channels[(number + 1, "down")]["pins"]:
-            if low["what"] == high["what"] == "gate" and low["net"] == high["net"] and abs(low["x"] - high["x"]) < 0.01:
-                high["direct"] = True
-                columns.append((low, high, number))
-for channel in channels.values():
-    channel["pins"] = [pin for pin in channel["pins"] if not pin.get("direct")]
-
-# Give a trunk to each net on more than one channel or rail, where it lengthens the tracks least
-spans_of = {}
-for key, channel in channels.items():
-    for pin in channel["pins"]:
-        where = (key[0], "rail") if pin["rail"] else key
-        x0, x1 = spans_of.setdefault(pin["net"], {}).get(where, (pin["x"], pin["x"]))
-        spans_of[pin["net"]][where] = (min(x0, pin["x"]), max(x1, pin["x"]))
-rail_spans = {(number, net): (x0, x1) for number, row in enumerate(rows) for net, x0, x1 in row["rails"]}
+# Join two gates of a column in poly across the gap between rows
+def column(lower, upper, index):
+    x, length = lower["g"][index], lower["length"]
+    box("GatPoly", x - length / 2, lower["top"], x + length / 2, upper["bottom"])
 
 
-def cost(net, x):
-    total = 0
-    for (number, side), (x0, x1) in spans_of[net].items():
-        if side == "rail":
-            x0, x1 = rail_spans[(number, net)]
-            total += 0 if x0 + 0.4 <= x <= x1 - 0.4 else 100
-        else:
-            total += max(0, x0 - x, x - x1)
-    return total
+ptap = kit_cell("ptap1", {"w": "0.78u", "l": "0.78u"})
+ntap = kit_cell("ntap1", {"w": "1u", "l": "0.78u"})
 
+# Input pair in ABBA order, n3 pad pad n3 with 3 um fingers, the pad's two sharing di_p, and an end
+# dummy on each side. n3's fingers stand apart from the pad's, because a shared strip puts
+# their gates 0.58 um apart and adds about 0.05 fF from the pad to n3.
+inner = mos("XMin1a", 7.58, 1.5, fingers=2, w="6u")
+outer = [mos("XMin2a", 6.49, 1.5), mos("XMin2b", 9.25, 1.5)]
+dummies = [mos("XMin1a", 5.40, 1.5), mos("XMin1a", 10.34, 1.5)]
+s0, s1, s2, s3, s4 = outer[0]["s"][0], inner["s"][0], inner["s"][1], inner["s"][2], outer[1]["s"][1]
 
-# A trunk beside another costs as much as CROWDING um more track
-CROWDING = 2.0
+# Join the pad's gates in poly under the pad's via stack
+for x in inner["g"]:
+    box("GatPoly", x - 0.1, 0.8, x + 0.1, inner["bottom"])
+PAD_AT = (s2, 0.95)
+box("GatPoly", inner["g"][0] - 0.1, 0.8, inner["g"][1] + 0.1, 1.1)
+square("Cont", *PAD_AT, 0.08)
 
+# Join n3's gates in poly over the pair
+for device in outer:
+    x = device["g"][0]
+    box("GatPoly", x - 0.1, device["top"], x + 0.1, 5.6)
+N3_AT = (s0, 5.45)
+box("GatPoly", s0 - 0.15, 5.3, outer[1]["g"][0] + 0.1, 5.6)
+square("Cont", *N3_AT, 0.08)
+square("Metal1", *N3_AT, 0.15)
 
-def crowd(slot):
-    return sum(round(slot + step * TRUNK_PITCH, 3) in taken - set(FREE_X) for step in (-1, 1))
+# Tie the dummies to vss
+VSS_Y = 0.2
+for dummy in dummies:
+    for x in dummy["s"]:
+        strap(x, dummy["bottom"], VSS_Y)
+    x = dummy["g"][0]
+    box("GatPoly", x - 0.1, VSS_Y, x + 0.1, dummy["bottom"])
+    square("GatPoly", x, VSS_Y, 0.15)
+    square("Cont", x, VSS_Y, 0.08)
 
+# Tail, boost capacitor and boost hold
+tail = mos("XMtail", 11.43, 1.5, fingers=2)
+boost = mos("XMboost", 12.96, 1.5, fingers=2)
+hold = mos("XMhold", 16.03, 1.5)
 
-slots = [round(LEFT + 0.2 + TRUNK_PITCH * index, 3) for index in range(int((SIZE - 2 * LEFT) / TRUNK_PITCH))]
-trunks = {net: min(slots, key=lambda slot: abs(slot - x)) for net, x in TRUNK_X.items()}
-taken = set(trunks.values()) | set(FREE_X)
-for net in sorted(spans_of, key=lambda net: -len(spans_of[net])):
-    if net in trunks or (len(spans_of[net]) < 2 and net not in LABELS):
-        continue
-    xs = sorted(x for x0, x1 in spans_of[net].values() for x in (x0, x1))
-    slot = min((slot for slot in slots if slot not in taken),
-               key=lambda slot: (round(cost(net, slot) + CROWDING * crowd(slot), 1), abs(slot - xs[len(xs) // 2])))
-    taken.add(slot)
-    trunks[net] = slot
+# Join the tail's strips to the tail device on Metal2 across the pair
+TAIL_Y = 2.0
+for x0, x1 in ((outer[0]["s"][1], s1), (s3, outer[1]["s"][0])):
+    wire("Metal1", (x0, TAIL_Y), (x1, TAIL_Y), width=0.3)
+for x in (s1, s3, tail["s"][1]):
+    via(x, TAIL_Y, 1, 2)
+wire("Metal2", (s1, TAIL_Y), (tail["s"][1], TAIL_Y))
 
+# Join the boosted node on Metal1 under the row
+BOOST_Y = 1.1
+boosted = [tail["s"][0], tail["s"][2]] + boost["s"] + [hold["s"][0]]
+for x in boosted:
+    strap(x, tail["bottom"], BOOST_Y)
+wire("Metal1", (boosted[0], BOOST_Y), (boosted[-1], BOOST_Y), width=0.29)
+strap(hold["s"][1], hold["bottom"], VSS_Y)
 
-# Pack the tracks left edge first, nearest the row first. The pad and n3 take the outer track, away
-# from the gate ends of the other input, and the track inside them is the one with the least
-# switching wire beside them. A quiet net there is widened to shield them.
-CLEAR_OVERLAP = 0.5          # um of switching wire beside them that calls for an empty track
+# Contact sae on the tail and sae_b on the boost capacitor and hold device above the row
+GATE_Y = 3.84
+sae_heads = [head(tail, index, GATE_Y) for index in (0, 1)]
+wire("Metal1", sae_heads[0], sae_heads[1], width=0.3)
+for x in boost["g"]:
+    box("GatPoly", x - 0.45, boost["top"], x + 0.45, GATE_Y + 0.15)
+    square("Cont", x, GATE_Y, 0.08)
+    square("Metal1", x, GATE_Y, 0.15)
+hold_head = head(hold, 0, GATE_Y)
+wire("Metal1", (boost["g"][0], GATE_Y), hold_head, width=0.3)
 
+# Sense latch over the pair, each NMOS under its PMOS with one poly gate
+LATCH_Y, PMOS_Y = 6.0, 8.4
+ln1 = mos("XMln1", 8.16, LATCH_Y)
+ln2 = mos("XMln2", 9.18, LATCH_Y)
+lp1 = mos("XMlp1", 8.16, PMOS_Y, kind="pmos")
+lp2 = mos("XMlp2", 9.18, PMOS_Y, kind="pmos")
+rp1 = mos("XMrp1", 7.14, PMOS_Y, kind="pmos")
+rp2 = mos("XMrp2", 10.20, PMOS_Y, kind="pmos")
+for lower, upper in ((ln1, lp1), (ln2, lp2)):
+    column(lower, upper, 0)
+sa_p, sa_n = ln1["s"][1], ln2["s"][0]
+strap(sa_p, ln1["top"], lp1["bottom"])
+strap(sa_n, ln2["top"], lp2["bottom"])
 
-def noise(track, span):
-    return sum(max(0, min(span[1], x1) - max(span[0], x0)) for net, (x0, x1) in track if net not in QUIET)
+# Cross-couple the latch on Metal2 between the rows
+p_head = head(ln1, 0, 7.45, dx=-0.3)
+n_head = head(ln2, 0, 7.95, dx=0.3)
+for point in (p_head, n_head, (sa_n, 7.45), (sa_p, 7.95)):
+    via(*point, 1, 2)
+wire("Metal2", p_head, (sa_n, 7.45))
+wire("Metal2", (sa_p, 7.95), n_head)
 
+# Join the reset devices' drains to the latch on Metal2 over the PMOS row
+RESET_Y = 8.9
+for x0, x1 in ((rp1["s"][0], sa_p), (sa_n, rp2["s"][1])):
+    via(x0, RESET_Y, 1, 2)
+    via(x1, RESET_Y, 1, 2)
+    wire("Metal2", (x0, RESET_Y), (x1, RESET_Y))
 
-def pack(spans):
-    tracks = []
-    for net, (x0, x1) in sorted(spans.items(), key=lambda item: item[1][0]):
-        for track in tracks:
-            if track[-1][1][1] + 0.6 < x0:
-                track.append((net, (x0, x1)))
-                break
-        else:
-            tracks.append([(net, (x0, x1))])
-    return tracks
+# Branches up to the latch
+strap(s2, inner["top"], ln1["bottom"])
+DI_N_Y = 4.0
+via(s0, DI_N_Y, 1, 2)
+via(s4, DI_N_Y, 1, 2)
+via(ln2["s"][1], 6.3, 1, 2)
+wire("Metal2", (s0, DI_N_Y), (s4, DI_N_Y))
+wire("Metal2", (ln2["s"][1], DI_N_Y), (ln2["s"][1], 6.3))
 
+# Branch equaliser beside the latch, di_n bridged to ln2 and di_p back under the latch
+equaliser = mos("XMed", 10.20, 6.5)
+wire("Metal1", (ln2["s"][1], 6.75), (equaliser["s"][0], 6.75))
+wire("Metal1", (equaliser["s"][1], equaliser["bottom"]), (equaliser["s"][1], 5.6), (s2, 5.6))
+sae_b_head = head(equaliser, 0, 7.33)
 
-for channel in channels.values():
-    spans = {}
-    for pin in channel["pins"]:
-        if not pin["rail"]:
-            x0, x1 = spans.get(pin["net"], (pin["x"], pin["x"]))
-            spans[pin["net"]] = (min(x0, pin["x"]), max(x1, pin["x"]))
-    for net, (x0, x1) in spans.items():
-        if net in trunks:
-            x0, x1 = min(x0, trunks[net]), max(x1, trunks[net])
-        middle = (x0 + x1) / 2
-        spans[net] = (min(x0, middle - 0.22), max(x1, middle + 0.22))
-    tracks = pack({net: span for net, span in spans.items() if net not in OUTER})
-    outer = [(net, spans[net]) for net in OUTER if net in spans]
-    if outer:
-        if tracks and all(b1 + 0.6 < x0 or x1 + 0.6 < b0 for _, (x0, x1) in outer for _, (b0, b1) in tracks[-1]):
-            tracks[-1] = sorted(tracks[-1] + outer, key=lambda item: item[1][0])
-            inner = tracks[:-1]
-        else:
-            inner, tracks = tracks, tracks + [outer]
-        if inner:
-            best = min(inner, key=lambda track: sum(noise(track, span) for _, span in outer))
-            inner.remove(best)
-            inner.sort(key=lambda track: -sum(noise(track, span) for _, span in outer))
-            tracks = inner + [best, tracks[-1]]
-            for net, (x0, x1) in list(best):
-                if net in QUIET:
-                    others = [span for other, span in best if other != net]
-                    low = max([b1 + 0.6 for b0, b1 in others if b1 < x0] + [min(span[0] for _, span in outer)])
-                    high = min([b0 - 0.6 for b0, b1 in others if b0 > x1] + [max(span[1] for _, span in outer)])
-                    best[best.index((net, (x0, x1)))] = (net, (min(x0, low), max(x1, high)))
-            # Leave a track empty where switching wire still runs beside them
-            shielded = all(any(net in QUIET and x0 <= span[0] and span[1] <= x1 for net, (x0, x1) in best) for _, span in outer)
-            beyond = tracks[-3] if len(tracks) > 2 and not shielded else []
-            if sum(noise(best, span) + 0.3 * noise(beyond, span) for _, span in outer) > CLEAR_OVERLAP:
-                tracks.insert(len(tracks) - 1, [])
-    channel["tracks"] = tracks
+# Precharge switches and the N2-N3 equaliser, each NMOS under its PMOS in the vhalf well
+SWITCH_Y, VHALF_Y = 1.5, 3.9
+# The pad's column stands between the equaliser and the two vhalf strips, which keep it from n3's column.
+# Full pad and n3 strips 1.4 um apart with nothing between them add about 0.09 fF.
+SWITCH_Y, VHALF_Y = 1.5, 3.9
+en = mos("XMen", 1.9, SWITCH_Y, split=["up", "down"])
+sn1 = mos("XMsn1", 2.92, SWITCH_Y)
+sn3 = mos("XMsn3", 3.94, SWITCH_Y)
+ep = mos("XMep", 1.9, VHALF_Y, kind="pmos", split=["down", "up"])
+sp1 = mos("XMsp1", 2.92, VHALF_Y, kind="pmos")
+sp3 = mos("XMsp3", 3.94, VHALF_Y, kind="pmos")
+for lower, upper in ((sn1, sp1), (sn3, sp3)):
+    for x in lower["s"]:
+        strap(x, lower["top"], upper["bottom"])
+wire("Metal1", (en["s"][1], en["bottom"] + 0.15), (sn1["s"][0], en["bottom"] + 0.15))
+wire("Metal1", (ep["s"][1], ep["top"] - 0.15), (sp1["s"][0], ep["top"] - 0.15))
+wire("Metal1", (sn1["s"][1], 2.25), (sn3["s"][0], 2.25))
 
-# Stack the rows and channels in y, each channel's tracks and then its rail counted out from the row.
-# Facing rails whose nets agree wherever they overlap are drawn once.
-SEPARATION = 0.49            # between the outermost shapes of facing channels
-RAIL_GAP = 0.48              # from a channel's last track to its rail
+# Tie the vhalf well's tap on Metal3, over n3's Metal2
+top.insert(pya.DCellInstArray(ntap.cell_index(), pya.DTrans(0.45, 4.4)))
+VHALF_AT = (0.95, 4.8)
+via(*VHALF_AT, 1, 3)
+via(sp1["s"][1], VHALF_AT[1], 1, 3)
+wire("Metal3", VHALF_AT, (sp1["s"][1], VHALF_AT[1]))
+box("NWell", 0.21, VHALF_Y - 0.31, sp3["right"] + 0.31, sp3["top"] + 0.31)
 
+# Contact pc under the NMOS switches and pc_b over the PMOS switches
+PC_Y, PC_B_Y = 1.17, 5.73
+pc_heads = [head(device, 0, PC_Y) for device in (en, sn1, sn3)]
+pc_b_heads = [head(device, 0, PC_B_Y) for device in (ep, sp1, sp3)]
+wire("Metal1", (0.75, PC_Y), pc_heads[-1], width=0.3)
+top.insert(pya.DCellInstArray(ptap.cell_index(), pya.DTrans(1.3, 0.05)))
 
-def offsets(channel):
-    start = EDGE if any(pin["what"] == "gate" for pin in channel["pins"]) else EDGE_STRIP
-    tracks = [start + PITCH * index for index in range(len(channel["tracks"]))]
-    rail = (tracks[-1] if tracks else 0) + RAIL_GAP if channel["rail"] else None
-    return tracks, rail
+# Run the pad from the switches to its stack under the pair
+# It runs on Metal3, well below the ends of n3's gates and strips. On Metal2 it added 0.01 fF
+# from the pad to n3 at each of n3's columns.
+via(sn1["s"][0], 1.65, 1, 3)
+via(*PAD_AT, 1, 3)
+wire("Metal3", (sn1["s"][0], 1.65), (sn1["s"][0], 0.3), (PAD_AT[0], 0.3), PAD_AT)
+box("Metal3", PAD_AT[0] - 0.19, 0.2, PAD_AT[0] + 0.19, PAD_AT[1])
 
+# Run n3 from the switches over the PMOS switches to the pair, and up to the dummy
+N3_Y, N3_X = 7.65, 1.5
+for y in (en["top"] - 0.15, ep["bottom"] + 0.15):
+    wire("Metal1", (en["s"][0], y), (N3_X, y))
+    via(N3_X, y, 1, 2)
+via(sn3["s"][1], 5.2, 1, 2)
+via(*N3_AT, 1, 2)
+wire("Metal2", (N3_X, en["top"] - 0.15), (N3_X, N3_Y), (N3_AT[0], N3_Y), N3_AT)
+wire("Metal2", (sn3["s"][1], 5.2), (sn3["s"][1], N3_Y))
 
-def reach(channel):
-    tracks, rail = offsets(channel)
-    return rail if rail is not None else tracks[-1] if tracks else 0.11
+# Phase inverter for pc, each NMOS under its PMOS
+pcn = mos("XMpcn", 0.6, 6.5)
+pcp = mos("XMpcp", 0.6, PMOS_Y, kind="pmos")
+column(pcn, pcp, 0)
+strap(pcn["s"][1], pcn["top"], pcp["bottom"])
+strap(pcn["s"][1], pcn["bottom"], PC_B_Y)
+wire("Metal1", (pcn["s"][1], PC_B_Y), pc_b_heads[-1], width=0.3)
+pc_head = head(pcn, 0, 7.7, dx=-0.255)
+via(*pc_head, 1, 4)
+via(0.75, PC_Y, 1, 4)
+wire("Metal4", pc_head, (0.75, PC_Y))
+strap(pcn["s"][0], pcn["bottom"], 6.3)
+via(pcn["s"][0], 6.3, 1, 2)
+wire("Metal2", (pcn["s"][0], 6.3), (0.25, 6.3), (0.25, VSS_Y))
+via(0.25, VSS_Y, 1, 2)
 
+# Peripheral columns right of the latch: sae inverter, output buffers and the SR latch
+sbn = mos("XMsbn", 11.7, 5.0, fingers=2)
+sbp = mos("XMsbp", 11.7, PMOS_Y, fingers=2, kind="pmos")
+bp1 = mos("XMbp1", 13.4, 6.5)
+bp2 = mos("XMbp2", 13.4, PMOS_Y, kind="pmos")
+bn1 = mos("XMbn1", 14.6, 6.5)
+bn2 = mos("XMbn2", 14.6, PMOS_Y, kind="pmos")
+qn = mos("XMq1", 15.8, 6.5, fingers=2, w="1u")
+qp = mos("XMq3", 15.8, PMOS_Y, fingers=2, kind="pmos", w="2u")
+qbn = mos("XMqb1", 17.35, 6.5, fingers=2, w="1u")
+qbp = mos("XMqb3", 17.35, PMOS_Y, fingers=2, kind="pmos", w="2u")
+for lower, upper in ((sbn, sbp), (bp1, bp2), (bn1, bn2), (qn, qp), (qbn, qbp)):
+    for index in range(len(lower["g"])):
+        column(lower, upper, index)
+for lower, upper in ((sbn, sbp), (bp1, bp2), (bn1, bn2)):
+    strap(lower["s"][1], lower["top"], upper["bottom"])
 
-def agree(lower, upper):
-    return all(net == other for net, x0, x1 in lower for other, y0, y1 in upper if x0 - 0.6 < y1 and y0 - 0.6 < x1)
+# Join each NOR gate's output from the middle NMOS strip to the outer PMOS strip
+for lower, upper, jog in ((qn, qp, 7.85), (qbn, qbp, 7.85)):
+    wire("Metal1", (lower["s"][1], lower["top"]), (lower["s"][1], jog), (upper["s"][2], jog), (upper["s"][2], upper["bottom"]))
 
+# sae from the resets to the sae inverter, and down to the tail on Metal3
+TOP_Y = 9.75
+sae_points = [head(rp1, 0, TOP_Y, dx=-0.3), head(rp2, 0, TOP_Y, dx=0.3)]
+box("GatPoly", sbp["g"][0] - 0.065, TOP_Y - 0.15, sbp["g"][1] + 0.065, TOP_Y + 0.15)
+for x in sbp["g"]:
+    box("GatPoly", x - 0.065, sbp["top"], x + 0.065, TOP_Y)
+square("Cont", sbp["s"][1], TOP_Y, 0.08)
+sae_points.append((sbp["s"][1], TOP_Y))
+for point in sae_points:
+    via(*point, 1, 2)
+wire("Metal2", sae_points[0], sae_points[-1])
+SAE_X = tail["s"][1]
+via(SAE_X, GATE_Y, 1, 3)
+via(SAE_X, TOP_Y, 2, 3)
+wire("Metal3", (SAE_X, GATE_Y), (SAE_X, TOP_Y))
 
-y = BOTTOM
-for number, row in enumerate(rows):
-    below, above = channels[(number, "down")], channels[(number, "up")]
-    if number == 0:
-        row["y"] = y + reach(below)
-    else:
-        previous = rows[number - 1]
-        lower = channels[(number - 1, "up")]
-        shared = lower["rail"] and below["rail"] and agree(previous["rails"], row["rails"])
-        row["y"] = y + reach(lower) + (reach(below) if shared else SEPARATION + reach(below))
-        if previous["well"] != row["well"]:
-            row["y"] = max(row["y"], y + BURIED_SPACE)
-        if any(net != other and x0 < y1 and y0 < x1 for net, x0, x1 in previous["well_spans"] for other, y0, y1 in row["well_spans"]):
-            row["y"] = max(row["y"], y + WELL_GAP + 0.62)
-    for side, channel in (("down", below), ("up", above)):
-        sign, edge = (-1, row["y"]) if side == "down" else (1, row["y"] + row["height"])
-        tracks, rail = offsets(channel)
-        channel["y"] = [edge + sign * offset for offset in tracks]
-        channel["rail_y"] = edge + sign * rail if rail is not None else None
-    y = row["y"] + row["height"]
-y += reach(channels[(len(rows) - 1, "up")])
-for number, row in enumerate(rows):
-    counts = [len(channels[(number, side)]["tracks"]) for side in ("down", "up")]
-    print(f"row {number}: {len(row['items'])} cells at y = {row['y']:.2f} um, {counts[0]} tracks below and {counts[1]} above")
-if y > SIZE - BOTTOM:
-    raise RuntimeError(f"the rows reach {y:.2f} um")
+# sae_b from the inverter to the branch equaliser and down to the boost capacitor
+via(*sae_b_head, 1, 2)
+via(sbn["s"][1], 7.33, 1, 2)
+wire("Metal2", sae_b_head, (sbn["s"][1], 7.33))
+wire("Metal1", (sbn["s"][1], sbn["bottom"]), (sbn["s"][1], 4.3), (boost["g"][0], 4.3), (boost["g"][0], GATE_Y))
 
-track_y = {}
-for key, channel in channels.items():
-    for index, track in enumerate(channel["tracks"]):
-        for net, (x0, x1) in track:
-            track_y[(key, net)] = channel["y"][index]
-            box("Metal2", x0 - 0.15, channel["y"][index] - 0.1, x1 + 0.15, channel["y"][index] + 0.1)
+# sa_p to its buffer between the rows, sa_n over the PMOS row
+bp_head = head(bp1, 0, 7.95, dx=-0.3)
+via(*bp_head, 1, 2)
+wire("Metal2", n_head, bp_head)
+bn_head = head(bn1, 0, 7.75, dx=-0.3)
+via(*bn_head, 1, 2)
+wire("Metal2", (rp2["s"][1], RESET_Y), (bn_head[0], RESET_Y), bn_head)
 
-# Draw the devices, taps, pins and rails
-for number, row in enumerate(rows):
-    for item in row["items"]:
-        place(item["cell"], item["x"], row["y"])
-    for side in ("down", "up"):
-        channel = channels[(number, side)]
-        for pin in channel["pins"]:
-            x, item = pin["x"], pin["item"]
-            edge = row["y"] if side == "down" else row["y"] + item["height"]
-            if pin["rail"] and pin["what"] == "gate":
-                length = next(shape.width() for shape in shapes_of(item["cell"], "GatPoly"))
-                box("GatPoly", x - length / 2, row["y"] if side == "down" else row["y"] + item["height"], x + length / 2, channel["rail_y"])
-                square("GatPoly", x, channel["rail_y"], 0.15)
-                square("Cont", x, channel["rail_y"], 0.08)
-                continue
-            if pin["rail"]:
-                box("Metal1", x - 0.15 if pin["what"] == "tap" else x - 0.08, row["y"] + item["height"] / 2,
-                    x + 0.15 if pin["what"] == "tap" else x + 0.08, channel["rail_y"])
-                continue
-            ty = track_y[((number, side), pin["net"])]
-            if pin["what"] == "gate":
-                length = next(shape.width() for shape in shapes_of(item["cell"], "GatPoly"))
-                end = edge - 0.18 if side == "down" else edge + 0.18
-                box("GatPoly", x - length / 2, end, x + length / 2, ty)
-                square("GatPoly", x, ty, 0.15)
-                square("Cont", x, ty, 0.08)
-                box("Metal1", x - 0.16, ty - 0.145, x + 0.16, ty + 0.145)
-            elif pin["what"] == "jog":
-                cy = row["y"] + contact_heights[item["cell"].cell_index()][1]
-                box("Metal1", x - JOG - 0.08, cy - 0.13, x + 0.08, cy + 0.13)
-                box("Metal1", x - 0.08, cy, x + 0.08, ty)
-                box("Metal1", x - 0.105, ty - 0.145, x + 0.105, ty + 0.145)
-            else:
-                if pin["what"] == "tap":
-                    edge = row["y"] + item["height"] / 2
-                elif item["split"]:
-                    edge = row["y"] + contact_heights[item["cell"].cell_index()][0]
-                box("Metal1", x - 0.08, edge, x + 0.08, ty)
-                box("Metal1", x - 0.105, ty - 0.145, x + 0.105, ty + 0.145)
-            square("Via1", x, ty, 0.095)
-        if channel["rail"]:
-            for net, x0, x1 in row["rails"]:
-                if not any(pin["rail"] and x0 - GAP <= pin["x"] <= x1 + GAP for pin in channel["pins"]):
-                    continue
-                box("Metal1", x0, channel["rail_y"] - 0.15, x1, channel["rail_y"] + 0.15)
-                if net in trunks:
-                    if not x0 <= trunks[net] <= x1:
-                        raise RuntimeError(f"the {net} trunk misses its rail in row {number}")
-                    track_y[((number, "rail"), net)] = channel["rail_y"]
-                    square("Via1", trunks[net], channel["rail_y"], 0.095)
-                    box("Metal2", trunks[net] - 0.36, channel["rail_y"] - 0.1, trunks[net] + 0.36, channel["rail_y"] + 0.1)
+# set and reset to the SR latch, q and qb across it
+reset_head = head(qn, 0, 7.33, dx=-0.3)
+via(*reset_head, 1, 2)
+via(bn1["s"][1], 7.33, 1, 2)
+wire("Metal2", (bn1["s"][1], 7.33), reset_head)
+set_head = head(qbn, 0, 7.95, dx=-0.3)
+via(*set_head, 1, 3)
+via(bp1["s"][1], 7.95, 1, 3)
+wire("Metal3", (bp1["s"][1], 7.95), set_head)
+qb_head = head(qn, 1, 7.33, dx=0.3)
+via(*qb_head, 1, 2)
+via(qbn["s"][1], 7.33, 1, 2)
+wire("Metal2", qb_head, (qbn["s"][1], 7.33))
+q_head = head(qbp, 1, TOP_Y, dx=0.3)
+strap(qp["s"][2], qp["top"], TOP_Y)
+via(qp["s"][2], TOP_Y, 1, 2)
+via(*q_head, 1, 2)
+wire("Metal2", (qp["s"][2], TOP_Y), q_head)
 
-# Join the gates of each column
-for low, high, number in columns:
-    length = next(shape.width() for shape in shapes_of(low["item"]["cell"], "GatPoly"))
-    box("GatPoly", low["x"] - length / 2, rows[number]["y"] + low["item"]["height"], low["x"] + length / 2, rows[number + 1]["y"])
+# vdd rail over the PMOS row, its well and tap
+VDD_Y = 10.3
+for device, index in ((pcp, 0), (rp1, 1), (lp1, 0), (lp2, 1), (rp2, 0), (sbp, 0), (sbp, 2), (bp2, 0),
+                      (bn2, 0), (qp, 0), (qbp, 0)):
+    strap(device["s"][index], device["top"], VDD_Y)
+wire("Metal1", (0.6, VDD_Y), (qbp["right"], VDD_Y), width=0.3)
+top.insert(pya.DCellInstArray(ntap.cell_index(), pya.DTrans(2.2, 9.95)))
+box("NWell", 0.29, PMOS_Y - 0.31, qbp["right"] + 0.31, PMOS_Y + 1.31)
+box("NWell", 1.96, PMOS_Y + 1.31, 3.44, 10.97)
+box("pSD", rp1["s"][0] - 0.33, PMOS_Y - 0.3, qbp["right"] + 0.18, PMOS_Y + 1.3)
 
-# Draw the wells and implants of the PMOS rows. Wells of one net in adjacent rows are joined by a
-# strap 1 um wide, because the DRC deck adds a buried layer under any well 3 um wide, which the
-# taps' own buried layer would notch.
-for row in rows:
-    for net, items in row["wells"]:
-        box("NWell", items[0]["x"] - 0.31, row["y"] - 0.31, items[-1]["x"] + items[-1]["width"] + 0.31, row["y"] + row["height"] + 0.31)
-        run = []
-        for item in items + [None]:
-            if item is not None and item["kind"] == "pmos":
-                run.append(item)
-            elif run:
-                box("pSD", run[0]["x"] - 0.18, row["y"] - 0.3, run[-1]["x"] + run[-1]["width"] + 0.18, row["y"] + row["height"] + 0.3)
-                run = []
-for lower, upper in zip(rows, rows[1:]):
-    for net, x0, x1 in lower["well_spans"]:
-        for other, y0, y1 in upper["well_spans"]:
-            if net == other and x0 < y1 and y0 < x1:
-                middle = (max(x0, y0) + min(x1, y1)) / 2
-                box("NWell", middle - 0.5, lower["y"] + lower["height"], middle + 0.5, upper["y"])
-
-# Draw the trunks and their vias
-ends = {net: [y for (key, name), y in track_y.items() if name == net] for net in trunks}
-for net, x in trunks.items():
-    for y in ends[net]:
-        square("Via2", x, y, 0.095)
-ends["pad"].append(PAD_VIA_Y)
-ends["n3"].append(CAP_AT[1] - 0.3)
-for net, quiet in GUARDS.items():
-    for other in quiet:
-        ends[other] += [min(ends[net]), max(ends[net])]
-for net, x in trunks.items():
-    middle, half = (min(ends[net]) + max(ends[net])) / 2, max((max(ends[net]) - min(ends[net])) / 2 + 0.15, 0.36)
-    box("Metal3", x - 0.1, middle - half, x + 0.1, middle + half)
+# vss: Metal1 rail under the core, Metal2 rail under the peripheral NMOS
+VSS_M2_Y = 5.6
+wire("Metal1", (0.25, VSS_Y), (19.0, VSS_Y), width=0.3)
+for device, index in ((sbn, 0), (sbn, 2), (bp1, 0), (bn1, 0), (qn, 0), (qn, 2), (qbn, 0), (qbn, 2)):
+    x = device["s"][index]
+    if device is not sbn:
+        strap(x, device["bottom"], VSS_M2_Y)
+    via(x, VSS_M2_Y, 1, 2)
+wire("Metal2", (sbn["s"][0], VSS_M2_Y), (19.0, VSS_M2_Y), (19.0, VSS_Y))
+via(19.0, VSS_Y, 1, 2)
 
 
 def stack(x, y, layers):
-    for index, via in enumerate(layers):
-        square(via, x, y, 0.095)
+    for index, name in enumerate(layers):
+        square(name, x, y, 0.095)
         if index + 1 < len(layers):
             square(f"Metal{index + 4}", x, y, 0.19)
 
 
 # Place the dummy with n3 on its Metal5 bottom plate and VSS on its top plate, widened by a TopMetal1 sheet
+CAP_AT = (3.3, 7.95)
+N3_STACK = (4.5, CAP_AT[1] - 0.3)
 cap = layout.create_cell("cmim", "SG13_dev", {"w": devices["XCdum"]["w"], "l": devices["XCdum"]["l"]})
-place(cap, *CAP_AT)
+top.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(*CAP_AT)))
 plate = shapes_of(cap, "Metal5")[0].moved(pya.DVector(*CAP_AT))
-stack(trunks["n3"], CAP_AT[1] - 0.3, ["Via3", "Via4"])
+via(*N3_STACK, 2, 3)
+stack(*N3_STACK, ["Via3", "Via4"])
 sheet = plate.enlarged(1.7, 1.7)
 box("TopMetal1", sheet.left, sheet.bottom, sheet.right, sheet.top)
 
 # Floor the bottom plate with Metal4 on VSS, which keeps the wiring below off n3
 floor = pya.Region(plate.enlarged(1.0, 1.0).to_itype(layout.dbu))
-floor -= pya.Region(pya.DBox(trunks["n3"] - 0.4, CAP_AT[1] - 0.7, trunks["n3"] + 0.4, CAP_AT[1] + 0.1).to_itype(layout.dbu))
+floor -= pya.Region(pya.DBox(N3_STACK[0] - 0.4, N3_STACK[1] - 0.4, N3_STACK[0] + 0.4, N3_STACK[1] + 0.4).to_itype(layout.dbu))
 top.shapes(layer["Metal4"]).insert(floor)
 for x in (plate.left - 0.8, plate.right + 0.8):
     for y in (plate.bottom - 0.8, plate.top + 0.8):
         square("Via4", x, y, 0.095)
 
-# Draw the pad and its stack down to Metal3
+# Draw the pad and its stack down to the pad's gates
 box("TopMetal2", 0, 0, SIZE, SIZE)
-px, py = trunks["pad"], PAD_VIA_Y
+px, py = PAD_AT
+via(px, py, 2, 3)
 stack(px, py, ["Via3", "Via4"])
 square("Metal5", px, py, 0.5)
 square("TopVia1", px, py, 0.21)
@@ -561,24 +461,22 @@ shield -= pya.Region(plate.enlarged(0.6, 0.6).to_itype(layout.dbu))
 top.shapes(layer["Metal5"]).insert(shield)
 
 # Tie the shield and the sheet to vss
-hole = plate.enlarged(1.5, 1.5)
-for y in (min(ends["vss"]), max(ends["vss"])):
-    if not hole.contains(pya.DPoint(trunks["vss"], y)):
-        stack(trunks["vss"], y, ["Via3", "Via4"])
+VSS_STACK = (19.0, 3.0)
+via(*VSS_STACK, 2, 3)
+stack(*VSS_STACK, ["Via3", "Via4"])
 for corner in [(sheet.left + 0.7, sheet.bottom + 0.7), (sheet.right - 0.7, sheet.top - 0.7),
                (sheet.left + 0.7, sheet.top - 0.7), (sheet.right - 0.7, sheet.bottom + 0.7)]:
     square("TopVia1", *corner, 0.21)
 
 # Label the ports and the probed nets in the top cell
-for net in LABELS:
-    if net == "pad":
-        top.shapes(layer["TopMetal2.text"]).insert(pya.DText(net, pya.DTrans(SIZE / 2, SIZE / 2)))
-    elif net in trunks:
-        top.shapes(layer["Metal3.text"]).insert(pya.DText(net, pya.DTrans(trunks[net], min(ends[net]))))
-    else:
-        key, y = next((key, y) for (key, name), y in track_y.items() if name == net)
-        x = next(pin["x"] for pin in channels[key]["pins"] if pin["net"] == net)
-        top.shapes(layer["Metal2.text"]).insert(pya.DText(net, pya.DTrans(x, y)))
+labels = {"vhalf": ("Metal1", *VHALF_AT), "pc": ("Metal1", 0.75, PC_Y),
+          "sae": ("Metal2", sae_points[-1][0], TOP_Y), "q": ("Metal2", q_head[0], TOP_Y),
+          "vdd": ("Metal1", 18.0, VDD_Y), "vss": ("Metal1", 17.0, VSS_Y), "n3": ("Metal2", 3.5, N3_Y),
+          "set": ("Metal1", bp1["s"][1], 7.2), "reset": ("Metal1", bn1["s"][1], 7.2),
+          "sa_p": ("Metal1", sa_p, 7.2), "sa_n": ("Metal1", sa_n, 7.2)}
+top.shapes(layer["TopMetal2.text"]).insert(pya.DText("pad", pya.DTrans(SIZE / 2, SIZE / 2)))
+for net, (name, x, y) in labels.items():
+    top.shapes(layer[name + ".text"]).insert(pya.DText(net, pya.DTrans(x, y)))
 
 layout.write(OUTPUT)
-print(f"data_rx: {len(devices)} devices in {len(rows)} rows, {len(trunks)} trunks, written to {OUTPUT}")
+print(f"data_rx: {len(devices)} devices placed by hand, written to {OUTPUT}")
