@@ -53,3 +53,14 @@ To see which targets matter, the ss_cold deck of the kept layout's slice run was
 The x nodes are worth most, then the sense nodes. Cutting either alone removes the errors at ss_cold, while the tails and branches change little. With every core node at its target the zero still takes 461 ps, so the targets alone do not reach 420 ps.
 
 A layout that reaches them needs a core drawn by hand rather than by the channel router, with the latch's cross-coupling and the pairs' drains joined on Metal1 inside the rows and the x nodes kept between the PMOS pair's drains and the assists' gates.
+
+## Boosted core placed by hand
+
+The boosted StrongARM core replaced the core above, and its slice was first drawn in the existing rows with the channel router. The aim on the extracted slice is at most about 7 fF of wiring on the pad and at most about 3 fF on each inner node (tail, boost, di_p, di_n, sa_p, sa_n). Attempt E places every device at coordinates written in `layout/data_rx.py` and draws each wire by hand, as described in the data receiver slice layout document. The figures are extracted, from the coupling and slice benches of `signoff run signoff/data_rx.toml` on 2026-12-23. The layout before E was measured with its 2.45 um dummy, and E with its 2.41 um dummy.
+
+| Layout | pad | n3 | tail | boost | di_p / di_n | sa_p / sa_n | pad to n3 | ss_cold | tt |
+|---|---|---|---|---|---|---|---|---|---|
+| Rows with the channel router, before | 13.1 | 10.8 | 7.1 | 5.8 | 8.1 / 5.9 | 5.2 / 5.7 | 0.043 | 120.9 mV, 191 / 207 ps, 0 errors | 136.3 mV, 123 / 130 ps, 0 errors |
+| E, placed by hand | 9.24 | 6.90 | 2.54 | 2.05 | 1.54 / 2.30 | 3.15 / 3.29 | 0.099 | 132.2 mV, 138 / 152 ps, 0 errors | 150.3 mV, 90 / 99 ps, 0 errors |
+
+Capacitances are in fF, and the corner columns give the sensed difference, the one / zero decision times and the errors of the slice bench. E meets the 3 fF aim on tail, boost, di_p and di_n, and misses it by 0.15 fF and 0.29 fF on sa_p and sa_n. It misses the 7 fF aim on the pad, with 9.24 fF. From the kit's extraction coefficients, about 4.5 fF of that is the pad plate over the shield and the dummy's sheet, with its stack, so the wiring below Metal5 would have to fall to about 2.5 fF to reach the aim. E's first drawing coupled the pad to n3 by 0.206 fF, and the steps that brought it under 0.1 fF are in doc/failures/data_rx-hand-layout-pad-n3.md.
