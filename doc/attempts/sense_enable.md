@@ -51,7 +51,7 @@ These are full lane_fast runs (`signoff sim signoff/jelpadlink.toml lane_fast --
 
 The sense margin at the low split (80 mV) and the early margin with the transmitting die at 1.32 V (100 ps) are met. sae now sits 96 to 183 ps after N2 at 90% over the four corners and the low split, against -18 to 148 ps for the six stages. It still follows the receiving die, so with the transmitting die at 1.32 V it comes 310 ps after N2, as before. It is later than the aimed 100 ps at tt and ff_hot, where the late and release margins are widest. The precharge residual grew with the faster pc fall, to 13.8 mV at ss_cold, 8.7 mV at ss_hot, 6.4 mV at tt and 3.9 mV at ff_hot.
 
-With 100 mVpp of ripple (lane_ripple at ss_cold, same date) there was no error, the sense margin was 104.9 mV and the release margin 112.9 ps. sae moved from 243 to 363 ps after the gate opens from bit to bit, 120 ps against the six stages' 140 ps. The clock bench at ss_cold gave 100.5 deg of phase margin, 58.2 ns of start-up and 154.2 uA of clocked current. lane_idle at ss_cold gave no error, no edge through either stop or the reset, and a 26.6 ns timeout. clock_stop with 100 mVpp of ripple gave no edge after either stop at ss_cold and ff_hot, a timeout of 26.4 ns and 12.9 ns and levels within 4.7% and 3.8% of the supply.
+With 100 mVpp of ripple (lane_ripple at ss_cold, same date) there was no error, the sense margin was 104.9 mV and the release margin 112.9 ps. sae moved from 243 to 363 ps after the gate opens from bit to bit, 120 ps against the six stages' 140 ps. At ss_hot and ff_hot with the same ripple there was no error either, with sense margins of 105.5 and 136.2 mV and release margins of 110.0 and 480.4 ps. The clock bench at ss_cold gave 100.5 deg of phase margin, 58.2 ns of start-up and 154.2 uA of clocked current. lane_idle gave no error and no edge through either stop or the reset, with a timeout of 26.6 ns at ss_cold and 12.0 ns at ff_hot. clock_stop with 100 mVpp of ripple gave no edge after either stop at ss_cold and ff_hot, a timeout of 26.4 ns and 12.9 ns and levels within 4.7% and 3.8% of the supply.
 
 Attempt 7 (the resistor at 14 um) gave in the same runs, in the order of the table: sense margins of 125.3, 108.4, 110.2, 140.1, 113.9 and 140.8 mV, early margins of 149.8, 220.2, 234.5, 114.7, 177.2 and 105.0 ps, release margins of 392.0, 190.2, 159.8, 467.0, 477.0 and 183.3 ps, and no error. Its clock bench at ss_cold gave 100.5 deg and 58.2 ns, its lane_ripple run no error and a 99.1 ps release margin, and its lane_idle run no error and no edge.
 
