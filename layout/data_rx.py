@@ -148,27 +148,36 @@ def column(lower, upper, index):
 ptap = kit_cell("ptap1", {"w": "0.78u", "l": "0.78u"})
 ntap = kit_cell("ntap1", {"w": "1u", "l": "0.78u"})
 
-# Input pair in ABBA order, n3 pad pad n3 with 3 um fingers, the pad's two sharing di_p, and an end
-# dummy on each side. n3's fingers stand apart from the pad's, because a shared strip puts
-# their gates 0.58 um apart and adds about 0.05 fF from the pad to n3.
-inner = mos("XMin1a", 7.58, 1.5, fingers=2, w="6u")
-outer = [mos("XMin2a", 6.49, 1.5), mos("XMin2b", 9.25, 1.5)]
-dummies = [mos("XMin1a", 5.40, 1.5), mos("XMin1a", 10.34, 1.5)]
-s0, s1, s2, s3, s4 = outer[0]["s"][0], inner["s"][0], inner["s"][1], inner["s"][2], outer[1]["s"][1]
+# Input pair in ABBA order, n3 pad pad n3, one 3 um finger a device and an end dummy on each side
+# Each finger keeps its own drain strip, and each drain strip faces the other branch's, so di_p and
+# di_n carry the same diffusion and the same neighbours. A shared di_p strip gave di_p half of
+# di_n's junction and moved the offset by about -14 mV.
+n3_left = mos("XMin2a", 6.49, 1.5)
+pad_left = mos("XMin1a", 7.58, 1.5)
+pad_right = mos("XMin1b", 8.67, 1.5)
+n3_right = mos("XMin2b", 9.76, 1.5)
+pads, n3s = (pad_left, pad_right), (n3_left, n3_right)
+dummies = [mos("XMin1a", 5.40, 1.5), mos("XMin1a", 10.85, 1.5)]
+tails = [n3_left["s"][0], pad_left["s"][1], pad_right["s"][0], n3_right["s"][1]]
+di_p_strips = [pad_left["s"][0], pad_right["s"][1]]
+di_n_strips = [n3_left["s"][1], n3_right["s"][0]]
+AXIS = (pad_left["s"][1] + pad_right["s"][0]) / 2
 
-# Join the pad's gates in poly under the pad's via stack
-for x in inner["g"]:
-    box("GatPoly", x - 0.1, 0.8, x + 0.1, inner["bottom"])
-PAD_AT = (s2, 0.95)
-box("GatPoly", inner["g"][0] - 0.1, 0.8, inner["g"][1] + 0.1, 1.1)
+# Join the pad's gates in poly under the pair's middle, where the pad's via stack lands
+for device in pads:
+    x = device["g"][0]
+    box("GatPoly", x - 0.1, 0.8, x + 0.1, device["bottom"])
+PAD_AT = (AXIS, 0.95)
+box("GatPoly", pad_left["g"][0] - 0.1, 0.8, pad_right["g"][0] + 0.1, 1.1)
 square("Cont", *PAD_AT, 0.08)
 
 # Join n3's gates in poly over the pair
-for device in outer:
+N3_JOIN = 5.44
+for device in n3s:
     x = device["g"][0]
-    box("GatPoly", x - 0.1, device["top"], x + 0.1, 5.6)
-N3_AT = (s0, 5.45)
-box("GatPoly", s0 - 0.15, 5.3, outer[1]["g"][0] + 0.1, 5.6)
+    box("GatPoly", x - 0.1, device["top"], x + 0.1, N3_JOIN + 0.3)
+N3_AT = (tails[0], N3_JOIN + 0.15)
+box("GatPoly", tails[0] - 0.15, N3_JOIN, n3_right["g"][0] + 0.1, N3_JOIN + 0.3)
 square("Cont", *N3_AT, 0.08)
 square("Metal1", *N3_AT, 0.15)
 
@@ -183,17 +192,15 @@ for dummy in dummies:
     square("Cont", x, VSS_Y, 0.08)
 
 # Tail, boost capacitor and boost hold
-tail = mos("XMtail", 11.43, 1.5, fingers=2)
-boost = mos("XMboost", 12.96, 1.5, fingers=2)
-hold = mos("XMhold", 16.03, 1.5)
+tail = mos("XMtail", 11.94, 1.5, fingers=2)
+boost = mos("XMboost", 13.47, 1.5, fingers=2)
+hold = mos("XMhold", 16.54, 1.5)
 
 # Join the tail's strips to the tail device on Metal2 across the pair
 TAIL_Y = 2.0
-for x0, x1 in ((outer[0]["s"][1], s1), (s3, outer[1]["s"][0])):
-    wire("Metal1", (x0, TAIL_Y), (x1, TAIL_Y), width=0.3)
-for x in (s1, s3, tail["s"][1]):
+for x in tails + [tail["s"][1]]:
     via(x, TAIL_Y, 1, 2)
-wire("Metal2", (s1, TAIL_Y), (tail["s"][1], TAIL_Y))
+wire("Metal2", (tails[0], TAIL_Y), (tail["s"][1], TAIL_Y))
 
 # Join the boosted node on Metal1 under the row
 BOOST_Y = 1.1
@@ -215,13 +222,13 @@ hold_head = head(hold, 0, GATE_Y)
 wire("Metal1", (boost["g"][0], GATE_Y), hold_head, width=0.3)
 
 # Sense latch over the pair, each NMOS under its PMOS with one poly gate
-LATCH_Y, PMOS_Y = 6.0, 8.4
-ln1 = mos("XMln1", 8.16, LATCH_Y)
-ln2 = mos("XMln2", 9.18, LATCH_Y)
-lp1 = mos("XMlp1", 8.16, PMOS_Y, kind="pmos")
-lp2 = mos("XMlp2", 9.18, PMOS_Y, kind="pmos")
-rp1 = mos("XMrp1", 7.14, PMOS_Y, kind="pmos")
-rp2 = mos("XMrp2", 10.20, PMOS_Y, kind="pmos")
+LATCH_Y, PMOS_Y = 6.1, 8.4
+ln1 = mos("XMln1", 7.65, LATCH_Y)
+ln2 = mos("XMln2", 8.67, LATCH_Y)
+lp1 = mos("XMlp1", 7.65, PMOS_Y, kind="pmos")
+lp2 = mos("XMlp2", 8.67, PMOS_Y, kind="pmos")
+rp1 = mos("XMrp1", 6.63, PMOS_Y, kind="pmos")
+rp2 = mos("XMrp2", 9.69, PMOS_Y, kind="pmos")
 for lower, upper in ((ln1, lp1), (ln2, lp2)):
     column(lower, upper, 0)
 sa_p, sa_n = ln1["s"][1], ln2["s"][0]
@@ -243,19 +250,30 @@ for x0, x1 in ((rp1["s"][0], sa_p), (sa_n, rp2["s"][1])):
     via(x1, RESET_Y, 1, 2)
     wire("Metal2", (x0, RESET_Y), (x1, RESET_Y))
 
-# Branches up to the latch
-strap(s2, inner["top"], ln1["bottom"])
-DI_N_Y = 4.0
-via(s0, DI_N_Y, 1, 2)
-via(s4, DI_N_Y, 1, 2)
-via(ln2["s"][1], 6.3, 1, 2)
-wire("Metal2", (s0, DI_N_Y), (s4, DI_N_Y))
-wire("Metal2", (ln2["s"][1], DI_N_Y), (ln2["s"][1], 6.3))
+# Join each branch's strips on Metal2 across the pair and rise on Metal3 to its latch device
+# Both bars span the same strips and both risers cross n3's join, so that each branch sees the
+# same wiring. The di_p bar runs the full width for the same reason.
+BAR_Y = {"di_p": 3.55, "di_n": 4.1}
+span = (di_n_strips[0], di_n_strips[1])
+for net, strips, device in (("di_p", di_p_strips, ln1), ("di_n", di_n_strips, ln2)):
+    y = BAR_Y[net]
+    for x in strips:
+        via(x, y, 1, 2)
+    wire("Metal2", (span[0], y), (span[1], y))
+    riser = device["s"][0] if net == "di_p" else device["s"][1]
+    via(riser, y, 2, 3)
+    via(riser, 6.4, 1, 3)
+    wire("Metal3", (riser, y), (riser, 6.4))
 
-# Branch equaliser beside the latch, di_n bridged to ln2 and di_p back under the latch
-equaliser = mos("XMed", 10.20, 6.5)
-wire("Metal1", (ln2["s"][1], 6.75), (equaliser["s"][0], 6.75))
-wire("Metal1", (equaliser["s"][1], equaliser["bottom"]), (equaliser["s"][1], 5.6), (s2, 5.6))
+# Branch equaliser beside the latch, di_n bridged to ln2 and di_p back to its riser on Metal2
+equaliser = mos("XMed", 9.69, 6.5)
+wire("Metal1", (ln2["s"][1], 6.55), (equaliser["s"][0], 6.55))
+EQUALISER_Y = 5.85
+strap(equaliser["s"][1], equaliser["bottom"], EQUALISER_Y)
+via(equaliser["s"][1], EQUALISER_Y, 1, 2)
+via(ln1["s"][0], EQUALISER_Y, 2, 3)
+box("Metal3", ln1["s"][0] - 0.19, EQUALISER_Y, ln1["s"][0] + 0.19, 6.4)
+wire("Metal2", (ln1["s"][0], EQUALISER_Y), (equaliser["s"][1], EQUALISER_Y))
 sae_b_head = head(equaliser, 0, 7.33)
 
 # Precharge switches and the N2-N3 equaliser, each NMOS under its PMOS in the vhalf well
@@ -356,8 +374,8 @@ square("Cont", sbp["s"][1], TOP_Y, 0.08)
 sae_points.append((sbp["s"][1], TOP_Y))
 for point in sae_points:
     via(*point, 1, 2)
-wire("Metal2", sae_points[0], sae_points[-1])
 SAE_X = tail["s"][1]
+wire("Metal2", sae_points[0], (max(sae_points[-1][0], SAE_X), TOP_Y))
 via(SAE_X, GATE_Y, 1, 3)
 via(SAE_X, TOP_Y, 2, 3)
 wire("Metal3", (SAE_X, GATE_Y), (SAE_X, TOP_Y))
