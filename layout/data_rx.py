@@ -253,7 +253,7 @@ for x0, x1 in ((rp1["s"][0], sa_p), (sa_n, rp2["s"][1])):
 # Join each branch's strips on Metal2 across the pair and rise on Metal3 to its latch device
 # Both bars span the same strips and both risers cross n3's join, so that each branch sees the
 # same wiring. The di_p bar runs the full width for the same reason.
-BAR_Y = {"di_p": 3.55, "di_n": 4.1}
+BAR_Y = {"di_p": 4.1, "di_n": 3.55}
 span = (di_n_strips[0], di_n_strips[1])
 for net, strips, device in (("di_p", di_p_strips, ln1), ("di_n", di_n_strips, ln2)):
     y = BAR_Y[net]
@@ -386,13 +386,19 @@ via(sbn["s"][1], 7.33, 1, 2)
 wire("Metal2", sae_b_head, (sbn["s"][1], 7.33))
 wire("Metal1", (sbn["s"][1], sbn["bottom"]), (sbn["s"][1], 4.3), (boost["g"][0], 4.3), (boost["g"][0], GATE_Y))
 
-# sa_p to its buffer between the rows, sa_n over the PMOS row
-bp_head = head(bp1, 0, 7.95, dx=-0.3)
-via(*bp_head, 1, 2)
-wire("Metal2", n_head, bp_head)
+# Run sa_p and sa_n to their buffers on Metal4, under the shield and clear of sae_b and sae
+# On Metal2, sa_p ran 0.62 um beside sae_b and sa_n beside sae, which moved the offset by about -17 mV.
+bp_head = head(bp1, 0, 7.95, dx=-0.345)
 bn_head = head(bn1, 0, 7.75, dx=-0.3)
+via(*n_head, 2, 4)
+via(*bp_head, 1, 4)
+wire("Metal4", n_head, bp_head)
+sa_n_start = (rp2["s"][1], RESET_Y)
+via(*sa_n_start, 2, 4)
+via(bn_head[0], RESET_Y, 2, 4)
+wire("Metal4", sa_n_start, (bn_head[0], RESET_Y))
 via(*bn_head, 1, 2)
-wire("Metal2", (rp2["s"][1], RESET_Y), (bn_head[0], RESET_Y), bn_head)
+wire("Metal2", (bn_head[0], RESET_Y), bn_head)
 
 # set and reset to the SR latch, q and qb across it
 reset_head = head(qn, 0, 7.33, dx=-0.3)
