@@ -64,3 +64,35 @@ The boosted StrongARM core replaced the core above, and its slice was first draw
 | E, placed by hand | 9.24 | 6.90 | 2.54 | 2.05 | 1.54 / 2.30 | 3.15 / 3.29 | 0.099 | 132.2 mV, 138 / 152 ps, 0 errors | 150.3 mV, 90 / 99 ps, 0 errors |
 
 Capacitances are in fF, and the corner columns give the sensed difference, the one / zero decision times and the errors of the slice bench. E meets the 3 fF aim on tail, boost, di_p and di_n, and misses it by 0.15 fF and 0.29 fF on sa_p and sa_n. It misses the 7 fF aim on the pad, with 9.24 fF. From the kit's extraction coefficients, about 4.5 fF of that is the pad plate over the shield and the dummy's sheet, with its stack, so the wiring below Metal5 would have to fall to about 2.5 fF to reach the aim. E's first drawing coupled the pad to n3 by 0.206 fF, and the steps that brought it under 0.1 fF are in doc/failures/data_rx-hand-layout-pad-n3.md.
+
+## Matching the two halves of the hand-placed core
+
+Layout E moved the sense flip-flop's input offset to about -32 mV (doc/failures/data_rx-hand-layout-offset.md). The aim was to bring the offset bench's two mismatch samples at tt back within about 3 mV of the channel-routed layout's -8.8 and -5.3 mV, with pad_n3_coupling, reference_match, DRC and LVS still met. The offsets come from `signoff sim signoff/jelpadlink.toml offset --corner tt`, with `--samples 0` for the column without mismatch and `--samples 2` for the two samples, and the capacitances from the coupling bench, all on the extracted slice on 2026-12-23. The aim was not reached. The offset without mismatch fell from -32.6 to +6.3 mV, but the two samples read +10.9 and +1.9 mV.
+
+| Layout | di_p / di_n | sa_p / sa_n | pad to n3 | Offset, no mismatch | Samples 1 and 2 |
+|---|---|---|---|---|---|
+| Channel-routed (4390d31) | 8.1 / 5.9 | 5.2 / 5.7 | 0.043 | -1.9 mV | -8.8 / -5.3 mV |
+| E (be529a7) | 1.54 / 2.30 | 3.15 / 3.29 | 0.0994 | -32.6 mV | -43.2 / -33.3 mV |
+| F, own drain strip a finger, matched bars, n3's join 0.27 um above the pad's gates | 3.27 / 2.76 | 3.25 / 3.37 | 0.112 | -12.0 mV | not run |
+| G, F with n3's join 0.66 um above the pad's gates | 3.29 / 2.79 | 3.26 / 3.39 | 0.1003 | not run | not run |
+| H, G with the latch 0.1 um higher and n3's join 0.76 um above the pad's gates (accf98b) | 3.30 / 2.79 | 3.23 / 3.37 | 0.0991 | -11.2 mV | -15.6 / -5.6 mV |
+| I, H with sa_p and sa_n on Metal4 | 3.31 / 2.79 | 3.69 / 3.81 | 0.0991 | +7.3 mV | not run |
+| J, I with the di_n bar nearer the tail bar (35a50de, kept) | 3.12 / 2.85 | 3.69 / 3.81 | 0.0991 | +6.3 mV | +10.9 / +1.9 mV |
+
+Capacitances are in fF. F and G missed pad_n3_coupling, and G was not simulated. With J, the 30 samples of the offset bench give a mean of +6.5 mV and a sigma of 6.27 mV.
+
+To find each term's share, the offset deck without mismatch was rerun with ngspice, outside signoff, on copies of the extracted netlist edited by a script. Making a pair of nodes equal replaces each coupling of one node with the mean of it and its mirror's (pad and n3, di_p and di_n, sa_p and sa_n, set and reset).
+
+| Netlist | Edit | Offset |
+|---|---|---|
+| E | none | -32.6 mV |
+| E | di_p's junctions as large as di_n's | -19.0 mV |
+| E | and 0.76 fF added from di_p to vss | -10.2 mV |
+| E | junctions equal, every coupling of the two halves equal | +2.4 mV |
+| H | di_p and di_n equal | -15.1 mV |
+| H | sa_p and sa_n equal | +6.3 mV |
+| J | di_p and di_n equal | +3.4 mV |
+| J | sa_p and sa_n equal | +5.3 mV |
+| J | pad and n3 equal | +4.4 mV |
+
+In J, the 0.27 fF that di_p carries above di_n is worth about +2.9 mV and lies mostly on the equaliser's Metal2 link, and the pad's coupling to tail is worth about +1.9 mV. The same sample number does not draw the same mismatch on every device in two layouts, because ngspice draws it in the order of the extracted netlist. Reversing the device order of E's netlist moved sample 1 from -43.2 to -46.3 mV, so the two samples can differ from the channel-routed layout's even with the same offset without mismatch.
