@@ -172,6 +172,7 @@ box("GatPoly", pad_left["g"][0] - 0.1, 0.8, pad_right["g"][0] + 0.1, 1.1)
 square("Cont", *PAD_AT, 0.08)
 
 # Join n3's gates in poly over the pair
+# The join stands 0.76 um above the tips of the pad's gates. At 0.66 um the pad coupled to n3 by 0.1003 fF.
 N3_JOIN = 5.44
 for device in n3s:
     x = device["g"][0]
@@ -272,6 +273,7 @@ EQUALISER_Y = 5.85
 strap(equaliser["s"][1], equaliser["bottom"], EQUALISER_Y)
 via(equaliser["s"][1], EQUALISER_Y, 1, 2)
 via(ln1["s"][0], EQUALISER_Y, 2, 3)
+# Fill the riser between its two vias, whose gap is a Metal3 notch
 box("Metal3", ln1["s"][0] - 0.19, EQUALISER_Y, ln1["s"][0] + 0.19, 6.4)
 wire("Metal2", (ln1["s"][0], EQUALISER_Y), (equaliser["s"][1], EQUALISER_Y))
 sae_b_head = head(equaliser, 0, 7.33)
