@@ -132,7 +132,7 @@ datasheet:
 # The model bench runs first at each corner for its parameters. The offset sigma is offset_sigma's
 # figure on the extracted slice at tt (offset bench, 30 samples).
 SWEEP_CORNERS     := tt ss_cold
-OFFSET_SIGMA_MV   := 7.5
+OFFSET_SIGMA_MV   := 6.3
 
 sweeps: layout
 	@for corner in $(SWEEP_CORNERS); do \

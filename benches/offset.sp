@@ -3,10 +3,10 @@ data_rx input offset, stepped through the channel capacitor
 * sweep length, repeated in .control
 .param ncycles=113 warmup=2 period=2n cgap=7f
 * far-plate step per cycle
-* The extracted slice has C_N2 of about 36 fF with the channel (slice bench, tt), so the far plate
-* reaches the pad through 7/36 and 3.7 mV steps sweep it over about +-40 mV in 0.7 mV steps,
+* The extracted slice has C_N2 of about 26 fF with the channel (offset bench, tt), so the far plate
+* reaches the pad through 7/26 and 2.6 mV steps sweep it over about +-39 mV in 0.7 mV steps,
 * four sigma at the 10 mV limit. A sample whose offset lies outside the sweep fails the measurement.
-.param nstep=3.7m
+.param nstep=2.6m
 
 * supplies
 Vdd vdd 0 {vdd}
