@@ -23,10 +23,10 @@ XMep pad pc_b n3 vhalf sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 
 * sense flip-flop tail, its source boosted below vss at sense enable
 * sae_b falls as sae rises, so the MOS capacitor takes boost to about -0.30 V at ss_cold and lifts
-* every deciding device's gate drive by as much. At ff_hot boost stops at -0.28 V and the tail sees
-* at most 1.47 V from gate to source, because boost recovers before sae is fully up, which is
+* every deciding device's gate drive by as much. At ff_hot boost stops at -0.31 V and the tail sees
+* at most 1.51 V from gate to source, because boost recovers before sae is fully up, which is
 * within the 1.6 V limit of the kit's sg13_lv_nmos model. The junctions on boost and tail are then
-* at most 0.28 V forward, well short of turning on. No static current is added.
+* at most 0.31 V forward, well short of turning on. No static current is added.
 XMtail tail sae boost vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sets the decision time with the boost
 XMboost boost sae_b boost vss sg13_lv_nmos w=4u l=0.9u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 3.6 um2 of gate, which keeps the tail's gate to source under 1.5 V at ff_hot
 XMhold boost sae_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ holds boost at vss while sae is low, off once sae_b falls

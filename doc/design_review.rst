@@ -121,13 +121,13 @@ The lane plan was reviewed before circuit design by reading and hand calculation
    * - R22
      - The drawn slice decided too late at the slow corners. At ss_cold a one took 401 ps and a zero 590 ps from sense enable, so the transmitter released N1 159 ps before the decision, a zero was held 5 ps before sense enable fell, and 100 mVpp of ripple gave 30 errors. The inner nodes carried 6 to 8 fF of router wiring each, C_N2 had grown to 34.9 fF, and the input devices' gates at VDD/2 leave little drive at ss and -20 C.
      - Serious
-     - The tail's source (boost) is taken below VSS at sense enable by a 4 um by 0.9 um NMOS capacitor from sae_b, with a 1 um NMOS holding it at VSS while sae is low. This raises every deciding device's gate drive by about 0.3 V, so the PMOS pair, its tail and the assists were removed, and the core is a plain StrongARM. A MOS capacitor in the core was chosen over a MIM, whose top plate would face the pad and swing at sense enable. The tail's largest gate to source voltage is 1.47 V at ff_hot, within the model's 1.6 V. The dummy is resized to the new extracted N2. The core is still drawn in the channel-routed rows, and the hand-placed core is listed as slice_wiring in signoff/pending.
-     - lane_fast on the extracted slice: a one in 210 ps and a zero in 224 ps at ss_cold, release margin 195.6 ps and late margin 371.5 ps there, and no errors at the four corners and at the 1 um gap (doc/attempts/data_rx_boosted_core.md). The rows release_margin, late_margin and prbs_500m_ripple (no errors at ss_cold and ss_hot with 100 mVpp), the slice configuration's SIGNOFF PASS with its sensed difference of 120.9 mV at ss_cold, and offset_sigma (7.78 mV). The slice's coupling bench prints each inner node's extracted wiring.
+     - The tail's source (boost) is taken below VSS at sense enable by a 4 um by 0.9 um NMOS capacitor from sae_b, with a 1 um NMOS holding it at VSS while sae is low. This raises every deciding device's gate drive by about 0.3 V, so the PMOS pair, its tail and the assists were removed, and the core is a plain StrongARM. A MOS capacitor in the core was chosen over a MIM, whose top plate would face the pad and swing at sense enable. The tail's largest gate to source voltage is 1.51 V at ff_hot in the slice bench of the CI rehearsal at 9931e9c, within the model's 1.6 V. The slice is drawn again by hand placement (layout/data_rx.py), with each input finger on its own drain strip, both branches joined on equal bars and the latch mirrored about the pair, and no channel router. Its first hand drawing moved the input offset by -31 mV because the two halves were not drawn alike (doc/failures/data_rx-hand-layout-offset.md). The balanced drawing reads +6.3 mV with no mismatch, listed as offset_systematic. The pad carries 9.35 fF of wiring against the 7 fF aimed at and the latch outputs 3.7 to 3.8 fF against 3 fF, listed as slice_wiring. The dummy is 2.41 um square.
+     - The CI rehearsal of 2026-12-23 at 9931e9c, on the extracted hand-placed slice: a one in 167 ps and a zero in 167 ps at ss_cold in lane_fast, release margin 250.3 ps and late margin 505.6 ps at worst (ss_hot), and no errors at the four corners, at the 1 um gap and with 100 mVpp ripple. The rows release_margin, late_margin and prbs_500m_ripple, the slice configuration's SIGNOFF PASS with its sensed difference of 132.0 mV at ss_cold, and offset_sigma (6.26 mV). The slice's coupling bench prints each inner node's extracted wiring. The attempts are in doc/attempts/data_rx_boosted_core.md and doc/attempts/data_rx_compact_core.md.
    * - R23
      - Sense enable follows the receiving die's six-stage delay line, not the data. It rises 295 ps after the transmitter's gate opens at ss_cold and 156 ps at ff_hot, moves by 140 ps from bit to bit under ripple, and with the transmitting die at 1.08 V against 1.32 V at ff_hot the sense margin is 59 mV.
      - Serious
-     - Not built yet. The delay line is unchanged. A timer from a kit poly resistor into a gate capacitance with a threshold detector, with a larger clock amplifier, met the low split's sense margin (82.8 mV) and gave a 102.2 ps early margin with the transmitting die faster, but the receiver fell idle for 300 ns at ss_cold, so it was taken out (doc/attempts/sense_enable.md). Note that at the low split N2 minus N3 settles at about 84 mV, so sense enable must come about 160 ps after the transmitter's gate opens there.
-     - lane_measure prints sae_after_gate_min_ps and sae_after_gate_max_ps (tests/test_sense_delay.py). The item stays open as sense_enable_tracking and crossing_split_supply in signoff/pending.
+     - clock_rx times sense enable with a kit poly resistor (rppd) discharging a gate capacitor from ck_raw, and a pseudo-NMOS detector whose load is on only in the transmit phase, in place of the six-stage line. Both the RC and the detector's threshold move less with the supply than inverters do, and the threshold is lowest where the transistors are fastest. The clock amplifier is 3 um by 6 um and pc's pull-down 8 um, for an earlier release. The idle monitor's Schmitt trigger was widened, because at ss_cold after start-up the pad's low swing barely cleared its lower threshold and the receiver fell idle for up to 300 ns (doc/failures/clock_rx-timer-idle-dropout.md). Sense enable still follows the receiving die, so with the transmitting die at 1.32 V at ss_cold it comes about 313 ps after N2 settles, listed as sense_enable_tracking. pc now falls faster, so the precharge residual rose to 13.1 mV at ss_cold (precharge_residual).
+     - The CI rehearsal of 2026-12-23 at 9931e9c: sense enable 267 to 300 ps after the transmitter's gate opens at the four corners, early margin 115.2 ps at worst (ff_hot) and 114.3 ps with 100 mVpp ripple, and a bit-to-bit spread of about 120 ps under ripple at ss_cold. The crossing runs at both split supplies are in doc/crossings.rst, and the eight attempts in doc/attempts/sense_enable.md. lane_measure prints sae_after_gate_min_ps and sae_after_gate_max_ps (tests/test_sense_delay.py).
    * - R24
      - The checker sampled q at a fixed time, about 1.8 ns after the transmit phase starts, and at ss_hot under ripple counted a right bit as wrong where q crossed at 1.78 ns.
      - Minor

@@ -159,3 +159,58 @@ The CI rehearsal of 2026-12-23 at commit 8f1bedf ran the boosted sense core and 
      - 1
      - 7
      - 7
+
+Rehearsal with the hand-placed slice
+------------------------------------
+
+The CI rehearsal of 2026-12-23 at commit 9931e9c ran the hand-placed slice, the sense-enable timer in clock_rx and the offset bench's shorter sweep (113 cycles in place of 169). `time .ci/run` read 11,581 s of user and 98 s of system time, 11,679 CPU-seconds in all, over the 10,000 that a 2-core machine allows (ci_cpu_budget in signoff/pending). `make test` took 2,004 s and the whole `.ci/run` 33 minutes 24 seconds on 8 cores. The wall-clock seconds of its run folders, read from each deck's and log's times, are below. The flow, the logic bench, the model bench and the planted faults are not in the table, and the faults took 296 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds a run
+     - Seconds in all
+   * - lane_fast
+     - 14
+     - 310
+     - 4,343
+   * - lane_ripple
+     - 6
+     - 297
+     - 1,781
+   * - lane_slow
+     - 4
+     - 302
+     - 1,208
+   * - clock
+     - 4
+     - 282
+     - 1,127
+   * - lane_idle
+     - 2
+     - 411
+     - 822
+   * - energy
+     - 1
+     - 452
+     - 452
+   * - offset
+     - 30
+     - 13
+     - 386
+   * - lane_1g
+     - 1
+     - 231
+     - 231
+   * - vhalf
+     - 4
+     - 53
+     - 213
+   * - clock_stop
+     - 2
+     - 41
+     - 83
+
+Against the rehearsal at 8f1bedf, a lane run takes about a fifth longer (lane_fast 310 s against 257 s, lane_slow 302 s against 232 s), and the offset bench about 240 s less in all.

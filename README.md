@@ -24,14 +24,14 @@ Each bit has a precharge phase and a transmit phase. In the precharge phase both
 | phase_buf | circuits/phase_buf.spice | Launch delay on both edges of tx, non-overlap of precharge and gate, data latch |
 | data_tx | circuits/data_tx.spice | Inverter driver, transmission gate to the pad, VDD/2 precharge |
 | clock_tx | circuits/clock_tx.spice | Tapered inverters driving the clock pad |
-| clock_rx | circuits/clock_rx.spice | Resistive-feedback inverter, inverters, precharge and sense-enable timing, and an idle monitor (low-gain copy of the amplifier, Schmitt trigger, two timeouts) that holds ck low, pc high and sae low with no clock |
-| data_rx | circuits/data_rx.spice, layout/data_rx.py | Precharge gates and N2-N3 equaliser, NMOS StrongARM whose tail source is taken below VSS at sense enable by a MOS capacitor from sae_b, SR latch, cap_cmim dummy on N3. Drawn under its pad by a KLayout script from the kit's PCells |
+| clock_rx | circuits/clock_rx.spice | Resistive-feedback inverter, precharge timing, a sense-enable timer (poly resistor into a gate capacitor, threshold detector), and an idle monitor (low-gain copy of the amplifier, Schmitt trigger, two timeouts) that holds ck low, pc high and sae low with no clock |
+| data_rx | circuits/data_rx.spice, layout/data_rx.py | Precharge gates and N2-N3 equaliser, NMOS StrongARM whose tail source is taken below VSS at sense enable by a MOS capacitor from sae_b, SR latch, cap_cmim dummy on N3. Placed by hand under its pad by a KLayout script from the kit's PCells |
 | vhalf_gen | circuits/vhalf_gen.spice | Push-pull source followers with replica bias, cap_cmim decoupling |
 | lane_tx, lane_rx | circuits/lane_tx.spice, circuits/lane_rx.spice | The two dies, with estimated pad and wire loads except the receiving data pad, which comes with the extracted data_rx. lane_rx registers q in a kit flip-flop on ck's next rising edge and gives rx_data and rx_clk |
 
 ## Results
 
-The figures below are from the CI rehearsal of 2026-12-23, `.ci/run` in a fresh clone of main at 8f1bedf, which ran `signoff run` on signoff/data_rx.toml (SIGNOFF PASS) and signoff/jelpadlink.toml (SIGNOFF OPEN). data_rx is drawn (layout/data_rx.py) and every bench that holds it simulates the extracted slice, with capacitance only. The other analog blocks are schematics with estimated pad and wire loads. Worst is the worst corner or sample of the row. The lane benches run 127 bits of PRBS7 from the first request after the sequencer's 256-cycle warm-up. doc/datasheet.md holds every row, generated from the same run by scripts/datasheet.py, with the power at both speeds and the plots.
+The figures below are from the CI rehearsal of 2026-12-23, `.ci/run` in a fresh clone of main at 9931e9c, which ran `signoff run` on signoff/data_rx.toml (SIGNOFF PASS) and signoff/jelpadlink.toml (SIGNOFF OPEN). data_rx is drawn (layout/data_rx.py) and every bench that holds it simulates the extracted slice, with capacitance only. The other analog blocks are schematics with estimated pad and wire loads. Worst is the worst corner or sample of the row. The lane benches run 127 bits of PRBS7 from the first request after the sequencer's 256-cycle warm-up. doc/datasheet.md holds every row, generated from the same run by scripts/datasheet.py, with the power at both speeds and the plots.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -40,25 +40,25 @@ The figures below are from the CI rehearsal of 2026-12-23, `.ci/run` in a fresh 
 | PRBS7 errors at 500 Mb/s, 1 um gap (prbs_500m_1um, the project's own) | 0 | 0 | ss_cold, ff_hot | extracted slice | met |
 | PRBS7 errors at 100 Mb/s (prbs_100m) | 0 | 0 | all four corners | extracted slice | met |
 | PRBS7 errors at 500 Mb/s, 100 mVpp ripple (prbs_500m_ripple) | 0 | 0 | ss_cold, ss_hot, ff_hot | extracted slice | met |
-| Sense margin at sense enable (sense_margin) | at least 80 mV | 109.6 mV | ss_cold | extracted slice | met |
-| Offset sigma, 30 samples (offset_sigma) | at most 10 mV | 7.78 mV | tt | extracted slice | met |
+| Sense margin at sense enable (sense_margin) | at least 80 mV | 116.7 mV | ss_cold | extracted slice | met |
+| Offset sigma, 30 samples (offset_sigma) | at most 10 mV | 6.26 mV | tt | extracted slice | met |
 | Slice width and height (slice_width, slice_height) | at most 20 um | 20 um | layout | layout | met |
-| VDD/2 error at the end of precharge (vhalf_settle) | at most 15 mV | 9.6 mV | ss_hot | schematic, extracted slice as load | met |
+| VDD/2 error at the end of precharge (vhalf_settle) | at most 15 mV | 9.7 mV | ss_hot | schematic, extracted slice as load | met |
 | VDD/2 start-up after the supply ramp (vhalf_startup) | at most 1000 ns | 275 ns | ss_cold | schematic | met |
-| Clock receiver phase margin (clock_stability) | at least 60 deg | 74.7 deg | ss_cold | schematic | met |
-| Clock receiver start-up (clock_startup) | at most 1000 ns | 55 ns | ss_cold | schematic | met |
-| Energy at 500 Mb/s (energy) | at most 2.2 pJ/bit | 2.05 pJ/bit | tt | extracted slice, sequencer synthesised without its clock tree | met (the routed sequencer is listed) |
-| Model against the extracted slice (model_agreement) | at most 10% | 2.6% | worst corner | model against extracted slice | met |
+| Clock receiver phase margin (clock_stability) | at least 60 deg | 100.5 deg | ss_cold | schematic | met |
+| Clock receiver start-up (clock_startup) | at most 1000 ns | 58 ns | ss_cold | schematic | met |
+| Energy at 500 Mb/s (energy) | at most 2.2 pJ/bit | 2.12 pJ/bit | tt | extracted slice, sequencer synthesised without its clock tree | met (the routed sequencer is listed) |
+| Model against the extracted slice (model_agreement) | at most 10% | 2.4% | ss_hot | model against extracted slice | met |
 | Sequencer logic bench and reset test (logic_failures, logic_reset) | 0 | 0 | RTL | Icarus | met |
 | Sequencer setup at the slow corner (sequencer_setup) | at least 0 ps | -22.5 ps | routed | OpenSTA with extracted parasitics | missed, attempts recorded |
 | Sequencer hold at the fast corner, routing (sequencer_hold, sequencer_routing) | at least 0 ps, 0 | 123.4 ps, 0 | routed | OpenSTA, detailed router | met |
-| Window margins: early, late, release, gate | at least 0 ps | 98.3, 339.9, 171.2, 118.9 ps | ff_hot, ss_hot, ss_hot, ff_hot | extracted slice | met (100 ps aimed, listed) |
-| Setup of q to the registering rx_clk edge (register_setup, the project's own) | at least 0 ps, 100 ps aimed | 1219.7 ps | ss_hot | extracted slice | met |
+| Window margins: early, late, release, gate | at least 0 ps | 115.2, 505.6, 250.3, 119.0 ps | ff_hot, ss_hot, ss_hot, ff_hot | extracted slice | met, and 100 ps aimed is met except at 1 Gb/s (listed) |
+| Setup of q to the registering rx_clk edge (register_setup, the project's own) | at least 0 ps, 100 ps aimed | 1342.5 ps | ss_hot | extracted slice | met |
 | Clock receiver idle and clock-stop rows (clock_idle_*, lane_stop_*, lane_reset_edges, lane_restart_errors) | see signoff/jelpadlink.toml | all met | | schematic, extracted slice | met |
 | Stretch: PRBS7 errors at 1 Gb/s (prbs_1g) | 0 | 0 | tt | extracted slice | met |
-| Stretch: PRBS7 errors at 500 Mb/s, 200 mVpp ripple | 0 | 7 | ss_cold (2 at ss_hot, 0 at ff_hot) | extracted slice | missed |
+| Stretch: PRBS7 errors at 500 Mb/s, 200 mVpp ripple | 0 | 4 | ss_cold (0 at ss_hot and ff_hot) | extracted slice | missed |
 
-Rows that are missed, and the project's own open items, are listed with their reasons in signoff/pending, which `make test` prints. The sense flip-flop decides a one in 218 ps and a zero in 230 ps at worst (ss_hot, from sense enable to the SR latch's input; 210 and 224 ps at ss_cold), against 401 and 590 ps before its tail source was boosted. The crossing runs (doc/crossings.rst) were made on the previous sense core and have not been run again on the boosted one. They passed every case without an error, and missed the sense margin (59.1 mV) with the transmitting die at 1.08 V against a receiving die at 1.32 V, which is sense enable's placement, not the core (sense_enable_tracking and crossing_split_supply in signoff/pending).
+Rows that are missed, and the project's own open items, are listed with their reasons in signoff/pending, which `make test` prints. The sense flip-flop decides a one in 175 ps and a zero in 173 ps at worst (ss_hot, from sense enable to the SR latch's input; 167 and 167 ps at ss_cold), against 401 and 590 ps before its tail source was boosted and the slice was placed by hand. With 100 mVpp ripple the worst window margins are 114.3 ps (early, ff_hot) and 181.8 ps (release, ss_hot). The hand-placed slice carries a systematic input offset of +6.3 mV with no mismatch, and its pad 9.35 fF of wiring (offset_systematic and slice_wiring in signoff/pending). The crossing runs at the split supplies and passive corners are in doc/crossings.rst.
 
 ## Set-up
 

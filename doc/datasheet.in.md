@@ -14,6 +14,7 @@ jelpadlink is a contactless data lane between two SG13G2 dies stacked face to fa
 | transmitting | data_pad, clock_pad | pad | TopMetal2 mini-pad (20 um) and clock pad |
 | receiving | data_pad, clock_pad | pad | The partner pads |
 | receiving | q | out | Received bit, held by the SR latch from its decision to the next one |
+| receiving | rx_data, rx_clk | out | q registered on ck's next rising edge in a kit flip-flop, and that clock |
 | each die | vdd, vss | supply | 1.2 V nominal |
 
 Data from the first req onward arrives at q without loss. The received bit is valid about 1 ns after the rise of the transmit phase at 500 Mb/s at tt and holds until the next decision.
@@ -26,7 +27,7 @@ Data from the first req onward arrives at q without loss. The received bit is va
 | Temperature | -20 to 85 C |
 | Data channel | 7 fF (2 um gap) to 14 fF (1 um gap) |
 | Clock channel | twenty times the data channel |
-| Receiving supply ripple | 100 mV peak to peak at 125 MHz (not met at ss_cold, see below) |
+| Receiving supply ripple | 100 mV peak to peak at 125 MHz |
 
 ## Figures
 

@@ -15,6 +15,7 @@ jelpadlink is a contactless data lane between two SG13G2 dies stacked face to fa
 | transmitting | data_pad, clock_pad | pad | TopMetal2 mini-pad (20 um) and clock pad |
 | receiving | data_pad, clock_pad | pad | The partner pads |
 | receiving | q | out | Received bit, held by the SR latch from its decision to the next one |
+| receiving | rx_data, rx_clk | out | q registered on ck's next rising edge in a kit flip-flop, and that clock |
 | each die | vdd, vss | supply | 1.2 V nominal |
 
 Data from the first req onward arrives at q without loss. The received bit is valid about 1 ns after the rise of the transmit phase at 500 Mb/s at tt and holds until the next decision.
@@ -27,11 +28,11 @@ Data from the first req onward arrives at q without loss. The received bit is va
 | Temperature | -20 to 85 C |
 | Data channel | 7 fF (2 um gap) to 14 fF (1 um gap) |
 | Clock channel | twenty times the data channel |
-| Receiving supply ripple | 100 mV peak to peak at 125 MHz (not met at ss_cold, see below) |
+| Receiving supply ripple | 100 mV peak to peak at 125 MHz |
 
 ## Figures
 
-Every row of the specification and the project's own rows, from CI rehearsal of 2026-12-23, .ci/run in a fresh clone of main at 8f1bedf. Worst is the worst corner or sample of the row, and Where names it. data_rx is drawn and extracted with capacitance only, and every bench that holds data_rx simulates the extracted slice, while the other analog blocks are schematics with estimated pad and wire loads. The Status column is signoff's own, which names the schematic for every bench of the lane configuration, and the Source column says what each bench holds.
+Every row of the specification and the project's own rows, from the CI rehearsal of 2026-12-23, .ci/run in a fresh clone of main at 9931e9c, with make power on the same commit. Worst is the worst corner or sample of the row, and Where names it. data_rx is drawn and extracted with capacitance only, and every bench that holds data_rx simulates the extracted slice, while the other analog blocks are schematics with estimated pad and wire loads. The Status column is signoff's own, which names the schematic for every bench of the lane configuration, and the Source column says what each bench holds.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -40,85 +41,95 @@ Every row of the specification and the project's own rows, from CI rehearsal of 
 | PRBS7 errors at 500 Mb/s, 2 um gap, fixed-seed mismatch (prbs_500m_mismatch) | at most 0 | 0 | tt cgap=7e-15 sample 1 | lane, extracted slice | met on the schematic |
 | PRBS7 errors at 100 Mb/s, 2 um gap (prbs_100m) | at most 0 | 0 | tt cgap=7e-15 | lane, extracted slice | met on the schematic |
 | PRBS7 errors at 500 Mb/s, 100 mVpp 125 MHz ripple on the receiver supply (prbs_500m_ripple) | at most 0 | 0 | ss_cold cgap=7e-15 ripple=0.1 | lane, extracted slice | met on the schematic |
-| sense minus reference node at sense enable, 2 um gap (sense_margin) | at least 80 mV | 109.63 mV | ss_cold cgap=7e-15 | lane, extracted slice | met on the schematic |
-| sense flip-flop input offset sigma, untrimmed, with dummy capacitor (offset_sigma) | at most 10 mV | 7.7766 mV | tt cgap=7e-15, sigma of 30 samples | extracted slice | met on the schematic |
+| sense minus reference node at sense enable, 2 um gap (sense_margin) | at least 80 mV | 116.68 mV | ss_cold cgap=7e-15 | lane, extracted slice | met on the schematic |
+| sense flip-flop input offset sigma, untrimmed, with dummy capacitor (offset_sigma) | at most 10 mV | 6.2628 mV | tt cgap=7e-15, sigma of 30 samples | extracted slice | met on the schematic |
 | data receiver slice width, under its pad (slice_width) | at most 20 um | 20 um | the bounding box of data_rx | layout | met |
 | data receiver slice height, under its pad (slice_height) | at most 20 um | 20 um | the bounding box of data_rx | layout | met |
-| VDD/2 error at the end of each precharge, both pads loading (vhalf_settle) | at most 15 mV | 9.6498 mV | ss_hot | schematic, extracted slice as load | met on the schematic |
-| VDD/2 generator start-up from the supply ramp (vhalf_startup) | at most 1000 ns | 274.25 ns | ss_cold | schematic, extracted slice as load | met on the schematic |
-| clock receiver feedback loop phase margin (clock_stability) | at least 60 deg | 74.727 deg | ss_cold | schematic | met on the schematic |
-| clock receiver start-up from the supply ramp to a correct clock (clock_startup) | at most 1000 ns | 55 ns | ss_cold | schematic | met on the schematic |
-| lane energy at 500 Mb/s: transmitters, receivers, generators, sequencer (energy) | at most 2.2 pJ | 2.0479 pJ | tt cgap=7e-15 | lane, extracted slice, sequencer as kit cells | met on the schematic |
-| model sensed difference against the extracted slice (model_agreement) | at most 10 % | 2.5792 % | ss_hot | model against the extracted slice | met on the schematic |
+| VDD/2 error at the end of each precharge, both pads loading (vhalf_settle) | at most 15 mV | 9.6766 mV | ss_hot | schematic, extracted slice as load | met on the schematic |
+| VDD/2 generator start-up from the supply ramp (vhalf_startup) | at most 1000 ns | 274.75 ns | ss_cold | schematic, extracted slice as load | met on the schematic |
+| clock receiver feedback loop phase margin (clock_stability) | at least 60 deg | 100.48 deg | ss_cold | schematic | met on the schematic |
+| clock receiver start-up from the supply ramp to a correct clock (clock_startup) | at most 1000 ns | 58.192 ns | ss_cold | schematic | met on the schematic |
+| lane energy at 500 Mb/s: transmitters, receivers, generators, sequencer (energy) | at most 2.2 pJ | 2.1161 pJ | tt cgap=7e-15 | lane, extracted slice, sequencer as kit cells | met on the schematic |
+| model sensed difference against the extracted slice (model_agreement) | at most 10 % | 2.406 % | ss_hot | model against the extracted slice | met on the schematic |
 | sequencer self-checking bench failures (logic_failures) | at most 0 | 0 | tt | RTL in Icarus | met |
 | sequencer outputs unknown after reset, Icarus (logic_reset) | at most 0 | 0 | tt | RTL in Icarus | met |
 | sequencer setup slack at 1 GHz, slow corner, 5% derate (sequencer_setup) | at least 0 ps | -22.5 ps | tt | routed sequencer | missed |
 | sequencer hold slack at 1 GHz, fast corner, 5% derate (sequencer_hold) | at least 0 ps | 123.4 ps | tt | routed sequencer | met |
 | sequencer routed violations (sequencer_routing) | at most 0 | 0 | tt | routed sequencer | met |
 | PRBS7 errors at 1 Gb/s, typical (prbs_1g) | at most 0 | 0 | tt cgap=7e-15 | lane, extracted slice | met on the schematic (stretch) |
-| PRBS7 errors at 500 Mb/s, 200 mVpp ripple (prbs_500m_ripple_200m) | at most 0 | 7 | ss_cold cgap=7e-15 ripple=0.2 | lane, extracted slice | missed on the schematic (stretch) |
-| receiver precharge release to transmitter gate opening, worst bit (early_margin) | at least 0 ps | 98.271 ps | ff_hot cgap=7e-15 | lane, extracted slice | met on the schematic |
-| SR latch set or reset to sense enable falling, worst bit (late_margin) | at least 0 ps | 339.85 ps | ss_hot cgap=7e-15 | lane, extracted slice | met on the schematic |
-| SR latch set or reset to transmitter gate closing, worst bit (release_margin) | at least 0 ps | 171.22 ps | ss_hot cgap=7e-15 | lane, extracted slice | met on the schematic |
-| transmitter data moves only while its gate is closed, worst edge (gate_margin) | at least 0 ps | 118.86 ps | ff_hot cgap=7e-15 | lane, extracted slice | met on the schematic |
-| transmitter data moves only while its gate is closed, worst edge, typical (gate_margin_tt) | at least 0 ps | 169.57 ps | tt cgap=7e-15 | lane, extracted slice | met on the schematic |
-| q's last crossing of VDD/2 to the rx_clk rise that registers it, worst bit; the aim is 100 ps (register_setup) | at least 0 ps | 1219.7 ps | ss_hot cgap=7e-15 | lane, extracted slice | met on the schematic |
+| PRBS7 errors at 500 Mb/s, 200 mVpp ripple (prbs_500m_ripple_200m) | at most 0 | 4 | ss_cold cgap=7e-15 ripple=0.2 | lane, extracted slice | missed on the schematic (stretch) |
+| receiver precharge release to transmitter gate opening, worst bit (early_margin) | at least 0 ps | 115.16 ps | ff_hot cgap=7e-15 | lane, extracted slice | met on the schematic |
+| SR latch set or reset to sense enable falling, worst bit (late_margin) | at least 0 ps | 505.62 ps | ss_hot cgap=7e-15 | lane, extracted slice | met on the schematic |
+| SR latch set or reset to transmitter gate closing, worst bit (release_margin) | at least 0 ps | 250.3 ps | ss_hot cgap=7e-15 | lane, extracted slice | met on the schematic |
+| transmitter data moves only while its gate is closed, worst edge (gate_margin) | at least 0 ps | 119.02 ps | ff_hot cgap=7e-15 | lane, extracted slice | met on the schematic |
+| transmitter data moves only while its gate is closed, worst edge, typical (gate_margin_tt) | at least 0 ps | 169.67 ps | tt cgap=7e-15 | lane, extracted slice | met on the schematic |
+| q's last crossing of VDD/2 to the rx_clk rise that registers it, worst bit; the aim is 100 ps (register_setup) | at least 0 ps | 1342.5 ps | ss_hot cgap=7e-15 | lane, extracted slice | met on the schematic |
 | PRBS7 errors at 500 Mb/s, 1 um gap (prbs_500m_1um) | at most 0 | 0 | ss_cold cgap=1.4e-14 | lane, extracted slice | met on the schematic |
-| worst of ck, pc and sae from its idle rail with no forwarded clock, as a share of the supply (clock_idle_level) | at most 0.1 | 2.4411e-05 | ff_hot | schematic | met on the schematic |
-| worst of ck, pc and sae from its idle rail after the clock stops high or low, 100 mVpp ripple, as a share of the supply (clock_idle_ripple_level) | at most 0.1 | 0.04647 | ss_cold | schematic | met on the schematic |
+| worst of ck, pc and sae from its idle rail with no forwarded clock, as a share of the supply (clock_idle_level) | at most 0.1 | 0.00022946 | ff_hot | schematic | met on the schematic |
+| worst of ck, pc and sae from its idle rail after the clock stops high or low, 100 mVpp ripple, as a share of the supply (clock_idle_ripple_level) | at most 0.1 | 0.04663 | ss_cold | schematic | met on the schematic |
 | ck edges after the timeout with the clock stopped high, 100 mVpp ripple (clock_idle_ripple_high_edges) | at most 0 | 0 | ss_cold | schematic | met on the schematic |
 | ck edges with the clock stopped low, 100 mVpp ripple (clock_idle_ripple_low_edges) | at most 0 | 0 | ss_cold | schematic | met on the schematic |
 | ck edges after the timeout while the forwarded clock stops high for 200 ns in mid-pattern (lane_stop_high_edges) | at most 0 | 0 | ss_cold cgap=7e-15 | lane, extracted slice | met on the schematic |
 | ck edges while the forwarded clock stops low for 200 ns in mid-pattern (lane_stop_low_edges) | at most 0 | 0 | ss_cold cgap=7e-15 | lane, extracted slice | met on the schematic |
 | ck edges through a 1 us reset, which holds the forwarded clock low (lane_reset_edges) | at most 0 | 0 | ss_cold cgap=7e-15 | lane, extracted slice | met on the schematic |
 | clock stops whose last ns leaves ck above 20%, pc below 80% or sae above 20% of the supply (lane_stop_levels) | at most 0 | 0 | ss_cold cgap=7e-15 | lane, extracted slice | met on the schematic |
-| forwarded clock's last rise to ck falling with the clock stopped high, against the 5 ns half period at 100 Mb/s (lane_stop_timeout) | at least 7.5 ns | 11.907 ns | ff_hot cgap=7e-15 | lane, extracted slice | met on the schematic |
+| forwarded clock's last rise to ck falling with the clock stopped high, against the 5 ns half period at 100 Mb/s (lane_stop_timeout) | at least 7.5 ns | 12 ns | ff_hot cgap=7e-15 | lane, extracted slice | met on the schematic |
 | PRBS7 errors in the 16 bits after the warm-up that follows the 1 us reset (lane_restart_errors) | at most 0 | 0 | ss_cold cgap=7e-15 | lane, extracted slice | met on the schematic |
-| N2 minus N3 capacitance, extracted, from the model bench's capacitance copy (model_reference_match) | at least -1, at most 1 fF | -0.17 fF | tt | model against the extracted slice | met on the schematic |
+| N2 minus N3 capacitance, extracted, from the model bench's capacitance copy (model_reference_match) | at least -1, at most 1 fF | 0.2722 fF | tt | model against the extracted slice | met on the schematic |
 | slice_width (slice_width) | at most 20 um | 20 um | the bounding box of data_rx | layout | met |
 | slice_height (slice_height) | at most 20 um | 20 um | the bounding box of data_rx | layout | met |
-| sense minus reference node at sense enable, the slice alone, 2 um gap (slice_sense) | at least 80 mV | 120.89 mV | ss_cold cgap=7e-15 | extracted slice | met |
+| sense minus reference node at sense enable, the slice alone, 2 um gap (slice_sense) | at least 80 mV | 131.98 mV | ss_cold cgap=7e-15 | extracted slice | met |
 | bits held wrong by the slice alone, 16 bits, 2 um gap (slice_errors) | at most 0 | 0 | tt cgap=7e-15 | extracted slice | met |
-| extracted capacitance from the pad to the reference node (pad_n3_coupling) | at most 0.1 fF | 0.0427 fF | tt | extracted slice | met |
-| N2 minus N3 capacitance, extracted, N2 with the channel to a held far plate (reference_match) | at least -1, at most 1 fF | -0.051351 fF | tt cgap=7e-15 | extracted slice | met |
+| extracted capacitance from the pad to the reference node (pad_n3_coupling) | at most 0.1 fF | 0.0991 fF | tt | extracted slice | met |
+| N2 minus N3 capacitance, extracted, N2 with the channel to a held far plate (reference_match) | at least -1, at most 1 fF | 0.30683 fF | tt cgap=7e-15 | extracted slice | met |
 
 ## Power
 
-Energy per bit at tt, from the energy bench with the slow pin low and high, in which every block has its own supply source and the sequencer is simulated as kit cells synthesised without its clock tree. The figures at 500 Mb/s are from CI rehearsal of 2026-12-23, .ci/run in a fresh clone of main at 8f1bedf (32 bits). The figures at 100 Mb/s are from `make power` on the same commit, which runs the same bench with the slow pin high over 8 bits. Power is the energy per bit times the bit rate. With the stock flow's routed sequencer, clock tree and port buffers included, the bench reads 2.77 pJ a bit at 500 Mb/s, over the specification's 2.2 pJ (listed below as energy_routed_sequencer).
+Energy per bit at tt, from the energy bench with the slow pin low and high, in which every block has its own supply source and the sequencer is simulated as kit cells synthesised without its clock tree. The figures at 500 Mb/s are from the CI rehearsal of 2026-12-23, .ci/run in a fresh clone of main at 9931e9c, with make power on the same commit (32 bits). The figures at 100 Mb/s are from `make power` on the same commit, which runs the same bench with the slow pin high over 8 bits. Power is the energy per bit times the bit rate. With the stock flow's routed sequencer, clock tree and port buffers included, the bench reads 2.77 pJ a bit at 500 Mb/s, over the specification's 2.2 pJ (listed below as energy_routed_sequencer).
 
 | Block | 500 Mb/s, pJ/bit | 100 Mb/s, pJ/bit |
 |---|---|---|
 | sequencer | 0.726 | 4.312 |
 | phase_buf | 0.176 | 0.174 |
-| data_tx | 0.010 | 0.014 |
-| clock_tx | 0.408 | 0.419 |
+| data_tx | 0.010 | 0.015 |
+| clock_tx | 0.412 | 0.422 |
 | vhalf_tx | 0.062 | 0.302 |
-| clock_rx | 0.427 | 0.952 |
-| data_rx | 0.179 | 0.173 |
+| clock_rx | 0.518 | 1.038 |
+| data_rx | 0.152 | 0.148 |
 | vhalf_rx | 0.061 | 0.307 |
-| total | 2.048 | 6.653 |
-| power, mW | 1.024 | 0.665 |
+| total | 2.116 | 6.717 |
+| power, mW | 1.058 | 0.672 |
+
+Static currents at tt flow whatever the bit rate, so the 100 Mb/s mode pays them in every bit. They come from the CI rehearsal of 2026-12-23, .ci/run in a fresh clone of main at 9931e9c, with make power on the same commit. data_rx, phase_buf, data_tx, clock_tx and the sequencer have no bias path, and their leakage was not measured.
+
+| Block | Static current at tt | Where it flows |
+|---|---|---|
+| clock_rx | 120.0 uA | input amplifier and idle monitor at their trip points, no forwarded clock (clock bench) |
+| vhalf_gen, one on each die | 25.6 uA each | replica bias and output followers, no load switching (vhalf bench) |
+| total of both dies | 171.2 uA | |
 
 ## Not met
 
 | Row | Reason |
 |---|---|
 | sequencer_setup | -22.5 ps at the slow corner on the routed sequencer (make flow, 2026-12-23): after the retiming and registered gating-cell enables, the paths into half_end_n and req keep three gates after the clock-to-output, against 0.95 ns less setup; attempts in doc/attempts/sequencer_setup.md |
-| prbs_500m_ripple_200m | stretch row, which gates nothing: 7 at ss_cold cgap=7e-15 ripple=0.2 |
+| prbs_500m_ripple_200m | stretch row, which gates nothing: 4 at ss_cold cgap=7e-15 ripple=0.2 |
 
 The project's own open items, design targets and finds, from signoff/pending:
 
 | Item | State |
 |---|---|
-| window_margins | every window margin at least 100 ps at every corner: on the boosted core's extracted slice the early margin is 98.3 ps at ff_hot and the release margin 74.6 ps at ss_hot and 87.6 ps at ss_cold with 100 mVpp ripple; without ripple the release margin is 171.2 ps and the late margin 339.9 ps at worst (ss_hot), and at 1 Gb/s at tt the release margin is -13.9 ps with q right in every bit (CI rehearsal of 2026-12-23 at 8f1bedf); three earlier attempts in doc/attempts/window_margins.md and the core's in doc/attempts/data_rx_boosted_core.md |
-| ci_cpu_budget | `time .ci/run` in the CI rehearsal of 2026-12-23 at 8f1bedf read 10,042 s of user and 88 s of system time, 10,130 CPU-seconds in all, against 10,000 for a 2-core machine; the rehearsal took 1,842 s of `make test` on 8 cores; seven attempts in doc/attempts/ci_cpu_budget.md |
-| precharge_residual | N2 minus N3 under 3 mV when pc starts to fall: 10.2 mV at ss_cold, 6.5 mV at ss_hot, 3.9 mV at tt and 2.5 mV at ff_hot in lane_fast on the boosted core's extracted slice (2026-12-23); it is the same +7 to +10 mV in every bit at ss_cold, so it is a shift of N3 against N2 formed while pc starts to fall, not the previous bit; the slice bench alone gives 2.1 mV at ss_cold; five attempts in doc/attempts/sense_decision.md and doc/attempts/data_rx_boosted_core.md |
+| window_margins | every window margin at least 100 ps at every corner: in the CI rehearsal of 2026-12-23 at 9931e9c, with the hand-placed slice and the sense-enable timer, the worst are 115.2 ps (early, ff_hot), 250.3 ps (release, ss_hot) and 505.6 ps (late, ss_hot), and with 100 mVpp ripple 114.3 ps (early, ff_hot) and 181.8 ps (release, ss_hot), so the aim holds at the four corners and with ripple; it is missed at 1 Gb/s at tt, where the release margin is -30.5 ps with q right in every bit, and with 200 mVpp of ripple (stretch), where the release margin is 73.3 ps at ss_hot; earlier attempts in doc/attempts/window_margins.md, doc/attempts/data_rx_boosted_core.md and doc/attempts/sense_enable.md |
+| ci_cpu_budget | `time .ci/run` in the CI rehearsal of 2026-12-23 at 9931e9c read 11,581 s of user and 98 s of system time, 11,679 CPU-seconds in all, against 10,000 for a 2-core machine; the best so far is 10,130 at 8f1bedf; the shorter offset sweep saved about 240 s, while each lane run took about a fifth longer with the sense-enable timer and the hand-placed slice; `make test` took 2,004 s on 8 cores; eight attempts in doc/attempts/ci_cpu_budget.md |
+| precharge_residual | N2 minus N3 under 3 mV when pc starts to fall: 13.1 mV at ss_cold, 7.7 mV at ss_hot, 5.3 mV at tt and 3.0 mV at ff_hot in lane_fast (18.0 mV at ss_cold with the 1 um gap) in the CI rehearsal of 2026-12-23 at 9931e9c, against 10.2, 6.5, 3.9 and 2.5 mV with the six-stage line, because pc now falls faster; at ss_cold it was the same +7 to +10 mV in every bit on the earlier slice, a shift of N3 against N2 formed while pc starts to fall, not the previous bit; five attempts in doc/attempts/sense_decision.md and doc/attempts/data_rx_boosted_core.md |
 | energy_routed_sequencer | the energy row is met with the sequencer synthesised without its clock tree; with the stock flow's routed netlist in its place the energy bench read 2.77 pJ a bit at tt (sequencer 1.48 pJ against 0.68), against 2.2 (doc/failures/energy-routed-sequencer.md); the energy bench keeps the synthesised netlist until the tree is cut down |
 | crossing_split_supply | sense margin 59.1 mV against 80 mV at ff_hot with the transmitting die at 1.08 V and the receiving die at 1.32 V (make crossings, 2026-12-23, doc/crossings.rst), with no error in 127 bits; N2 steps by half the transmitting supply, so the split with the low transmitter gives the smallest step; not mended yet |
 | data_tx_precharge | seen by the model bench: data_tx's precharge leaves N1 pattern-dependent by about 10 to 20 mV at the receiver's release, and 40 to 56 mV high in the first bits after start-up; not looked into yet |
 | slice_far_plate | benches/slice.sp drives the channel's far plate from a behavioural source behind 1.5 kohm in place of data_tx, so the slice bench's step has the bench's edges, not the transmitter's; the lane benches drive it from data_tx |
-| slice_wiring | the pad net's wiring at most about 7 fF and each inner node's at most about 3 fF on the extracted slice: the boosted core drawn in the existing rows gives 13.1 fF on the pad, 7.1 fF on tail, 5.8 fF on boost, 8.1 and 5.9 fF on di_p and di_n, 5.2 and 5.7 fF on sa_p and sa_n (slice coupling figures, 2026-12-23); the core placed by hand, without the channel router, is not drawn yet; four earlier layouts in doc/attempts/data_rx_compact_core.md |
-| sense_enable_tracking | sense enable about 100 ps after N2 settles at every corner and at both split supplies: the six-stage delay line puts it 104, 148, 145 and 66 ps after N2 reaches 90% of its step at tt, ss_cold, ss_hot and ff_hot, -18 ps with the transmitting die at 1.08 V at ff_hot and 314 ps with it at 1.32 V at ss_cold (lane decks with sae held low, 2026-12-23); the early margin with the transmitting die at 1.32 V at ss_cold is 67 ps against 100; a poly-resistor timer with a threshold detector and a larger clock amplifier gave 82.8 mV at the low split and a 102.2 ps early margin, but the receiver fell idle for 300 ns in lane_fast at ss_cold (16 errors) and it was taken out; six attempts in doc/attempts/sense_enable.md |
+| slice_wiring | the pad net's wiring at most about 7 fF and each inner node's at most about 3 fF on the extracted slice: the core placed by hand without the channel router and balanced across the pair (slice coupling figures, 2026-12-23, at aacea95) gives 9.35 fF on the pad, 3.33 fF on tail, 3.12 and 2.85 fF on di_p and di_n, and 3.69 and 3.81 fF on sa_p and sa_n, whose runs to the buffers lie on Metal4 under the shield to keep them off sae and sae_b; about 4.5 fF of the pad's figure is its plate over the shield and its via stack, an estimate from the kit's extraction coefficients; the layouts in doc/attempts/data_rx_compact_core.md |
+| offset_systematic | the sense flip-flop's input offset with no mismatch near 0 mV, as the channel-routed slice gave (-1.9 mV): the hand-placed slice reads +6.3 mV with no mismatch and a mean of +6.5 mV over the 30 samples of the offset bench at tt (2026-12-23, at aacea95), after its first drawing read -32.6 mV; what is left is di_p's 0.27 fF over di_n from the branch equaliser's link and the pad's 0.15 fF to tail against n3's 0.09 fF (doc/failures/data_rx-hand-layout-offset.md); offset_sigma is a sigma about the mean, so no row holds the mean yet |
+| sense_enable_tracking | sense enable about 100 ps after N2 settles at every corner and at both split supplies: the poly-resistor timer puts it 267 to 300 ps after the transmitter's gate opens at the four corners (CI rehearsal of 2026-12-23 at 9931e9c), which is about 140 to 182 ps after N2 reaches 90% of its step as read with sae held low, 97 ps with the transmitting die at 1.08 V at ff_hot and about 313 ps with it at 1.32 V at ss_cold, because the timer follows the receiving die alone; the early margin with the transmitting die at 1.32 V and the sense margin with it at 1.08 V are met (doc/crossings.rst); eight attempts in doc/attempts/sense_enable.md |
+| clock_rx_pc_overshoot | pc rises to 1.20 V on a 1.08 V supply at ss_cold when ck_raw rises through XM19's 8 um gate, against 1.17 V with the six-stage line (lane deck copy, 2026-12-23); not looked at ff_hot, and not mended yet |
 
 Attempts at each missed row are recorded in doc/attempts/, and design failures met on the way in doc/failures/.
 
