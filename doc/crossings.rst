@@ -64,7 +64,7 @@ Each case gets its own folder under build/crossings/, with its log next to it. T
 Results
 -------
 
-The runs of 2026-12-23 were made in a fresh clone by `make crossings`: the two passives cases at commit 48e55e7 and the other four at 40d89fc, both with the lane's circuits of today and the sequencer before its retiming. The retimed sequencer meets the same port contract in the logic bench. Every lane figure is from the extracted slice, and the clock and vhalf figures from their schematics.
+The runs of 2026-12-23 were made by `make crossings` at commit 9931e9c, with the hand-placed slice and the sense-enable timer in clock_rx (build/crossings/summary.txt). Every lane figure is from the extracted slice, and the clock and vhalf figures from their schematics.
 
 .. list-table:: lane_fast, 2 um gap
    :header-rows: 1
@@ -77,34 +77,34 @@ The runs of 2026-12-23 were made in a fresh clone by `make crossings`: the two p
      - Precharge residual (mV)
    * - split_tx_high
      - 0
-     - 119.1
-     - 67, 47, -135, 166
-     - 347, 559
-     - 5.6
+     - 153.7
+     - 106, 551, 266, 166
+     - 160, 165
+     - 2.7
    * - split_tx_low
      - 0
-     - 59.1 (missed, at least 80)
-     - 156, 642, 597, 168
-     - 132, 128
-     - 4.1
+     - 125.6
+     - 178, 633, 538, 167
+     - 79, 77
+     - 1.8
    * - fast_hot_low
      - 0
-     - 84.8
-     - 126, 505, 412, 168
-     - 190, 196
-     - 3.6
+     - 123.5
+     - 155, 602, 444, 168
+     - 111, 109
+     - 4.1
    * - slow_cold_passives_bcs
      - 0
-     - 89.0
-     - 180, 3.6, -159, 273
-     - 400, 590
-     - 9.5
+     - 115.9
+     - 222, 554, 292, 273
+     - 166, 169
+     - 13.5
    * - fast_hot_passives_wcs
      - 0
-     - 107.2
-     - 94, 656, 590, 119
-     - 123, 126
-     - 2.5
+     - 155.9
+     - 115, 596, 483, 119
+     - 77, 75
+     - 2.2
 
 .. list-table:: lane_fast, 1 um gap
    :header-rows: 1
@@ -115,24 +115,24 @@ The runs of 2026-12-23 were made in a fresh clone by `make crossings`: the two p
      - Release margin (ps)
    * - split_tx_high
      - 0
-     - 197.5
-     - -0.3
+     - 246.2
+     - 280
    * - split_tx_low
      - 0
-     - 89.0
-     - 603
+     - 196.1
+     - 540
    * - fast_hot_low
      - 0
-     - 138.6
-     - 424
+     - 195.8
+     - 449
    * - slow_cold_passives_bcs
      - 0
-     - 146.3
-     - -34
+     - 182.0
+     - 305
    * - fast_hot_passives_wcs
      - 0
-     - 170.1
-     - 596
+     - 246.1
+     - 485
 
 .. list-table:: clock and vhalf benches
    :header-rows: 1
@@ -143,34 +143,31 @@ The runs of 2026-12-23 were made in a fresh clone by `make crossings`: the two p
      - Early and tracking estimates (ps)
      - vhalf settle (mV), start-up (ns)
    * - split_tx_high
-     - 74.7
-     - 15
-     - -62.6, 275.5
+     - 100.4
+     - 7
+     - 15.2, 260.2
      - not run
    * - split_tx_low
-     - 95.5
-     - 11
-     - 69.7, -42.8
+     - 117.8
+     - 12
+     - 113.3, 59.2
      - not run
    * - fast_hot_low
-     - 87.7
-     - 7
-     - 24.8, 78.3
-     - 8.6, 105
+     - 113.4
+     - 5
+     - 80.1, 120.3
+     - 8.8, 105
    * - slow_cold_passives_bcs
-     - 72.8
-     - 35
-     - 23.7, 127.8
-     - 6.8, 149
+     - 91.0
+     - 38
+     - 111.3, 91.6
+     - 7.1, 149
    * - fast_hot_passives_wcs
-     - 101.9
+     - 120.6
      - 0
-     - 19.4, 42.1
-     - 6.3, 154
+     - 63.3, 189.5
+     - 6.4, 154
 
-Every case passes 127 bits with no error at both gaps. Two rows of the specification are missed at a crossing:
+Every case passes 127 bits with no error at both gaps, and every row that these benches print is met at every crossing. The sense margin with the transmitting die at 1.08 V against a receiving die at 1.32 V is 125.6 mV, where the six-stage line gave 59.1 mV, because the timer puts sense enable about 205 ps after the transmitter's gate opens there, after N2 has settled. With the transmitting die at 1.32 V against 1.08 V the early margin is 105.8 ps, against 67 ps before. Sense enable then comes about 400 ps after the gate opens, since the timer follows the receiving die alone (sense_enable_tracking in signoff/pending). The precharge residual reaches 13.5 mV at ss_cold with the best-case passives and 19.6 mV there at the 1 um gap (precharge_residual).
 
-- The sense margin is 59.1 mV with the transmitting die at 1.08 V and the receiving die at 1.32 V, fast and hot, against 80 mV. N2 steps by half the transmitting supply, while the receiver's N2 capacitance is set by its own, so this split gives the smallest step. This case is listed in signoff/pending (crossing_split_supply).
-- The release margin, already missed at ss_cold, is -135 ps with the transmitting die at 1.32 V. It is in signoff/pending with its row.
-
-The clock bench's early and tracking figures are its own estimates, which scale the transmitter's measured delays by 1.2 either way. They read -62.6 ps (early, split_tx_high) and -42.8 ps (tracking, split_tx_low), while the lane runs at the same crossings, which time the real edges, read 67 ps of early margin and no error. They stay estimates and gate nothing.
+The clock bench's early and tracking figures are its own estimates, which scale the transmitter's measured delays by 1.2 either way. They read 15.2 ps (early, split_tx_high) and 59.2 ps (tracking, split_tx_low), while the lane runs at the same crossings, which time the real edges, read 105.8 ps of early margin and no error. They stay estimates and gate nothing.

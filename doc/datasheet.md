@@ -123,7 +123,6 @@ The project's own open items, design targets and finds, from signoff/pending:
 | ci_cpu_budget | `time .ci/run` in the CI rehearsal of 2026-12-23 at 9931e9c read 11,581 s of user and 98 s of system time, 11,679 CPU-seconds in all, against 10,000 for a 2-core machine; the best so far is 10,130 at 8f1bedf; the shorter offset sweep saved about 240 s, while each lane run took about a fifth longer with the sense-enable timer and the hand-placed slice; `make test` took 2,004 s on 8 cores; eight attempts in doc/attempts/ci_cpu_budget.md |
 | precharge_residual | N2 minus N3 under 3 mV when pc starts to fall: 13.1 mV at ss_cold, 7.7 mV at ss_hot, 5.3 mV at tt and 3.0 mV at ff_hot in lane_fast (18.0 mV at ss_cold with the 1 um gap) in the CI rehearsal of 2026-12-23 at 9931e9c, against 10.2, 6.5, 3.9 and 2.5 mV with the six-stage line, because pc now falls faster; at ss_cold it was the same +7 to +10 mV in every bit on the earlier slice, a shift of N3 against N2 formed while pc starts to fall, not the previous bit; five attempts in doc/attempts/sense_decision.md and doc/attempts/data_rx_boosted_core.md |
 | energy_routed_sequencer | the energy row is met with the sequencer synthesised without its clock tree; with the stock flow's routed netlist in its place the energy bench read 2.77 pJ a bit at tt (sequencer 1.48 pJ against 0.68), against 2.2 (doc/failures/energy-routed-sequencer.md); the energy bench keeps the synthesised netlist until the tree is cut down |
-| crossing_split_supply | sense margin 59.1 mV against 80 mV at ff_hot with the transmitting die at 1.08 V and the receiving die at 1.32 V (make crossings, 2026-12-23, doc/crossings.rst), with no error in 127 bits; N2 steps by half the transmitting supply, so the split with the low transmitter gives the smallest step; not mended yet |
 | data_tx_precharge | seen by the model bench: data_tx's precharge leaves N1 pattern-dependent by about 10 to 20 mV at the receiver's release, and 40 to 56 mV high in the first bits after start-up; not looked into yet |
 | slice_far_plate | benches/slice.sp drives the channel's far plate from a behavioural source behind 1.5 kohm in place of data_tx, so the slice bench's step has the bench's edges, not the transmitter's; the lane benches drive it from data_tx |
 | slice_wiring | the pad net's wiring at most about 7 fF and each inner node's at most about 3 fF on the extracted slice: the core placed by hand without the channel router and balanced across the pair (slice coupling figures, 2026-12-23, at aacea95) gives 9.35 fF on the pad, 3.33 fF on tail, 3.12 and 2.85 fF on di_p and di_n, and 3.69 and 3.81 fF on sa_p and sa_n, whose runs to the buffers lie on Metal4 under the shield to keep them off sae and sae_b; about 4.5 fF of the pad's figure is its plate over the shield and its via stack, an estimate from the kit's extraction coefficients; the layouts in doc/attempts/data_rx_compact_core.md |

@@ -58,3 +58,5 @@ Attempt 7 (the resistor at 14 um) gave in the same runs, in the order of the tab
 ## Current
 
 In a bench of the receiver alone at tt with no forwarded clock, attempt 8 draws 120.0 uA against 121.4 uA for the six-stage receiver, and with the pad held at 0.25 V or 0.95 V (the levels between clock edges) the two differ by less than 0.1 uA. The detector's load draws about 40 uA from ck's rise until r passes XE5's threshold, about 0.2 ns a bit, which is under 1 uA on average at 100 Mb/s (estimated, not measured). The Schmitt trigger's wider devices add no current, because one side of it is off while idle.
+
+Attempt 8 is kept. `make crossings` at 9931e9c, with the hand-placed slice, gave 125.6 mV of sense margin with the transmitting die at 1.08 V at ff_hot, and a 105.8 ps early margin with it at 1.32 V at ss_cold, with no error in either case (doc/crossings.rst). Sense enable still follows the receiving die, so the placement target stays open.
