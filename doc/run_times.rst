@@ -214,3 +214,5 @@ The CI rehearsal of 2026-12-23 at commit 9931e9c ran the hand-placed slice, the 
      - 83
 
 Against the rehearsal at 8f1bedf, a lane run takes about a fifth longer (lane_fast 310 s against 257 s, lane_slow 302 s against 232 s), and the offset bench about 240 s less in all.
+
+A second rehearsal at commit 97426cb, the same circuits and benches with newer documents, read 10,460 s of user and 84 s of system time, 10,544 CPU-seconds in all, and `make test` took 1,836 s (30 minutes 36 seconds for the whole `.ci/run`).

@@ -32,7 +32,7 @@ Data from the first req onward arrives at q without loss. The received bit is va
 
 ## Figures
 
-Every row of the specification and the project's own rows, from the CI rehearsal of 2026-12-23, .ci/run in a fresh clone of main at 9931e9c, with make power on the same commit. Worst is the worst corner or sample of the row, and Where names it. data_rx is drawn and extracted with capacitance only, and every bench that holds data_rx simulates the extracted slice, while the other analog blocks are schematics with estimated pad and wire loads. The Status column is signoff's own, which names the schematic for every bench of the lane configuration, and the Source column says what each bench holds.
+Every row of the specification and the project's own rows, from the CI rehearsal of 2026-12-23, .ci/run in a fresh clone of main at 97426cb, with make power at 9931e9c, whose circuits and benches are the same. Worst is the worst corner or sample of the row, and Where names it. data_rx is drawn and extracted with capacitance only, and every bench that holds data_rx simulates the extracted slice, while the other analog blocks are schematics with estimated pad and wire loads. The Status column is signoff's own, which names the schematic for every bench of the lane configuration, and the Source column says what each bench holds.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -85,7 +85,7 @@ Every row of the specification and the project's own rows, from the CI rehearsal
 
 ## Power
 
-Energy per bit at tt, from the energy bench with the slow pin low and high, in which every block has its own supply source and the sequencer is simulated as kit cells synthesised without its clock tree. The figures at 500 Mb/s are from the CI rehearsal of 2026-12-23, .ci/run in a fresh clone of main at 9931e9c, with make power on the same commit (32 bits). The figures at 100 Mb/s are from `make power` on the same commit, which runs the same bench with the slow pin high over 8 bits. Power is the energy per bit times the bit rate. With the stock flow's routed sequencer, clock tree and port buffers included, the bench reads 2.77 pJ a bit at 500 Mb/s, over the specification's 2.2 pJ (listed below as energy_routed_sequencer).
+Energy per bit at tt, from the energy bench with the slow pin low and high, in which every block has its own supply source and the sequencer is simulated as kit cells synthesised without its clock tree. The figures at 500 Mb/s are from the CI rehearsal of 2026-12-23, .ci/run in a fresh clone of main at 97426cb, with make power at 9931e9c, whose circuits and benches are the same (32 bits). The figures at 100 Mb/s are from `make power` on the same commit, which runs the same bench with the slow pin high over 8 bits. Power is the energy per bit times the bit rate. With the stock flow's routed sequencer, clock tree and port buffers included, the bench reads 2.77 pJ a bit at 500 Mb/s, over the specification's 2.2 pJ (listed below as energy_routed_sequencer).
 
 | Block | 500 Mb/s, pJ/bit | 100 Mb/s, pJ/bit |
 |---|---|---|
@@ -100,7 +100,7 @@ Energy per bit at tt, from the energy bench with the slow pin low and high, in w
 | total | 2.116 | 6.717 |
 | power, mW | 1.058 | 0.672 |
 
-Static currents at tt flow whatever the bit rate, so the 100 Mb/s mode pays them in every bit. They come from the CI rehearsal of 2026-12-23, .ci/run in a fresh clone of main at 9931e9c, with make power on the same commit. data_rx, phase_buf, data_tx, clock_tx and the sequencer have no bias path, and their leakage was not measured.
+Static currents at tt flow whatever the bit rate, so the 100 Mb/s mode pays them in every bit. They come from the CI rehearsal of 2026-12-23, .ci/run in a fresh clone of main at 97426cb, with make power at 9931e9c, whose circuits and benches are the same. data_rx, phase_buf, data_tx, clock_tx and the sequencer have no bias path, and their leakage was not measured.
 
 | Block | Static current at tt | Where it flows |
 |---|---|---|
@@ -120,7 +120,7 @@ The project's own open items, design targets and finds, from signoff/pending:
 | Item | State |
 |---|---|
 | window_margins | every window margin at least 100 ps at every corner: in the CI rehearsal of 2026-12-23 at 9931e9c, with the hand-placed slice and the sense-enable timer, the worst are 115.2 ps (early, ff_hot), 250.3 ps (release, ss_hot) and 505.6 ps (late, ss_hot), and with 100 mVpp ripple 114.3 ps (early, ff_hot) and 181.8 ps (release, ss_hot), so the aim holds at the four corners and with ripple; it is missed at 1 Gb/s at tt, where the release margin is -30.5 ps with q right in every bit, and with 200 mVpp of ripple (stretch), where the release margin is 73.3 ps at ss_hot; earlier attempts in doc/attempts/window_margins.md, doc/attempts/data_rx_boosted_core.md and doc/attempts/sense_enable.md |
-| ci_cpu_budget | `time .ci/run` in the CI rehearsal of 2026-12-23 at 9931e9c read 11,581 s of user and 98 s of system time, 11,679 CPU-seconds in all, against 10,000 for a 2-core machine; the best so far is 10,130 at 8f1bedf; the shorter offset sweep saved about 240 s, while each lane run took about a fifth longer with the sense-enable timer and the hand-placed slice; `make test` took 2,004 s on 8 cores; eight attempts in doc/attempts/ci_cpu_budget.md |
+| ci_cpu_budget | `time .ci/run` in the CI rehearsal of 2026-12-23 at 97426cb read 10,460 s of user and 84 s of system time, 10,544 CPU-seconds in all, against 10,000 for a 2-core machine, and the rehearsal at 9931e9c, with the same circuits and benches, read 11,679, so the figure moves by about a tenth from run to run; the best so far is 10,130 at 8f1bedf; the shorter offset sweep saved about 240 s, and the sense-enable timer costs about 6% of a lane run; `make test` took 1,836 s on 8 cores; eight attempts in doc/attempts/ci_cpu_budget.md |
 | precharge_residual | N2 minus N3 under 3 mV when pc starts to fall: 13.1 mV at ss_cold, 7.7 mV at ss_hot, 5.3 mV at tt and 3.0 mV at ff_hot in lane_fast (18.0 mV at ss_cold with the 1 um gap) in the CI rehearsal of 2026-12-23 at 9931e9c, against 10.2, 6.5, 3.9 and 2.5 mV with the six-stage line, because pc now falls faster; at ss_cold it was the same +7 to +10 mV in every bit on the earlier slice, a shift of N3 against N2 formed while pc starts to fall, not the previous bit; five attempts in doc/attempts/sense_decision.md and doc/attempts/data_rx_boosted_core.md |
 | energy_routed_sequencer | the energy row is met with the sequencer synthesised without its clock tree; with the stock flow's routed netlist in its place the energy bench read 2.77 pJ a bit at tt (sequencer 1.48 pJ against 0.68), against 2.2 (doc/failures/energy-routed-sequencer.md); the energy bench keeps the synthesised netlist until the tree is cut down |
 | data_tx_precharge | seen by the model bench: data_tx's precharge leaves N1 pattern-dependent by about 10 to 20 mV at the receiver's release, and 40 to 56 mV high in the first bits after start-up; not looked into yet |

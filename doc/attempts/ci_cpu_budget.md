@@ -43,3 +43,5 @@ From the CI rehearsal of 2026-12-23 at commit 8f1bedf the budget is read as the 
 | 8 | The offset bench's sweep cut from 169 to 113 cycles (+-40 mV in 0.7 mV steps, read the same offset sigma, 7.78 mV, on the earlier slice), with the hand-placed slice and the sense-enable timer in clock_rx, at 9931e9c | 11,581 s | 98 s | 11,679 s | 17% over 10,000. The offset bench took 386 s in all against 622 s, but every lane run took longer. `make test` took 2,004 s of wall-clock time. The item stays open. |
 
 The lane runs of attempt 8 took about a fifth longer than at 8f1bedf. Three lane_fast runs at tt with the 2 um gap, one for each set of circuits, side by side on the same loaded machine on 2026-12-23, took 318 s of user time with the circuits of 4390d31 (the channel-routed slice and the six-stage line), 339 s with that slice and the sense-enable timer, and 334 s with the hand-placed slice and the timer. The timer and its wider devices therefore cost about 6%, and the hand-placed slice saves about 1.5%. The rest of the difference between the two rehearsals, which ran on the same 8-core machine on the same day, is not explained by the circuits, so a rehearsal's CPU time varies by several percent from run to run.
+
+A second rehearsal on 2026-12-23, at 97426cb, which differs from 9931e9c only in documents, plots and a comment, read 10,460 s of user and 84 s of system time, 10,544 CPU-seconds in all, with `make test` in 1,836 s. The same work therefore reads about 10% apart on two rehearsals of one day, and both are over 10,000.
