@@ -116,18 +116,20 @@ def rows_table(run):
     return "\n".join(out), misses
 
 
+def run_figure(path, key):
+    """One figure printed by ngspice in a run log, as key = value."""
+    if not path.is_file():
+        raise DatasheetError(f"no run log {path}")
+    match = re.search(rf"^{key}\s*=\s*([-+0-9.eE]+)\s*$", path.read_text(), re.M)
+    if not match:
+        raise DatasheetError(f"{path}: no line for {key}")
+    return float(match.group(1))
+
+
 def energy_table(fast_log, slow_log):
     def figures(path):
-        if not path.is_file():
-            raise DatasheetError(f"no energy run log {path}")
-        text = path.read_text()
-        values = {}
-        for block in BLOCKS + ["pj_per_bit"]:
-            key = block if block == "pj_per_bit" else f"{block}_pj"
-            match = re.search(rf"^{key}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
-            if not match:
-                raise DatasheetError(f"{path}: no line for {key}")
-            values[block] = float(match.group(1))
+        values = {block: run_figure(path, f"{block}_pj") for block in BLOCKS}
+        values["pj_per_bit"] = run_figure(path, "pj_per_bit")
         return values
 
     fast, slow = figures(fast_log), figures(slow_log)
@@ -137,16 +139,6 @@ def energy_table(fast_log, slow_log):
     out.append(f"| total | {fast['pj_per_bit']:.3f} | {slow['pj_per_bit']:.3f} |")
     out.append(f"| power, mW | {fast['pj_per_bit'] * 0.5:.3f} | {slow['pj_per_bit'] * 0.1:.3f} |")
     return "\n".join(out)
-
-
-def run_figure(path, key):
-    """One figure printed by ngspice in a run log, as key = value."""
-    if not path.is_file():
-        raise DatasheetError(f"no run log {path}")
-    match = re.search(rf"^{key}\s*=\s*([-+0-9.eE]+)\s*$", path.read_text(), re.M)
-    if not match:
-        raise DatasheetError(f"{path}: no line for {key}")
-    return float(match.group(1))
 
 
 def static_table(clock_log, vhalf_log):

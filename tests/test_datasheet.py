@@ -39,12 +39,16 @@ def test_energy_table_needs_every_block(tmp_path):
         datasheet.energy_table(fast, tmp_path / "missing.log")
 
 
+def idle_logs(tmp_path, clock_text, vhalf_text):
+    clock, vhalf = tmp_path / "clock.log", tmp_path / "vhalf.log"
+    clock.write_text(clock_text)
+    vhalf.write_text(vhalf_text)
+    return clock, vhalf
+
+
 def test_static_table_adds_both_generators(tmp_path):
     print("datasheet: static currents from two known logs")
-    clock = tmp_path / "clock.log"
-    clock.write_text("pm_deg = 7.0e+01\nidle_ua = 4.25e+01\n")
-    vhalf = tmp_path / "vhalf.log"
-    vhalf.write_text("iidle_ua = 2.5e+01\nirun_ua = 9.9e+01\n")
+    clock, vhalf = idle_logs(tmp_path, "pm_deg = 7.0e+01\nidle_ua = 4.25e+01\n", "iidle_ua = 2.5e+01\nirun_ua = 9.9e+01\n")
     table = datasheet.static_table(clock, vhalf)
     assert "| clock_rx | 42.5 uA |" in table
     assert "| 25.0 uA each |" in table
@@ -52,15 +56,16 @@ def test_static_table_adds_both_generators(tmp_path):
 
 
 def test_static_table_needs_both_figures(tmp_path):
-    print("datasheet: a run log without its idle current fails")
-    clock = tmp_path / "clock.log"
-    clock.write_text("idd_ua = 4.25e+01\n")
-    vhalf = tmp_path / "vhalf.log"
-    vhalf.write_text("iidle_ua = 2.5e+01\n")
-    with pytest.raises(datasheet.DatasheetError):
+    print("datasheet: a run log without its idle current, or no log, fails")
+    clock, vhalf = idle_logs(tmp_path, "idd_ua = 4.25e+01\n", "iidle_ua = 2.5e+01\n")
+    with pytest.raises(datasheet.DatasheetError, match="idle_ua"):
         datasheet.static_table(clock, vhalf)
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.static_table(vhalf, tmp_path / "missing.log")
+    clock.write_text("idle_ua = 4.25e+01\n")
+    vhalf.write_text("irun_ua = 2.5e+01\n")
+    with pytest.raises(datasheet.DatasheetError, match="iidle_ua"):
+        datasheet.static_table(clock, vhalf)
+    with pytest.raises(datasheet.DatasheetError, match="no run log"):
+        datasheet.static_table(clock, tmp_path / "missing.log")
 
 
 def test_signoff_table_reads_rows(tmp_path):
