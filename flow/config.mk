@@ -27,6 +27,11 @@ export MAKE_TRACKS      = $(PROJECT_ROOT)/flow/tracks.tcl
 # Liberty's fanout limit of 8 binds the clock tree too.
 export CTS_CLUSTER_SIZE       = 8
 export CTS_BUF_DISTANCE       = 100
+
+# CTS crashes on the warm-up counter's generated clocks, so it is given clk alone, whose tree
+# takes in the gated clocks. The ripple stages each drive one clock pin and need no tree.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+                  -sink_clustering_size $(CTS_CLUSTER_SIZE) -clk_nets clk
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(PROJECT_ROOT)/flow/post_cts.tcl
 export HOLD_SLACK_MARGIN      = 0.05

@@ -13,131 +13,125 @@ module sequencer #(
     output logic d
 );
 
-    localparam int WARMUP_BITS = $clog2(WARMUP_CYCLES);
-    localparam int LOW_BITS = (WARMUP_BITS + 1) / 2;
-    localparam int HIGH_BITS = WARMUP_BITS - LOW_BITS;
+    // Check the warm-up length
+    // The ripple counter's width is fixed, so that a short warm-up for simulation changes only
+    // which stage the done flag reads, never the cells.
+    localparam int WARMUP_STAGES = 9;
+    localparam int WARMUP_TAP = $clog2(WARMUP_CYCLES);
 
-    // Check the warm-up counter's split
-    // The low half must count on for two cycles after the high half fills, because
-    // high_full follows the high half a cycle late.
-    if (LOW_BITS < 2 || HIGH_BITS < 1)
-        $error("WARMUP_CYCLES must be 8 or more");
+    if (WARMUP_CYCLES != 2 ** WARMUP_TAP || WARMUP_TAP < 2 || WARMUP_TAP >= WARMUP_STAGES)
+        $error("WARMUP_CYCLES must be a power of two from 4 to 256");
+
+    // Clocks
+    // clk reaches only the phase ring and two gating cells. clk_warmup runs from reset to the end
+    // of the warm-up, and clk_out ticks only on the edges where an output or the mode can change:
+    // every edge at 500 Mb/s, and edges 4, 5, 9 and 10 of a 100 Mb/s bit.
+    logic clk_warmup, clk_out;
+    logic warming, out_on;
+    logic ring_a, ring_a_n, ring_b, ring_c;
+    logic mode_slow, mode_fast;
+
+    sg13g2_slgcp_1 gate_warmup (.GCLK(clk_warmup), .GATE(warming), .CLK(clk), .SCE(1'b0));
+    sg13g2_slgcp_1 gate_out (.GCLK(clk_out), .GATE(out_on), .CLK(clk), .SCE(1'b0));
+
+    // The enable is one NAND from two registers. Its mode input comes from a copy of the mode
+    // register that drives nothing else, because clk_out's registers start a gating cell's delay
+    // late and the gating cell's setup is 0.2 ns at the slow corner.
+    logic gate_mode_slow;
+    assign out_on = !(ring_a_n && gate_mode_slow);
 
     // Reset synchroniser
+    // It runs on the warm-up clock, which every reset turns back on.
     logic rst_meta, rst_sync_n;
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk_warmup or negedge rst_n)
         if (!rst_n) {rst_sync_n, rst_meta} <= 2'b00;
         else        {rst_sync_n, rst_meta} <= {rst_meta, 1'b1};
 
-    // Mode pin synchroniser
-    logic slow_meta, slow_sync;
-    always_ff @(posedge clk or negedge rst_sync_n)
-        if (!rst_sync_n) {slow_sync, slow_meta} <= 2'b00;
-        else             {slow_sync, slow_meta} <= {slow_meta, slow};
+    // Warm-up ripple counter
+    // Stage k toggles on the fall of stage k-1, so stage k rises first after 2**k cycles of
+    // clk_warmup. The SDC declares each stage's clock as generated.
+    logic [WARMUP_STAGES-1:0] count, count_n;
 
-    // Phase state
-    // Every decision is registered a cycle ahead, so that no path has more than about two
-    // gates between registers. half_end_n is low in the last cycle of each half, which is
-    // every cycle at 500 Mb/s. At 100 Mb/s step holds cycles 1 to 3 of the half, one-hot,
-    // and is zero in cycles 0 and 4.
-    logic       mode_slow;
-    logic       half_end_n;
-    logic [3:1] step;
-    logic       ready;
-    logic       warmup_done;
+    (* keep *) sg13g2_dfrbp_1 warmup_0 (.CLK(clk_warmup), .D(count_n[0]), .RESET_B(rst_sync_n), .Q(count[0]), .Q_N(count_n[0]));
+    (* keep *) sg13g2_dfrbp_1 warmup_1 (.CLK(count_n[0]), .D(count_n[1]), .RESET_B(rst_sync_n), .Q(count[1]), .Q_N(count_n[1]));
+    (* keep *) sg13g2_dfrbp_1 warmup_2 (.CLK(count_n[1]), .D(count_n[2]), .RESET_B(rst_sync_n), .Q(count[2]), .Q_N(count_n[2]));
+    (* keep *) sg13g2_dfrbp_1 warmup_3 (.CLK(count_n[2]), .D(count_n[3]), .RESET_B(rst_sync_n), .Q(count[3]), .Q_N(count_n[3]));
+    (* keep *) sg13g2_dfrbp_1 warmup_4 (.CLK(count_n[3]), .D(count_n[4]), .RESET_B(rst_sync_n), .Q(count[4]), .Q_N(count_n[4]));
+    (* keep *) sg13g2_dfrbp_1 warmup_5 (.CLK(count_n[4]), .D(count_n[5]), .RESET_B(rst_sync_n), .Q(count[5]), .Q_N(count_n[5]));
+    (* keep *) sg13g2_dfrbp_1 warmup_6 (.CLK(count_n[5]), .D(count_n[6]), .RESET_B(rst_sync_n), .Q(count[6]), .Q_N(count_n[6]));
+    (* keep *) sg13g2_dfrbp_1 warmup_7 (.CLK(count_n[6]), .D(count_n[7]), .RESET_B(rst_sync_n), .Q(count[7]), .Q_N(count_n[7]));
+    (* keep *) sg13g2_dfrbp_1 warmup_8 (.CLK(count_n[7]), .D(count_n[8]), .RESET_B(rst_sync_n), .Q(count[8]), .Q_N(count_n[8]));
 
-    logic bit_end;
-    assign bit_end = fclk && !half_end_n;
+    // Bring the end of the warm-up back to clk
+    // The tap settles up to a few ns after its edge at the slow corner, so it is sampled like an
+    // asynchronous input. warming is the done register's inverted output and stops the warm-up clock.
+    logic warmup_seen, warmup_done, unused_seen_n;
 
-    // Half-period toggle, also the forwarded clock
-    always_ff @(posedge clk or negedge rst_sync_n)
-        if (!rst_sync_n) fclk <= 1'b0;
-        else             fclk <= fclk ~^ half_end_n;
+    sg13g2_dfrbp_1 warmup_sample (.CLK(clk_warmup), .D(count[WARMUP_TAP]), .RESET_B(rst_sync_n), .Q(warmup_seen), .Q_N(unused_seen_n));
+    sg13g2_dfrbp_1 warmup_end (.CLK(clk_warmup), .D(warmup_seen), .RESET_B(rst_sync_n), .Q(warmup_done), .Q_N(warming));
 
-    // Apply the mode pin at a bit boundary only
-    always_ff @(posedge clk or negedge rst_sync_n)
-        if (!rst_sync_n)  mode_slow <= 1'b0;
-        else if (bit_end) mode_slow <= slow_sync;
+    // Phase ring
+    // A five-state ring for the five cycles of a half at 100 Mb/s: 000, 001, 011, 110, 100. It
+    // rests at 000 at 500 Mb/s. ring_a is high in the last two cycles of each half.
+    logic ring_c_next, unused_b_n, unused_c_n;
+    assign ring_c_next = !(ring_a || ring_b || mode_fast);
 
-    // Gated clocks
-    // The half and step registers and the warm-up counter are idle at 500 Mb/s and after
-    // warm-up, so they sit behind the kit's gating cell to keep their clock energy out of
-    // the bit. The half registers also run while the synchronised pin asks for 100 Mb/s,
-    // because half_end_n must take the new mode at the bit boundary that applies it.
-    // Each gating cell's enable comes straight from a register, because the cell's clock pin
-    // sits near the root of the tree while the registers sit at its leaves, which leaves the
-    // enable a few hundred ps less than a cycle. half_on leads mode_slow || slow_sync by
-    // reading slow_meta, and stays on a cycle longer when 100 Mb/s ends, which is harmless.
-    logic clk_half, clk_warmup;
-    logic half_on, warming;
-    sg13g2_slgcp_1 gate_half (.GCLK(clk_half), .GATE(half_on), .CLK(clk), .SCE(1'b0));
-    sg13g2_slgcp_1 gate_warmup (.GCLK(clk_warmup), .GATE(warming), .CLK(clk), .SCE(1'b0));
+    sg13g2_dfrbp_1 phase_a (.CLK(clk), .D(ring_b), .RESET_B(rst_sync_n), .Q(ring_a), .Q_N(ring_a_n));
+    sg13g2_dfrbp_1 phase_b (.CLK(clk), .D(ring_c), .RESET_B(rst_sync_n), .Q(ring_b), .Q_N(unused_b_n));
+    sg13g2_dfrbp_1 phase_c (.CLK(clk), .D(ring_c_next), .RESET_B(rst_sync_n), .Q(ring_c), .Q_N(unused_c_n));
 
-    always_ff @(posedge clk or negedge rst_sync_n)
-        if (!rst_sync_n) half_on <= 1'b0;
-        else             half_on <= mode_slow || slow_meta;
+    // Forwarded clock and transmit phase
+    // On clk_out every edge toggles them except the one that starts the last cycle of a slow bit,
+    // which is the only clk_out edge with ring_b high. fclk drives the port alone and its copy the
+    // logic. tx is held in reset until the first data bit.
+    logic fclk_copy, toggle, started;
+    assign toggle = fclk_copy ~^ ring_b;
 
-    // Mark the last cycle of the next half
-    always_ff @(posedge clk_half or negedge rst_sync_n)
-        if (!rst_sync_n) half_end_n <= 1'b0;
-        else             half_end_n <= bit_end ? slow_sync : mode_slow && !step[3];
+    always_ff @(posedge clk_out or negedge rst_sync_n)
+        if (!rst_sync_n) {fclk, fclk_copy} <= 2'b00;
+        else             {fclk, fclk_copy} <= {toggle, toggle};
 
-    // Step through a half at 100 Mb/s
-    always_ff @(posedge clk_half or negedge rst_sync_n)
-        if (!rst_sync_n) step <= '0;
-        else             step <= {step[2:1], half_end_n && step == '0};
+    always_ff @(posedge clk_out or negedge started)
+        if (!started) tx <= 1'b0;
+        else          tx <= toggle;
 
-    // Warm-up of the clock receiver
-    // The forwarded clock runs with tx, d and req held low until the receiving clock pad
-    // has recentred, then data starts at a bit boundary. The counter is split in two halves
-    // with a registered carry, and warmup_done rises on the counter's last value, from the
-    // high half's full flag of the cycle before and the low half's next-to-last value.
-    logic [LOW_BITS-1:0]  warmup_low;
-    logic [HIGH_BITS-1:0] warmup_high;
-    logic                 low_full, low_near, high_full;
+    // Last cycle of each bit
+    // On a clk_out edge in the second half, ring_b marks the next cycle as the last. In the first
+    // half, ring_a is low only at 500 Mb/s, whose next cycle is always the last. req is the same
+    // register held in reset until the warm-up is over.
+    logic bit_last, bit_last_next;
+    assign bit_last_next = fclk_copy ? ring_b : ring_a_n;
 
-    always_ff @(posedge clk_warmup or negedge rst_sync_n)
-        if (!rst_sync_n) begin
-            warmup_low  <= '0;
-            warmup_high <= '0;
-            low_full    <= 1'b0;
-            low_near    <= 1'b0;
-            high_full   <= 1'b0;
-            warmup_done <= 1'b0;
-        end else begin
-            warmup_low  <= warmup_low + 1'b1;
-            warmup_high <= warmup_high + low_full;
-            low_full    <= warmup_low == LOW_BITS'(-2);
-            low_near    <= warmup_low == LOW_BITS'(-3);
-            high_full   <= &warmup_high;
-            warmup_done <= warmup_done || (high_full && low_near);
-        end
+    always_ff @(posedge clk_out or negedge rst_sync_n)
+        if (!rst_sync_n) bit_last <= 1'b0;
+        else             bit_last <= bit_last_next;
 
-    // Start data on the first bit that had its request
-    always_ff @(posedge clk_warmup or negedge rst_sync_n)
-        if (!rst_sync_n) begin
-            ready   <= 1'b0;
-            warming <= 1'b1;
-        end else begin
-            ready   <= ready || req;
-            warming <= !(ready || req);
-        end
-
-    // Transmit phase
-    // A req always ends a bit, so the cycle after it is low and the first tx waits for ready.
-    always_ff @(posedge clk or negedge rst_sync_n)
-        if (!rst_sync_n) tx <= 1'b0;
-        else             tx <= (fclk ~^ half_end_n) && ready;
+    always_ff @(posedge clk_out or negedge warmup_done)
+        if (!warmup_done) req <= 1'b0;
+        else              req <= bit_last_next;
 
     // Data, taken at the start of each bit
-    // Once warm-up is over req ends every bit, and before the first req d is still low.
-    always_ff @(posedge clk or negedge rst_sync_n)
+    always_ff @(posedge clk_out or negedge rst_sync_n)
+        if (!rst_sync_n)  started <= 1'b0;
+        else if (req)     started <= 1'b1;
+
+    always_ff @(posedge clk_out or negedge rst_sync_n)
         if (!rst_sync_n) d <= 1'b0;
         else if (req)    d <= din;
 
-    // Data request in the last cycle of a bit, from the phase of the cycle before it
-    always_ff @(posedge clk or negedge rst_sync_n)
-        if (!rst_sync_n) req <= 1'b0;
-        else             req <= warmup_done && (mode_slow ? step[3] && fclk : !fclk);
+    // Mode pin, sampled at each bit boundary and applied at the next one
+    logic mode_meta;
+    always_ff @(posedge clk_out or negedge rst_sync_n)
+        if (!rst_sync_n)   mode_meta <= 1'b0;
+        else if (bit_last) mode_meta <= slow;
+
+    logic mode_next;
+    assign mode_next = bit_last ? mode_meta : mode_slow;
+
+    sg13g2_dfrbp_1 mode (.CLK(clk_out), .D(mode_next), .RESET_B(rst_sync_n), .Q(mode_slow), .Q_N(mode_fast));
+
+    always_ff @(posedge clk_out or negedge rst_sync_n)
+        if (!rst_sync_n) gate_mode_slow <= 1'b0;
+        else             gate_mode_slow <= mode_next;
 
 endmodule

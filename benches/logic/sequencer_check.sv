@@ -78,16 +78,17 @@ module sequencer_check;
 
     // Reference model of the port contract
     // The reset is released through two registers, so the first bit starts two edges after
-    // rst_n rises, at 500 Mb/s. The slow pin passes two registers of its own, which reset
-    // with the sequencer, and sets the length of the bit that starts at each boundary.
-    // Each half of a bit is one cycle at 500 Mb/s and five at 100 Mb/s, fclk and tx are high
-    // in the second half, and req is high in the last cycle of each bit once 256 cycles of
-    // forwarded clock have passed. d takes din at the end of each req cycle.
+    // rst_n rises, at 500 Mb/s. The slow pin is sampled at each bit boundary and sets the
+    // length of the bit that starts at the next one, through two registers that reset with
+    // the sequencer. Each half of a bit is one cycle at 500 Mb/s and five at 100 Mb/s, fclk
+    // and tx are high in the second half, and req is high in the last cycle of each bit once
+    // the warm-up is over: 256 cycles of the counter, which starts with the first bit, and two
+    // more for its end to reach clk. d takes din at the end of each req cycle.
     localparam int SETTLED = 1_000_000;
 
     int   edges_since_release;
     int   place;
-    logic pin_meta, pin_sync;
+    logic pin_meta;
     logic mode, half, started, expect_d;
     logic working, half_done, last_cycle, expect_fclk, expect_req, expect_tx;
     int   bits, slow_bits, requests, mode_changes;
@@ -96,7 +97,7 @@ module sequencer_check;
     assign half_done   = place == (mode ? 4 : 0);
     assign last_cycle  = half && half_done;
     assign expect_fclk = working && half;
-    assign expect_req  = working && last_cycle && edges_since_release - 1 > WARMUP_CYCLES;
+    assign expect_req  = working && last_cycle && edges_since_release > WARMUP_CYCLES + 4;
     assign expect_tx   = expect_fclk && started;
     assign in_data     = started;
 
@@ -104,7 +105,7 @@ module sequencer_check;
         if (!rst_n) begin
             edges_since_release = 0;
             place = 0;
-            {pin_sync, pin_meta} = 2'b00;
+            pin_meta = 1'b0;
             {mode, half, started, expect_d} = 4'b0000;
         end else begin
             logic was_request, was_last, was_half_done;
@@ -122,17 +123,17 @@ module sequencer_check;
                 if (was_last) begin
                     bits++;
                     if (mode) slow_bits++;
-                    if (mode != pin_sync) mode_changes++;
-                    mode  = pin_sync;
-                    half  = 1'b0;
-                    place = 0;
+                    if (mode != pin_meta) mode_changes++;
+                    mode     = pin_meta;
+                    pin_meta = slow;
+                    half     = 1'b0;
+                    place    = 0;
                 end else if (was_half_done) begin
                     half  = 1'b1;
                     place = 0;
                 end else begin
                     place++;
                 end
-                {pin_sync, pin_meta} = {pin_meta, slow};
             end
             if (edges_since_release < SETTLED) edges_since_release++;
         end
