@@ -18,6 +18,10 @@ export SEQUENCER_SDC = $(SDC_FILE)
 # Timing corners
 export CORNERS = slow fast
 
+# Port buffers on the inputs only
+# phase_buf buffers fclk, tx and d itself, and a buffer at each port would add skew between them.
+export BUFFER_PORTS_ARGS = -inputs
+
 # Floorplan
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.60
