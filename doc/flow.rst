@@ -10,7 +10,7 @@ You run the whole flow with::
 
     make flow
 
-The script flow/run.sh empties build/flow/, runs the stock flow to its finish stage on two threads, times the routed design in a separate OpenROAD session and prints three figures. The sign-off bench ``flow`` in signoff/jelpadlink.toml runs the same script in a folder flow/ of its own run folder, so a sign-off run always routes the sequencer afresh and never shares a folder with another run. A missing report, a line of a report that cannot be read or a step of the flow that fails ends the script with a non-zero exit.
+The script flow/run.sh empties build/flow/, runs the stock flow to its finish stage on two threads, times the routed design in a separate OpenROAD session and prints six figures. The sign-off bench ``flow`` in signoff/jelpadlink.toml runs the same script in a folder flow/ of its own run folder, so a sign-off run always routes the sequencer afresh and never shares a folder with another run. A missing report, a line of a report that cannot be read or a step of the flow that fails ends the script with a non-zero exit.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +27,21 @@ The script flow/run.sh empties build/flow/, runs the stock flow to its finish st
    * - violations
      - Detailed routing violations plus signal nets without a wire
      - sequencer_routing, at most 0
+   * - unclocked
+     - Register clock pins that no clock reaches plus endpoints without a timing check
+     - sequencer_unclocked, at most 0
+   * - fclk_tx_skew_ps
+     - Largest difference between the arrival times of fclk and tx at their ports
+     - sequencer_output_skew_tx, at most 20 ps
+   * - fclk_d_skew_ps
+     - Largest difference between the arrival times of fclk and d at their ports
+     - sequencer_output_skew_d, at most 20 ps
 
 Both slacks are taken from OpenSTA on the final layout (6_final.odb) with the parasitics that OpenRCX extracts from it (6_final.spef), at the kit's slow Liberty (1.08 V, 125 C) and fast Liberty (1.32 V, -40 C). The rows are judged at the typical corner alone, because the flow times its own corners and no simulation corner bears on them.
+
+The clock checks are OpenSTA's own, from the same session. A register on a divided clock that flow/sequencer.sdc does not declare with create_generated_clock has no clock at its clock pin, and its data pin has no timing check, so it adds to unclocked twice. This OpenSTA also lists as unconstrained an endpoint that only a set_max_delay from an input without an input delay reaches (the first register of the mode pin's synchroniser), although that path is timed. Such a pin is written to report.txt as path_delay and printed, but not counted.
+
+The skews compare the ports that phase_buf takes, at the kit's slow Liberty on the latest paths and at the fast Liberty on the earliest ones. Each rising or falling edge of tx and d is compared with fclk's edge of the same direction, so the difference between a register's own rise and fall is left out. The figure is the largest difference of either sign over both corners and both edges, and the script prints each corner's arrivals and signed differences (fclk minus tx, fclk minus d) as it runs.
 
 The outputs of a run of ``make flow`` are in build/flow/:
 
@@ -40,9 +53,9 @@ The outputs of a run of ``make flow`` are in build/flow/:
    * - flow.log
      - The stock flow's output
    * - report.txt
-     - The worst setup slack at the slow corner and the worst hold slack at the fast corner for every endpoint, the unrouted nets and the number of nets checked
+     - The worst setup slack at the slow corner and the worst hold slack at the fast corner for every endpoint, the arrival times of fclk, tx and d, the unclocked pins and unconstrained endpoints by name with their counts, the unrouted nets and the number of nets checked
    * - report.log
-     - The worst setup and hold paths in full, with the clock tree expanded
+     - The worst setup and hold paths in full, with the clock tree expanded, and the cell that drives each output port
    * - reports/ihp-sg13g2/sequencer/base/5_route_drc.rpt
      - The detailed router's violations, empty when it has none
    * - results/ihp-sg13g2/sequencer/base/
@@ -89,6 +102,9 @@ flow/config.mk sets the flow's variables. The settings below differ from the pla
    * - CORNERS
      - slow fast
      - The flow repairs setup at the slow corner and hold at the fast one in the same session
+   * - BUFFER_PORTS_ARGS
+     - -inputs
+     - phase_buf buffers fclk, tx and d itself, and a port buffer on each would add skew between them
    * - CORE_UTILIZATION, PLACE_DENSITY
      - 30%, 0.60
      - A die of 108 um square, whose 17.5 um margin holds the platform's core ring, and that routes in three iterations
@@ -143,5 +159,29 @@ The figures below come from `make flow` of 2026-12-23 on the retimed sequencer w
      - met
 
 The first sequencer missed setup by 435.5 ps, through four gates of the warm-up counter behind a gating cell (doc/failures/sequencer-setup-slow.md). After the retiming, the worst paths were the gating cells' enables, because each gating cell's clock pin sits near the root of the tree, at about 0.27 ns of insertion delay at the slow corner, while the registers sit at about 0.70 ns, so an enable has about 0.57 ns, less the clock to output and the cell's setup. Each enable now comes straight from a register. The remaining paths, into half_end_n and req, have three gates after a clock to output of about 0.35 ns. The attempts are in doc/attempts/sequencer_setup.md, and the row stays in signoff/pending.
+
+The clock and skew figures were first read on 2026-12-24 from the sequencer of commit 56554b3, on the routed layout with its extracted parasitics. The first row below is the layout of `make flow` at that commit, with a port buffer on every port, timed again by the new flow/report.tcl. The second is `make flow` at commit 47ea46c, which leaves the output ports unbuffered. Every register clock pin has a clock and every endpoint a timing check in both. fclk leaves after tx and d at both corners, because fclk's register also feeds the sequencer's own logic. Without the port buffers, tx and d are driven by their registers, while the placer's repair put an sg13g2_buf_1 between fclk's register and its port, so the skew grew.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output ports
+     - setup_slack_ps
+     - hold_slack_ps
+     - unclocked
+     - fclk_tx_skew_ps
+     - fclk_d_skew_ps
+   * - Buffered
+     - -22.5
+     - 123.4
+     - 0
+     - 127.2 (slow), 47.0 (fast)
+     - 91.1 (slow), 34.2 (fast)
+   * - Unbuffered
+     - -3.9
+     - 98.4
+     - 0
+     - 207.8 (slow), 77.9 (fast)
+     - 186.1 (slow), 69.0 (fast)
 
 The energy bench takes the sequencer synthesised without its clock tree. `make build/rtl/sequencer_routed_cells.spice` runs the same flow with an 8-cycle warm-up into build/flow_energy and writes its routed netlist as kit cells, and with it the energy bench reads 2.77 pJ a bit at tt, over the 2.2 pJ that the specification allows (doc/failures/energy-routed-sequencer.md).
