@@ -14,6 +14,7 @@ CORNER = {"setup": "slow", "hold": "fast"}
 ARRIVAL_CORNER = {"max": "slow", "min": "fast"}
 PORTS = ("fclk", "tx", "d")
 TRANSITIONS = ("rise", "fall")
+PIN_KINDS = ("unclocked", "unconstrained", "path_delay", "unrouted")
 
 VIOLATION_LINE = re.compile(r"\s*violation type: \S.*")
 SOURCES_LINE = re.compile(r"\s+srcs:(\s.*)?")
@@ -28,8 +29,7 @@ class ReportError(Exception):
 class Timing:
     worst: dict = field(default_factory=dict)
     arrivals: dict = field(default_factory=dict)
-    pins: dict = field(default_factory=lambda: {kind: [] for kind in
-                                                ("unclocked", "unconstrained", "path_delay", "unrouted")})
+    pins: dict = field(default_factory=lambda: {kind: [] for kind in PIN_KINDS})
     counts: dict = field(default_factory=dict)
 
 
