@@ -84,16 +84,14 @@ module sequencer #(
     // On clk_out every edge toggles them except the one that starts the last cycle of a slow bit,
     // which is the only clk_out edge with ring_b high. fclk drives the port alone and its copy the
     // logic. tx is held in reset until the first data bit.
+    // fclk, tx and d leave from the same kit register on the same clock, each driving its port
+    // alone, so that phase_buf sees them within a few ps of each other.
     logic fclk_copy, toggle, started;
     assign toggle = fclk_copy ~^ ring_b;
 
-    always_ff @(posedge clk_out or negedge rst_sync_n)
-        if (!rst_sync_n) {fclk, fclk_copy} <= 2'b00;
-        else             {fclk, fclk_copy} <= {toggle, toggle};
-
-    always_ff @(posedge clk_out or negedge started)
-        if (!started) tx <= 1'b0;
-        else          tx <= toggle;
+    sg13g2_dfrbpq_1 fclk_port (.CLK(clk_out), .D(toggle), .RESET_B(rst_sync_n), .Q(fclk));
+    sg13g2_dfrbpq_1 fclk_logic (.CLK(clk_out), .D(toggle), .RESET_B(rst_sync_n), .Q(fclk_copy));
+    sg13g2_dfrbpq_1 tx_port (.CLK(clk_out), .D(toggle), .RESET_B(started), .Q(tx));
 
     // Last cycle of each bit
     // On a clk_out edge in the second half, ring_b marks the next cycle as the last. In the first
@@ -115,9 +113,11 @@ module sequencer #(
         if (!rst_sync_n)  started <= 1'b0;
         else if (req)     started <= 1'b1;
 
-    always_ff @(posedge clk_out or negedge rst_sync_n)
-        if (!rst_sync_n) d <= 1'b0;
-        else if (req)    d <= din;
+    logic d_copy, d_next;
+    assign d_next = req ? din : d_copy;
+
+    sg13g2_dfrbpq_1 d_port (.CLK(clk_out), .D(d_next), .RESET_B(rst_sync_n), .Q(d));
+    sg13g2_dfrbpq_1 d_logic (.CLK(clk_out), .D(d_next), .RESET_B(rst_sync_n), .Q(d_copy));
 
     // Mode pin, sampled at each bit boundary and applied at the next one
     logic mode_meta;

@@ -10,9 +10,15 @@ The row asks for no negative setup slack at the slow corner (1.08 V, 125 C) at 1
 | 3a | As 3, with the flow's setup margin raised from 20 to 100 ps | -26.0 ps | req/D | no |
 | 3b | As 3, with the clock tree built with balanced levels (CTS_ARGS with -balance_levels) | -22.5 ps | half_end_n/D | no |
 | 4 | As 3, with warming on the ungated clock, the run flags and slow_holds registered a cycle early | -190.3 ps | slow_holds/D | no |
+| 5 | Rebuilt (R25): a five-state phase ring on clk, every other register on a gated output clock, one gate before each register, a ripple warm-up counter with generated clocks | -13.2 ps | gate_out/GATE | no |
+| 5a | As 5, the gating cell's enable a NAND of ring_a_n and mode_slow in place of an OR with mode_fast | -0.3 ps | gate_out/GATE | no |
+| 5b | As 5a, mode_slow for the enable from a copy of the mode register that drives nothing else | +60.7 ps | gate_out/GATE | no |
+| 5c | As 5b, fclk, tx and d from kit registers of their own, each driving only its port, with copies for the logic (R26) | +20.1 ps | gate_out/GATE | yes |
 
 The kit's gating cell has its clock pin near the root of the tree, at about 0.27 ns of insertion delay at the slow corner, while the registers sit at about 0.70 ns. An enable from a register therefore has about 0.57 ns, less clock to output (0.33 ns) and the cell's setup (0.2 ns), which leaves no room for a gate. Attempt 3 removes those gates. The remaining paths, into half_end_n and req, have three gates after a clock to output of about 0.35 ns, against 0.95 ns less 0.19 ns of setup.
 
 Attempt 4 shortened those paths but changed placement and the tree, and the new registers' own next-state logic became the worst paths. It also added four registers on the ungated clock, about 0.3 pJ a bit, which the energy row cannot spare.
 
-The row stays in signoff/pending at -22.5 ps. Hold (123.4 ps at the fast corner) and routing (no violation) are met by the same run.
+Attempts 1 to 4 kept the registers of the earlier plan and moved logic between them. Attempt 5 rebuilds the sequencer so that clk reaches only three ring registers and two gating cells, and every register has at most one gate before it. The worst path is then the gating cell's enable: its clock pin sits about 0.3 ns earlier in the tree than the registers that launch the enable, and its setup is 0.2 ns. In 5c the output clock drives eleven registers, which slows its edge, and 20.1 ps are left. Hold is 124.4 ps at the fast corner, and routing has no violation, in the same run (`make flow`, 2026-12-24).
+
+Before attempt 5 the row stood in signoff/pending at -22.5 ps.
