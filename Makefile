@@ -13,15 +13,17 @@ all: rtl layout
 # Extract the kit cells that the sequencer instantiates for Icarus, whose parser stops on the rest of the file
 build/rtl/kit_cells.v: $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
 	@mkdir -p $(@D)
-	@echo "extracting sg13g2_slgcp_1, sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 from the kit"
+	@echo "extracting the sequencer's kit cells"
 	@{ echo '`timescale 1ns/10ps'; \
 	   sed -n '/^module sg13g2_slgcp_1 /,/^endmodule/p' $(KIT_VERILOG)/sg13g2_stdcell.v; \
 	   sed -n '/^module sg13g2_dfrbp_1 /,/^endmodule/p' $(KIT_VERILOG)/sg13g2_stdcell.v; \
 	   sed -n '/^module sg13g2_dfrbpq_1 /,/^endmodule/p' $(KIT_VERILOG)/sg13g2_stdcell.v; \
+	   sed -n '/^module sg13g2_mux4_1 /,/^endmodule/p' $(KIT_VERILOG)/sg13g2_stdcell.v; \
 	   cat $(KIT_VERILOG)/sg13g2_udp.v; } > $@
 	@grep -q 'module sg13g2_slgcp_1' $@
 	@grep -q 'module sg13g2_dfrbp_1' $@
 	@grep -q 'module sg13g2_dfrbpq_1' $@
+	@grep -q 'module sg13g2_mux4_1' $@
 
 # Compile the lane testbenches' digital side for d_cosim, at every bit rate
 build/rtl/lane_digital.vvp: benches/digital/lane_digital.sv benches/digital/prbs7.sv \

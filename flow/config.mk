@@ -23,6 +23,8 @@ export CORNERS = slow fast
 export BUFFER_PORTS_ARGS = -inputs
 
 # Floorplan
+export PRE_FLOORPLAN_TCL  = $(PROJECT_ROOT)/flow/keep_warmup.tcl
+export POST_FLOORPLAN_TCL = $(PROJECT_ROOT)/flow/keep_warmup.tcl
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.60
 export MAKE_TRACKS      = $(PROJECT_ROOT)/flow/tracks.tcl

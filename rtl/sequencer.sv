@@ -23,22 +23,20 @@ module sequencer #(
         $error("WARMUP_CYCLES must be a power of two from 4 to 256");
 
     // Clocks
-    // clk reaches only the phase ring and two gating cells. clk_warmup runs from reset to the end
-    // of the warm-up, and clk_out ticks only on the edges where an output or the mode can change:
-    // every edge at 500 Mb/s, and edges 4, 5, 9 and 10 of a 100 Mb/s bit.
-    logic clk_warmup, clk_out;
+    // clk reaches only three gating cells. clk_warmup runs from reset to the first data bit,
+    // clk_ring runs the phase ring at 100 Mb/s, and clk_out ticks only on the edges where an
+    // output can change: every edge at 500 Mb/s, and edges 4, 5, 9 and 10 of a 100 Mb/s bit.
+    // Each enable comes from at most one gate after a register.
+    logic clk_warmup, clk_ring, clk_out;
     logic warming, out_on;
     logic ring_a, ring_a_n, ring_b, ring_c;
-    logic mode_slow, mode_fast;
+    logic mode_slow;
 
     sg13g2_slgcp_1 gate_warmup (.GCLK(clk_warmup), .GATE(warming), .CLK(clk), .SCE(1'b0));
+    sg13g2_slgcp_1 gate_ring (.GCLK(clk_ring), .GATE(mode_slow), .CLK(clk), .SCE(1'b0));
     sg13g2_slgcp_1 gate_out (.GCLK(clk_out), .GATE(out_on), .CLK(clk), .SCE(1'b0));
 
-    // The enable is one NAND from two registers. Its mode input comes from a copy of the mode
-    // register that drives nothing else, because clk_out's registers start a gating cell's delay
-    // late and the gating cell's setup is 0.2 ns at the slow corner.
-    logic gate_mode_slow;
-    assign out_on = !(ring_a_n && gate_mode_slow);
+    assign out_on = !(ring_a_n && mode_slow);
 
     // Reset synchroniser
     // It runs on the warm-up clock, which every reset turns back on.
@@ -64,21 +62,28 @@ module sequencer #(
 
     // Bring the end of the warm-up back to clk
     // The tap settles up to a few ns after its edge at the slow corner, so it is sampled like an
-    // asynchronous input. warming is the done register's inverted output and stops the warm-up clock.
-    logic warmup_seen, warmup_done, unused_seen_n;
+    // asynchronous input.
+    logic warmup_seen, warmup_done, unused_seen_n, unused_done_n;
 
     sg13g2_dfrbp_1 warmup_sample (.CLK(clk_warmup), .D(count[WARMUP_TAP]), .RESET_B(rst_sync_n), .Q(warmup_seen), .Q_N(unused_seen_n));
-    sg13g2_dfrbp_1 warmup_end (.CLK(clk_warmup), .D(warmup_seen), .RESET_B(rst_sync_n), .Q(warmup_done), .Q_N(warming));
+    sg13g2_dfrbp_1 warmup_end (.CLK(clk_warmup), .D(warmup_seen), .RESET_B(rst_sync_n), .Q(warmup_done), .Q_N(unused_done_n));
+
+    // Mark the first data bit
+    // started rises at the end of the first req and releases tx. Its inverted output stops the
+    // warm-up clock, which has nothing left to do once data runs.
+    logic started;
+    sg13g2_dfrbp_1 first_bit (.CLK(clk_warmup), .D(started || req), .RESET_B(rst_sync_n), .Q(started), .Q_N(warming));
 
     // Phase ring
-    // A five-state ring for the five cycles of a half at 100 Mb/s: 000, 001, 011, 110, 100. It
-    // rests at 000 at 500 Mb/s. ring_a is high in the last two cycles of each half.
+    // A five-state ring for the five cycles of a half at 100 Mb/s: 000, 001, 011, 110, 100.
+    // Its clock stops at 500 Mb/s with the ring at 000, where a 100 Mb/s bit starts. ring_a is
+    // high in the last two cycles of each half.
     logic ring_c_next, unused_b_n, unused_c_n;
-    assign ring_c_next = !(ring_a || ring_b || mode_fast);
+    assign ring_c_next = !(ring_a || ring_b);
 
-    sg13g2_dfrbp_1 phase_a (.CLK(clk), .D(ring_b), .RESET_B(rst_sync_n), .Q(ring_a), .Q_N(ring_a_n));
-    sg13g2_dfrbp_1 phase_b (.CLK(clk), .D(ring_c), .RESET_B(rst_sync_n), .Q(ring_b), .Q_N(unused_b_n));
-    sg13g2_dfrbp_1 phase_c (.CLK(clk), .D(ring_c_next), .RESET_B(rst_sync_n), .Q(ring_c), .Q_N(unused_c_n));
+    sg13g2_dfrbp_1 phase_a (.CLK(clk_ring), .D(ring_b), .RESET_B(rst_sync_n), .Q(ring_a), .Q_N(ring_a_n));
+    sg13g2_dfrbp_1 phase_b (.CLK(clk_ring), .D(ring_c), .RESET_B(rst_sync_n), .Q(ring_b), .Q_N(unused_b_n));
+    sg13g2_dfrbp_1 phase_c (.CLK(clk_ring), .D(ring_c_next), .RESET_B(rst_sync_n), .Q(ring_c), .Q_N(unused_c_n));
 
     // Forwarded clock and transmit phase
     // On clk_out every edge toggles them except the one that starts the last cycle of a slow bit,
@@ -86,7 +91,7 @@ module sequencer #(
     // logic. tx is held in reset until the first data bit.
     // fclk, tx and d leave from the same kit register on the same clock, each driving its port
     // alone, so that phase_buf sees them within a few ps of each other.
-    logic fclk_copy, toggle, started;
+    logic fclk_copy, toggle;
     assign toggle = fclk_copy ~^ ring_b;
 
     sg13g2_dfrbpq_1 fclk_port (.CLK(clk_out), .D(toggle), .RESET_B(rst_sync_n), .Q(fclk));
@@ -95,24 +100,16 @@ module sequencer #(
 
     // Last cycle of each bit
     // On a clk_out edge in the second half, ring_b marks the next cycle as the last. In the first
-    // half, ring_a is low only at 500 Mb/s, whose next cycle is always the last. req is the same
-    // register held in reset until the warm-up is over.
-    logic bit_last, bit_last_next;
-    assign bit_last_next = fclk_copy ? ring_b : ring_a_n;
-
-    always_ff @(posedge clk_out or negedge rst_sync_n)
-        if (!rst_sync_n) bit_last <= 1'b0;
-        else             bit_last <= bit_last_next;
+    // half, ring_a is low only at 500 Mb/s, whose next cycle is always the last. req is held in
+    // reset until the warm-up is over.
+    logic req_next;
+    assign req_next = fclk_copy ? ring_b : ring_a_n;
 
     always_ff @(posedge clk_out or negedge warmup_done)
         if (!warmup_done) req <= 1'b0;
-        else              req <= bit_last_next;
+        else              req <= req_next;
 
     // Data, taken at the start of each bit
-    always_ff @(posedge clk_out or negedge rst_sync_n)
-        if (!rst_sync_n)  started <= 1'b0;
-        else if (req)     started <= 1'b1;
-
     logic d_copy, d_next;
     assign d_next = req ? din : d_copy;
 
@@ -120,18 +117,13 @@ module sequencer #(
     sg13g2_dfrbpq_1 d_logic (.CLK(clk_out), .D(d_next), .RESET_B(rst_sync_n), .Q(d_copy));
 
     // Mode pin, sampled at each bit boundary and applied at the next one
-    logic mode_meta;
-    always_ff @(posedge clk_out or negedge rst_sync_n)
-        if (!rst_sync_n)   mode_meta <= 1'b0;
-        else if (bit_last) mode_meta <= slow;
+    // The boundary is the clk_out edge after a cycle with fclk high and ring_b low, which a
+    // four-input multiplexer decodes and applies in one gate.
+    logic mode_meta, meta_next, mode_next;
 
-    logic mode_next;
-    assign mode_next = bit_last ? mode_meta : mode_slow;
-
-    sg13g2_dfrbp_1 mode (.CLK(clk_out), .D(mode_next), .RESET_B(rst_sync_n), .Q(mode_slow), .Q_N(mode_fast));
-
-    always_ff @(posedge clk_out or negedge rst_sync_n)
-        if (!rst_sync_n) gate_mode_slow <= 1'b0;
-        else             gate_mode_slow <= mode_next;
+    sg13g2_mux4_1 meta_select (.X(meta_next), .A0(mode_meta), .A1(slow), .A2(mode_meta), .A3(mode_meta), .S0(fclk_copy), .S1(ring_b));
+    sg13g2_mux4_1 mode_select (.X(mode_next), .A0(mode_slow), .A1(mode_meta), .A2(mode_slow), .A3(mode_slow), .S0(fclk_copy), .S1(ring_b));
+    sg13g2_dfrbpq_1 meta (.CLK(clk_out), .D(meta_next), .RESET_B(rst_sync_n), .Q(mode_meta));
+    sg13g2_dfrbpq_1 mode (.CLK(clk_out), .D(mode_next), .RESET_B(rst_sync_n), .Q(mode_slow));
 
 endmodule
