@@ -36,40 +36,31 @@ build/rtl/energy_digital.vvp: benches/digital/energy_digital.sv benches/digital/
 	@echo "compiling $@"
 	iverilog -g2012 -o $@ $^
 
-# Synthesise the sequencer to kit cells for the transistor-level energy bench
-# The warm-up is cut to 8 cycles, because its counter is clock-gated once done and never
-# clocks in the measured bits, while 256 cycles of kit cells take about half an hour. The
-# synthesised netlist has no clock tree, port buffers or timing repair; the routed one costs
-# more (energy_routed_sequencer in signoff/pending).
+# Route the sequencer a second time for the transistor-level energy bench, with an 8-cycle warm-up
+# The warm-up is cut because 256 cycles of kit cells take about half an hour, and its counter is
+# clock-gated once done, so it never clocks in the measured bits. The flow writes 6_final.v without
+# its fill cells, and the kit places no tap cells, which is right here because neither holds logic.
 ENERGY_WARMUP_CYCLES := 8
+ENERGY_FLOW_OUT      := build/flow_energy
+ENERGY_FLOW          := $(ENERGY_FLOW_OUT)/results/ihp-sg13g2/sequencer/base
 SEQUENCER_PORTS      := clk rst_n slow din req fclk tx d
 
-build/rtl/sequencer_energy.json: rtl/sequencer.sv
+$(ENERGY_FLOW)/6_final.spef: rtl/sequencer.sv flow/config.mk flow/sequencer.sdc flow/run.sh $(wildcard flow/*.tcl)
+	WARMUP_CYCLES=$(ENERGY_WARMUP_CYCLES) FLOW_OUT=$(CURDIR)/$(ENERGY_FLOW_OUT) flow/run.sh
+	@test -f $(ENERGY_FLOW)/6_final.v && test -f $@
+
+build/rtl/sequencer_routed.json: $(ENERGY_FLOW)/6_final.spef
 	@mkdir -p $(@D)
-	@echo "synthesising the sequencer to kit cells, warm-up of $(ENERGY_WARMUP_CYCLES) cycles"
-	yosys -q -l build/rtl/synth_energy.log -p "read_liberty -lib $(TYPICAL_LIB); \
-		read_slang rtl/sequencer.sv --top sequencer -G WARMUP_CYCLES=$(ENERGY_WARMUP_CYCLES); \
-		hierarchy -top sequencer; \
-		synth -top sequencer -flatten; dfflibmap -liberty $(TYPICAL_LIB); \
-		abc -liberty $(TYPICAL_LIB); opt_clean; \
-		hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
-		stat -liberty $(TYPICAL_LIB); write_json $@"
-
-# The routed sequencer with an 8-cycle warm-up, as kit cells, outside CI
-ENERGY_FLOW := build/flow_energy/results/ihp-sg13g2/sequencer/base
-
-build/rtl/sequencer_routed_cells.spice: rtl/sequencer.sv flow/config.mk flow/sequencer.sdc flow/run.sh
-	WARMUP_CYCLES=$(ENERGY_WARMUP_CYCLES) FLOW_OUT=$(CURDIR)/build/flow_energy flow/run.sh
+	@echo "reading the routed sequencer"
 	yosys -q -l build/rtl/read_routed.log -p "read_liberty -lib $(TYPICAL_LIB); \
-		read_verilog $(ENERGY_FLOW)/6_final.v; hierarchy -top sequencer; write_json build/rtl/sequencer_routed.json"
-	python3 scripts/cells_to_spice.py build/rtl/sequencer_routed.json $(KIT_SPICE) --top sequencer \
-		--name sequencer_cells --ports "$(SEQUENCER_PORTS)" --output $@
+		read_verilog $(ENERGY_FLOW)/6_final.v; hierarchy -top sequencer; write_json $@"
 
-build/rtl/sequencer_energy_cells.spice: build/rtl/sequencer_energy.json scripts/cells_to_spice.py
+# Write the routed cells with each net's extracted capacitance
+build/rtl/sequencer_routed_cells.spice: build/rtl/sequencer_routed.json $(ENERGY_FLOW)/6_final.spef scripts/cells_to_spice.py
 	python3 scripts/cells_to_spice.py $< $(KIT_SPICE) --top sequencer --name sequencer_cells \
-		--ports "$(SEQUENCER_PORTS)" --output $@
+		--ports "$(SEQUENCER_PORTS)" --spef $(ENERGY_FLOW)/6_final.spef --output $@
 
-rtl: build/rtl/lane_digital.vvp build/rtl/lane_idle_digital.vvp build/rtl/energy_digital.vvp build/rtl/sequencer_energy_cells.spice
+rtl: build/rtl/lane_digital.vvp build/rtl/lane_idle_digital.vvp build/rtl/energy_digital.vvp build/rtl/sequencer_routed_cells.spice
 
 # Draw the data receiver slice from the kit's PCells
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -2,7 +2,7 @@ energy: lane energy per bit at 500 Mb/s over 32 bits, or at 100 Mb/s over 8
 
 .param cgap=7f slow=0
 .csparam slow_pin_high={slow}
-.include ../build/rtl/sequencer_energy_cells.spice
+.include ../build/rtl/sequencer_routed_cells.spice
 .include ../circuits/lane_tx.spice
 .include ../circuits/lane_rx.spice
 
@@ -35,8 +35,8 @@ xdin din din_source vdd_bench 0 sg13g2_buf_1
 vslow slow_source 0 {slow*vddtx}
 xslow slow_pin slow_source vdd_bench 0 sg13g2_buf_1
 
-* sequencer as kit cells
-* The netlist is synthesised with an 8-cycle warm-up in place of 256 to keep the run short.
+* routed sequencer as kit cells, with each net's extracted capacitance
+* The netlist is routed with an 8-cycle warm-up in place of 256 to keep the run short.
 * The warm-up counter is clock-gated once done and never clocks in the measured bits, so data
 * starts 248 ns earlier and the window at 500 Mb/s (24 to 88 ns) holds the same 32 PRBS7 bits.
 xsequencer clk_cell reset_n slow_pin din req fclk tx d vdd_sequencer 0 sequencer_cells

@@ -144,4 +144,4 @@ The figures below come from `make flow` of 2026-12-23 on the retimed sequencer w
 
 The first sequencer missed setup by 435.5 ps, through four gates of the warm-up counter behind a gating cell (doc/failures/sequencer-setup-slow.md). After the retiming, the worst paths were the gating cells' enables, because each gating cell's clock pin sits near the root of the tree, at about 0.27 ns of insertion delay at the slow corner, while the registers sit at about 0.70 ns, so an enable has about 0.57 ns, less the clock to output and the cell's setup. Each enable now comes straight from a register. The remaining paths, into half_end_n and req, have three gates after a clock to output of about 0.35 ns. The attempts are in doc/attempts/sequencer_setup.md, and the row stays in signoff/pending.
 
-The energy bench takes the sequencer synthesised without its clock tree. `make build/rtl/sequencer_routed_cells.spice` runs the same flow with an 8-cycle warm-up into build/flow_energy and writes its routed netlist as kit cells, and with it the energy bench reads 2.77 pJ a bit at tt, over the 2.2 pJ that the specification allows (doc/failures/energy-routed-sequencer.md).
+The energy bench takes the routed sequencer. `make rtl` runs the same flow a second time with an 8-cycle warm-up into build/flow_energy, and scripts/cells_to_spice.py writes its 6_final.v as kit cells, clock tree and port buffers included, with each net's total capacitance from the same run's 6_final.spef as a capacitor to ground. Coupling capacitance is lumped to ground on both of its nets, which is exact for an edge whose neighbour holds still. Fill cells hold no logic and are left out.
