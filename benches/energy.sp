@@ -1,4 +1,4 @@
-energy: lane energy per bit at 500 Mb/s over 32 bits, or at 100 Mb/s over 8
+energy: lane energy per bit and power at 500 Mb/s over 32 bits, or at 100 Mb/s over 8
 
 .param cgap=7f slow=0
 .csparam slow_pin_high={slow}
@@ -101,6 +101,7 @@ let clock_rx_pj = e_clock_rx / bits * 1e12
 let data_rx_pj = e_data_rx / bits * 1e12
 let vhalf_rx_pj = e_vhalf_rx / bits * 1e12
 let pj_per_bit = sequencer_pj + phase_buf_pj + data_tx_pj + clock_tx_pj + vhalf_tx_pj + clock_rx_pj + data_rx_pj + vhalf_rx_pj
+let power_mw = pj_per_bit / bit_time * 1e-9
 print sequencer_pj phase_buf_pj data_tx_pj clock_tx_pj vhalf_tx_pj clock_rx_pj data_rx_pj vhalf_rx_pj
 
 * lane activity in the window
@@ -112,7 +113,7 @@ meas tran tx_last when v(tx)=$&tx_mid rise=$&bits td=$&t_from
 meas tran q_first when v(q)=$&rx_mid cross=1 td=$&t_from
 if tx_last < t_to
   if q_first < t_to
-    print pj_per_bit
+    print pj_per_bit power_mw
   else
     echo "q never changed in the window: no energy figure"
   end
