@@ -184,4 +184,4 @@ The clock and skew figures were first read on 2026-12-24 from the sequencer of c
      - 207.8 (slow), 77.9 (fast)
      - 186.1 (slow), 69.0 (fast)
 
-The energy bench takes the sequencer synthesised without its clock tree. `make build/rtl/sequencer_routed_cells.spice` runs the same flow with an 8-cycle warm-up into build/flow_energy and writes its routed netlist as kit cells, and with it the energy bench reads 2.77 pJ a bit at tt, over the 2.2 pJ that the specification allows (doc/failures/energy-routed-sequencer.md).
+The energy bench takes the routed sequencer. `make rtl` runs the same flow a second time with an 8-cycle warm-up into build/flow_energy, and scripts/cells_to_spice.py writes its 6_final.v as kit cells, clock tree and input port buffers included, with each net's total capacitance from the same run's 6_final.spef as a capacitor to ground. Coupling capacitance is lumped to ground on both of its nets, which is exact for an edge whose neighbour holds still. Fill cells hold no logic and are left out.
