@@ -16,6 +16,7 @@ vclock_rx vdd_clock_rx 0 {vdd}
 vdata_rx vdd_data_rx 0 {vdd}
 vgen_rx vdd_gen_rx 0 {vdd}
 vbench vdd_bench 0 {vddtx}
+vclock_source vdd_clock_source 0 {vddtx}
 
 * bench clock and stimulus, on the bench supply
 .model data_source d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/energy_digital.vvp"] delay=100e-12
@@ -25,7 +26,9 @@ vbench vdd_bench 0 {vddtx}
 
 aclock 0 clk clock_osc
 aclock_analog [clk] [clk_source] to_analog
-xclock clk_cell clk_source vdd_bench 0 sg13g2_buf_4
+* The clock source's buffer drives the sequencer's clock port, whose net reaches three gating
+* cells. It is on a supply of its own and printed beside the lane, not in it.
+xclock clk_cell clk_source vdd_clock_source 0 sg13g2_buf_4
 vreset reset_source 0 pwl(0 0 4n 0 4.05n {vddtx})
 xreset reset_n reset_source vdd_bench 0 sg13g2_buf_1
 areset [reset_n req] [reset_d req_d] to_digital
@@ -63,7 +66,7 @@ xclock_load rx_clk_b rx_clk vdd_bench 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save vsequencer#branch vphase#branch vdata_tx#branch vclock_tx#branch vgen_tx#branch vclock_rx#branch vdata_rx#branch vgen_rx#branch vdd_sequencer vdd_data_rx clock_rx tx q
+save vclock_source#branch vsequencer#branch vphase#branch vdata_tx#branch vclock_tx#branch vgen_tx#branch vclock_rx#branch vdata_rx#branch vgen_rx#branch vdd_sequencer vdd_data_rx clock_rx tx q
 * measured window
 * At 100 Mb/s data starts a slow bit later, after the mode pin's synchroniser and bit boundary.
 let slow_mode = slow_pin_high gt 0.5
@@ -92,6 +95,8 @@ meas tran e_vhalf_tx integ p_vhalf_tx from=$&t_from to=$&t_to
 meas tran e_clock_rx integ p_clock_rx from=$&t_from to=$&t_to
 meas tran e_data_rx integ p_data_rx from=$&t_from to=$&t_to
 meas tran e_vhalf_rx integ p_vhalf_rx from=$&t_from to=$&t_to
+let p_clock_source = -supply_tx * vclock_source#branch
+meas tran e_clock_source integ p_clock_source from=$&t_from to=$&t_to
 let sequencer_pj = e_sequencer / bits * 1e12
 let phase_buf_pj = e_phase_buf / bits * 1e12
 let data_tx_pj = e_data_tx / bits * 1e12
@@ -100,9 +105,11 @@ let vhalf_tx_pj = e_vhalf_tx / bits * 1e12
 let clock_rx_pj = e_clock_rx / bits * 1e12
 let data_rx_pj = e_data_rx / bits * 1e12
 let vhalf_rx_pj = e_vhalf_rx / bits * 1e12
+let clock_source_pj = e_clock_source / bits * 1e12
 let pj_per_bit = sequencer_pj + phase_buf_pj + data_tx_pj + clock_tx_pj + vhalf_tx_pj + clock_rx_pj + data_rx_pj + vhalf_rx_pj
 let power_mw = pj_per_bit / bit_time * 1e-9
 print sequencer_pj phase_buf_pj data_tx_pj clock_tx_pj vhalf_tx_pj clock_rx_pj data_rx_pj vhalf_rx_pj
+print clock_source_pj
 
 * lane activity in the window
 * A transmit phase in every bit and a change of q are required, so that a dead lane, whose
