@@ -118,11 +118,12 @@ module sequencer #(
 
     // Mode pin, sampled at each bit boundary and applied at the next one
     // The boundary is the clk_out edge after a cycle with fclk high and ring_b low, which a
-    // four-input multiplexer decodes and applies in one gate.
+    // four-input multiplexer decodes and applies in one gate. ring_b is high only at 100 Mb/s,
+    // so the mode register's hold inputs for ring_b high are tied to 1, which unloads mode_slow.
     logic mode_meta, meta_next, mode_next;
 
     sg13g2_mux4_1 meta_select (.X(meta_next), .A0(mode_meta), .A1(slow), .A2(mode_meta), .A3(mode_meta), .S0(fclk_copy), .S1(ring_b));
-    sg13g2_mux4_1 mode_select (.X(mode_next), .A0(mode_slow), .A1(mode_meta), .A2(mode_slow), .A3(mode_slow), .S0(fclk_copy), .S1(ring_b));
+    sg13g2_mux4_1 mode_select (.X(mode_next), .A0(mode_slow), .A1(mode_meta), .A2(1'b1), .A3(1'b1), .S0(fclk_copy), .S1(ring_b));
     sg13g2_dfrbpq_1 meta (.CLK(clk_out), .D(meta_next), .RESET_B(rst_sync_n), .Q(mode_meta));
     sg13g2_dfrbpq_1 mode (.CLK(clk_out), .D(mode_next), .RESET_B(rst_sync_n), .Q(mode_slow));
 

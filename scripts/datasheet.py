@@ -18,7 +18,7 @@ SOURCES = {
     "lane_ripple": "lane, extracted slice",
     "lane_1g": "lane, extracted slice",
     "lane_idle": "lane, extracted slice",
-    "energy": "lane, extracted slice, sequencer as kit cells",
+    "energy": "lane, extracted slice, routed sequencer with its wiring",
     "offset": "extracted slice",
     "slice": "extracted slice",
     "coupling": "extracted slice",
@@ -130,6 +130,7 @@ def energy_table(fast_log, slow_log):
     def figures(path):
         values = {block: run_figure(path, f"{block}_pj") for block in BLOCKS}
         values["pj_per_bit"] = run_figure(path, "pj_per_bit")
+        values["clock_source"] = run_figure(path, "clock_source_pj")
         return values
 
     fast, slow = figures(fast_log), figures(slow_log)
@@ -138,6 +139,15 @@ def energy_table(fast_log, slow_log):
         out.append(f"| {block} | {fast[block]:.3f} | {slow[block]:.3f} |")
     out.append(f"| total | {fast['pj_per_bit']:.3f} | {slow['pj_per_bit']:.3f} |")
     out.append(f"| power, mW | {fast['pj_per_bit'] * 0.5:.3f} | {slow['pj_per_bit'] * 0.1:.3f} |")
+    out.append(f"| clock source, not in the total | {fast['clock_source']:.3f} | {slow['clock_source']:.3f} |")
+
+    # Name the block that takes the most at each speed
+    for speed, values in (("500 Mb/s", fast), ("100 Mb/s", slow)):
+        largest = max(BLOCKS, key=lambda block: values[block])
+        share = values[largest] / values["pj_per_bit"] * 100
+        out.append("")
+        out.append(f"At {speed} the largest block is {largest}, with {values[largest]:.3f} pJ a bit "
+                   f"({share:.0f}% of the lane).")
     return "\n".join(out)
 
 
@@ -156,7 +166,6 @@ def static_table(clock_log, vhalf_log):
 def main():
     parser = argparse.ArgumentParser(description="Fill the datasheet's tables from a signoff run")
     parser.add_argument("--run", default="build/signoff", help="the folder holding each configuration's run")
-    parser.add_argument("--slow-energy", default="build/power/spec/energy/tt_cgap_7e-15_slow_1.0/run.log")
     parser.add_argument("--name", required=True, help="the run's name, printed under every table")
     parser.add_argument("--template", default="doc/datasheet.in.md")
     parser.add_argument("--output", default="doc/datasheet.md")
@@ -164,7 +173,8 @@ def main():
     run = ROOT / arguments.run
     try:
         rows, misses = rows_table(run)
-        energy = energy_table(run / "jelpadlink/spec/energy/tt_cgap_7e-15/run.log", ROOT / arguments.slow_energy)
+        energy = energy_table(run / "jelpadlink/spec/energy/tt_cgap_7e-15/run.log",
+                              run / "jelpadlink/spec/energy/tt_cgap_7e-15_slow_1/run.log")
         static = static_table(run / "jelpadlink/spec/clock/tt/run.log", run / "jelpadlink/spec/vhalf/tt/run.log")
         text = (ROOT / arguments.template).read_text()
         for marker in ("@ROWS@", "@MISSES@", "@TARGETS@", "@ENERGY@", "@STATIC@", "@RUN@"):

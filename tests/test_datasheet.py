@@ -14,6 +14,7 @@ HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|-
 def energy_log(path, scale):
     lines = [f"{block}_pj = {scale * (index + 1):.4e}" for index, block in enumerate(datasheet.BLOCKS)]
     lines.append(f"pj_per_bit = {scale * 36:.4e}")
+    lines.append(f"clock_source_pj = {scale * 2:.4e}")
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -26,6 +27,20 @@ def test_energy_table_gives_both_speeds_and_power(tmp_path):
     assert "| total | 3.600 | 18.000 |" in table
     # 3.6 pJ a bit at 500 Mb/s is 1.8 mW, 18 pJ at 100 Mb/s is 1.8 mW
     assert "| power, mW | 1.800 | 1.800 |" in table
+    assert "| clock source, not in the total | 0.200 | 1.000 |" in table
+    # vhalf_rx is the last block and the largest in the known logs, 8 of 36
+    assert "At 500 Mb/s the largest block is vhalf_rx, with 0.800 pJ a bit (22% of the lane)." in table
+
+
+def test_energy_table_names_the_largest_block_in_either_order(tmp_path):
+    print("datasheet: the largest block is picked whichever comes first")
+    fast = energy_log(tmp_path / "fast.log", 0.1)
+    slow = tmp_path / "slow.log"
+    text = fast.read_text().replace("sequencer_pj = 1.0000e-01", "sequencer_pj = 9.0000e-01")
+    slow.write_text(text)
+    table = datasheet.energy_table(fast, slow)
+    assert "At 500 Mb/s the largest block is vhalf_rx" in table
+    assert "At 100 Mb/s the largest block is sequencer, with 0.900 pJ a bit" in table
 
 
 def test_energy_table_needs_every_block(tmp_path):
