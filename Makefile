@@ -6,7 +6,7 @@ KIT_SPICE   := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
 TYPICAL_LIB := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIG      := signoff/jelpadlink.toml
 
-.PHONY: all rtl layout flow sim test unit signoff pending crossings plots power datasheet sweeps clean
+.PHONY: all rtl layout flow sim test unit signoff pending crossings plots datasheet sweeps clean
 
 all: rtl layout
 
@@ -117,11 +117,7 @@ plots: layout
 	python3 scripts/plots.py error-rate build/sweeps doc/plots/error_rate.png --name "$(SWEEPS_NAME)"
 	python3 scripts/layout_picture.py build/gds/data_rx.gds doc/data_rx_layout.png
 
-# Energy at 100 Mb/s for the datasheet, outside CI
-power: rtl layout
-	signoff sim $(CONFIG) energy --corner tt --at slow=1 --out build/power
-
-# Datasheet tables from the last signoff run and make power; RUN_NAME names that run
+# Datasheet tables from the last signoff run; RUN_NAME names that run
 datasheet:
 	python3 scripts/datasheet.py --name "$(RUN_NAME)"
 

@@ -3,6 +3,42 @@ Sequencer flow
 
 The sequencer (rtl/sequencer.sv) is synthesised, placed, routed and timed by the stock OpenROAD flow scripts for ihp-sg13g2. The project keeps only its own configuration in flow/, and the flow's scripts and platform are read from ``$FLOW_HOME``, so every run takes the sequencer exactly as rtl/sequencer.sv holds it. Yosys reads the SystemVerilog through read_slang, and the two instances of the kit's gating cell sg13g2_slgcp_1 are kept as they are written.
 
+Sequencer design
+----------------
+
+clk reaches three kit gating cells (sg13g2_slgcp_1) and nothing else. Every register sits behind one of them, or on a stage of the warm-up counter whose clock flow/sequencer.sdc declares as generated, and every register has at most one gate or multiplexer in front of it. The gating cells' enables come from registers through at most one gate and are timed against each cell's own clock pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Enable
+     - Registers
+     - Ticks at 500 Mb/s
+     - Ticks at 100 Mb/s
+   * - clk_out
+     - ring_a or 500 Mb/s mode
+     - fclk_port, tx_port, d_port, their logic copies fclk_logic and d_logic, req, meta, mode
+     - every cycle
+     - 4 of 10 cycles
+   * - clk_ring
+     - 100 Mb/s mode
+     - phase_a, phase_b, phase_c (a five-state ring, 000, 001, 011, 110, 100)
+     - never
+     - every cycle
+   * - clk_warmup
+     - until the first data bit
+     - reset synchroniser, warm-up counter's first stage, its two-register end synchroniser, first_bit
+     - warm-up only
+     - warm-up only
+   * - warmup_1 to warmup_8
+     - generated, each the stage before divided by 2
+     - one stage of the ripple counter each
+     - warm-up only
+     - warm-up only
+
+fclk, tx and d leave from sg13g2_dfrbpq_1 registers on clk_out that drive their ports alone, so they reach phase_buf within a few ps of each other. The ring stops at 000 at 500 Mb/s, where a 100 Mb/s bit starts. At 100 Mb/s clk_out ticks on the edges that start cycles 4, 5, 9 and 10 of a bit, where ring_a is high, and the one edge among them with ring_b high (cycle 9) raises req and holds fclk. The mode pin is sampled at each bit boundary and applied at the next. The warm-up counter has nine stages in every copy, and WARMUP_CYCLES chooses only the stage that ends the warm-up, so the energy bench's 8-cycle copy holds the same logic cells as the timed 256-cycle sequencer.
+
 Running the flow
 ----------------
 
@@ -87,6 +123,15 @@ flow/sequencer.sdc is read at every step of the flow and again by the timing ses
    * - fclk, tx, d, req
      - Output delay 0 ns minimum, 0.20 ns maximum, 5 fF load
      - phase_buf, whose largest input (fclk) is about 3 um of gate, and the bench's pattern register
+   * - warmup_1 to warmup_8
+     - Generated clocks, each the stage before divided by 2, with its master named
+     - The ripple counter's stages are clocked by the stage before them. OpenSTA does not return when it has to find the master of a chain of generated clocks itself
+   * - warmup_sample, D pin
+     - At most 1.0 ns from the counter's tap, no hold check
+     - The tap settles several ns after its edge at the slow corner and is sampled as asynchronous
+   * - warmup_1 to warmup_8, RESET_B
+     - No hold check
+     - A stage's clock comes from the stage before it, which the same reset holds, so no clock edge comes near the release
 
 Flow settings
 -------------
@@ -108,12 +153,15 @@ flow/config.mk sets the flow's variables. The settings below differ from the pla
    * - CORE_UTILIZATION, PLACE_DENSITY
      - 30%, 0.60
      - A die of 108 um square, whose 17.5 um margin holds the platform's core ring, and that routes in three iterations
-   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
-     - 8, 100 um
-     - The kit's Liberty limits every fanout to 8, clock nets too
+   * - PRE_FLOORPLAN_TCL, POST_FLOORPLAN_TCL
+     - flow/keep_warmup.tcl
+     - Marks the warm-up stages dont_touch through the floorplan's removal of dead logic and releases them after it, so that the 8-cycle copy keeps the stages above its tap
+   * - CTS_ARGS
+     - clk alone, clusters of 8, 100 um between buffers
+     - CTS crashes on the warm-up counter's generated clocks, and each of their nets drives one clock pin
    * - SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL
      - 1, flow/post_cts.tcl
-     - The port delays are read again against the built tree before timing repair
+     - The script removes the clock tree's buffers, so that clk drives its three gating cells straight from the port, because each sg13g2_buf_4 of the tree costs about 40 uW at 1 GHz. It then reads the port delays again and repairs timing
    * - HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN
      - 50 ps, 20 ps
      - Margin for the change from the flow's estimated parasitics to the extracted ones
@@ -132,7 +180,7 @@ The flow's own ``make lvs`` fails as installed, so it is not run, and the sequen
 Results
 -------
 
-The figures below come from `make flow` of 2026-12-23 on the retimed sequencer with registered gating-cell enables (commit dc93e1e). They are taken from the routed layout with its extracted parasitics. The run took 86 s of wall-clock time on two threads with other jobs sharing the machine, and the same RTL gave the same figures on every run. The CI run's own figures are in the README.
+The figures below come from `make flow` of 2026-12-24 on the ring sequencer (commit 2194658), on the routed layout with its extracted parasitics. The run took about 50 s of wall-clock time on two threads, and the same RTL gave the same figures on every run. The CI run's own figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -144,44 +192,34 @@ The figures below come from `make flow` of 2026-12-23 on the retimed sequencer w
      - Status
    * - sequencer_setup
      - at least 0 ps
-     - -22.5 ps
-     - half_end_n, D pin
-     - missed
+     - 49.5 ps
+     - meta, D pin
+     - met
    * - sequencer_hold
      - at least 0 ps
-     - 123.4 ps
-     - slow_sync, D pin
+     - 124.2 ps
+     - warmup_8, D pin
      - met
    * - sequencer_routing
      - at most 0
      - 0
      -
      - met
+   * - sequencer_unclocked
+     - at most 0
+     - 0 of 25 register clock pins, 0 endpoints
+     -
+     - met
+   * - sequencer_output_skew_tx, sequencer_output_skew_d
+     - at most 20 ps
+     - 0.4 ps, 0.9 ps
+     -
+     - met
 
-The first sequencer missed setup by 435.5 ps, through four gates of the warm-up counter behind a gating cell (doc/failures/sequencer-setup-slow.md). After the retiming, the worst paths were the gating cells' enables, because each gating cell's clock pin sits near the root of the tree, at about 0.27 ns of insertion delay at the slow corner, while the registers sit at about 0.70 ns, so an enable has about 0.57 ns, less the clock to output and the cell's setup. Each enable now comes straight from a register. The remaining paths, into half_end_n and req, have three gates after a clock to output of about 0.35 ns. The attempts are in doc/attempts/sequencer_setup.md, and the row stays in signoff/pending.
+The earlier sequencer missed setup by 22.5 ps at half_end_n, three gates after a register on a tree of fifteen buffers, and left fclk 127 ps after tx at the slow corner, because fclk's register also fed the logic. The attempts are in doc/attempts/sequencer_setup.md. On the ring sequencer the worst paths are the mode pin's registers, whose four-input multiplexer decodes the bit boundary, and the output gating cell's enable, whose clock pin sits a gating cell's delay ahead of the registers that launch it.
 
-The clock and skew figures were first read on 2026-12-24 from the sequencer of commit 56554b3, on the routed layout with its extracted parasitics. The first row below is the layout of `make flow` at that commit, with a port buffer on every port, timed again by the new flow/report.tcl. The second is `make flow` at commit 47ea46c, which leaves the output ports unbuffered. Every register clock pin has a clock and every endpoint a timing check in both. fclk leaves after tx and d at both corners, because fclk's register also feeds the sequencer's own logic. Without the port buffers, tx and d are driven by their registers, while the placer's repair put an sg13g2_buf_1 between fclk's register and its port, so the skew grew.
+The planted fault tests/faults/sequencer_ripple_unclocked.patch drops the counter's generated clocks, and the flow bench then counts 8 unclocked clock pins and 8 data pins without a check (unclocked = 16, run of 2026-12-24 on a patched copy).
 
-.. list-table::
-   :header-rows: 1
+The energy bench takes the routed sequencer. `make rtl` runs the same flow a second time with an 8-cycle warm-up into build/flow_energy, and scripts/cells_to_spice.py writes its 6_final.v as kit cells, gating cells, input port buffers and timing repair included, with each net's total capacitance from the same run's 6_final.spef as a capacitor to ground. Coupling capacitance is lumped to ground on both of its nets, which is exact for an edge whose neighbour holds still. Fill cells hold no logic and are left out.
 
-   * - Output ports
-     - setup_slack_ps
-     - hold_slack_ps
-     - unclocked
-     - fclk_tx_skew_ps
-     - fclk_d_skew_ps
-   * - Buffered
-     - -22.5
-     - 123.4
-     - 0
-     - 127.2 (slow), 47.0 (fast)
-     - 91.1 (slow), 34.2 (fast)
-   * - Unbuffered
-     - -3.9
-     - 98.4
-     - 0
-     - 207.8 (slow), 77.9 (fast)
-     - 186.1 (slow), 69.0 (fast)
-
-The energy bench takes the routed sequencer. `make rtl` runs the same flow a second time with an 8-cycle warm-up into build/flow_energy, and scripts/cells_to_spice.py writes its 6_final.v as kit cells, clock tree and input port buffers included, with each net's total capacitance from the same run's 6_final.spef as a capacitor to ground. Coupling capacitance is lumped to ground on both of its nets, which is exact for an edge whose neighbour holds still. Fill cells hold no logic and are left out.
+The two runs of commit 2194658 hold the same logic cells: 15 sg13g2_dfrbp_1, 7 sg13g2_dfrbpq_1, 3 sg13g2_dfrbpq_2, 3 sg13g2_slgcp_1, 2 sg13g2_mux4_1, 2 sg13g2_mux2_1 and one each of sg13g2_xnor2_1, sg13g2_nand2_2, sg13g2_nor2_1, sg13g2_or2_1 and sg13g2_inv_2, with 3 tie-high and 3 tie-low cells. Both have the same three input buffers. The placer's repair buffers the reset net rst_sync_n differently in each placement, with three buffers in the timed run and four in the 8-cycle copy, and that net switches only at reset.

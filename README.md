@@ -73,7 +73,6 @@ These targets run outside CI, and their results are recorded in doc/:
 
     make crossings  # the lane, clock and vhalf benches at the crossing corners (doc/crossings.rst)
     make sweeps     # the model's error rate against gap and offset (doc/sweeps.rst)
-    make power      # the energy bench with the slow pin high, for the datasheet
     make plots      # the datasheet's plots from the last sign-off run (needs matplotlib from PyPI)
     make datasheet RUN_NAME="..."  # doc/datasheet.md from doc/datasheet.in.md and the last runs
 

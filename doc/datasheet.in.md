@@ -37,7 +37,7 @@ Every row of the specification and the project's own rows, from @RUN@. Worst is 
 
 ## Power
 
-Energy per bit at tt, from the energy bench with the slow pin low and high, in which every block has its own supply source and the sequencer is simulated as kit cells synthesised without its clock tree. The figures at 500 Mb/s are from @RUN@ (32 bits). The figures at 100 Mb/s are from `make power` on the same commit, which runs the same bench with the slow pin high over 8 bits. Power is the energy per bit times the bit rate. With the stock flow's routed sequencer, clock tree and port buffers included, the bench reads 2.77 pJ a bit at 500 Mb/s, over the specification's 2.2 pJ (listed below as energy_routed_sequencer).
+Energy per bit at tt, from the energy bench with the slow pin low (32 bits at 500 Mb/s) and high (8 bits at 100 Mb/s), in @RUN@. Every block has its own supply source. The sequencer is the stock flow's routed netlist as kit cells, gating cells and timing repair included, with each net's extracted capacitance, from a flow run with an 8-cycle warm-up whose logic cells are those of the timed sequencer. Power is the energy per bit times the bit rate. The bench's clock source, a kit buffer that drives the sequencer's clock port and the three gating cells on it, is printed on its own line and is not part of the lane's total.
 
 @ENERGY@
 
