@@ -74,7 +74,7 @@ let bits = 32 - 24 * slow_mode
 let bit_time = 2n + 8n * slow_mode
 let t_from = 24n + 10n * slow_mode
 let t_to = t_from + bits * bit_time
-tran 100p $&t_to
+tran 50p $&t_to
 
 * energy of each block over the window
 let supply_tx = v(vdd_sequencer)
