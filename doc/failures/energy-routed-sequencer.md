@@ -6,7 +6,7 @@ Cause: the routed netlist adds about 15 clock buffers, two of them delay buffers
 
 Tried: clock buffers of one size only (CTS_BUF_LIST of sg13g2_buf_2, then sg13g2_buf_1) read 2.77 and 2.65 pJ a bit.
 
-Fix: not made. The energy row is met on the synthesised netlist only, and the routed figure is listed in signoff/pending (energy_routed_sequencer). A fix needs fewer registers on the ungated clock, no balancing delay buffers (the gating cells' enables come from registers now, so the gated branches can run early), and no port buffers on fclk and tx.
+Fix at the time: not made. The energy row was met on the synthesised netlist only, and the routed figure is listed in signoff/pending (energy_routed_sequencer). A fix needs fewer registers on the ungated clock, no balancing delay buffers (the gating cells' enables come from registers now, so the gated branches can run early), and no port buffers on fclk and tx.
 
 ## With the wiring, and on the ring sequencer
 
@@ -22,3 +22,5 @@ The energy bench now takes the routed netlist of an 8-cycle flow run, with each 
 The 8-cycle flow run fails on the ring sequencer (doc/failures/energy-copy-dead-stages.md). For the last two rows, the timed 256-cycle netlist of `make flow` at fd68900, with main at 6b91fd3 merged (58 cells, 150.8 fF over 65 nets) was written out with warmup_sample's D moved from count[8] to count[3] by hand, which is what WARMUP_CYCLES=8 selects. That netlist is not built by the Makefile.
 
 On the ring sequencer, clk drives three ring registers and two gating cells through eight sg13g2_buf_4 of the clock tree and a dummy load, and every one of them switches in every 1 GHz cycle at both bit rates. The sequencer draws 0.68 mW at 100 Mb/s and 0.94 mW at 500 Mb/s.
+
+Fix, on the ring sequencer: flow/post_cts.tcl removes the tree's buffers after CTS, so that clk drives the three gating cells straight from the port, the ring sits behind its own gating cell and stops at 500 Mb/s, and no register is left on clk. The bench then read 2.307 pJ a bit at 500 Mb/s (sequencer 0.917 pJ) and 0.586 mW at 100 Mb/s (sequencer 0.345 mW), at commit 2194658 on 2026-12-24. Both are still over their limits, and the attempts are in doc/attempts/energy.md.
