@@ -137,22 +137,22 @@ The lane plan was reviewed before circuit design by reading and hand calculation
      - The energy row was met only on a sequencer synthesised without its clock tree, whose routed netlist read 1.48 pJ a bit (2.77 pJ for the lane), and the 100 Mb/s mode drew 0.66 mW because the 1 GHz clock reached most registers in every cycle. Setup missed by 22.5 ps at the slow corner.
      - Serious
      - The sequencer is rebuilt (rtl/sequencer.sv, doc/flow.rst). clk reaches three kit gating cells and nothing else. A five-state ring of three registers counts the halves at 100 Mb/s behind its own gating cell and stops at 500 Mb/s. Every other register sits on a gated output clock that ticks in every cycle at 500 Mb/s and in 4 of 10 at 100 Mb/s, or on the warm-up clock, and none has more than one gate or multiplexer before it. The warm-up is a ripple counter on the warm-up clock, which stops when data starts. The flow's clock tree buffers are removed after CTS, because clk drives only the three gating cells, and the energy bench takes the routed netlist with its wiring.
-     - sequencer_setup, met at 49.5 ps (make flow, 2026-12-24, commit 2194658), with its attempts in doc/attempts/sequencer_setup.md. The energy row on the routed netlist, 2.316 pJ a bit at commit 71472a4, and power_100m, 0.587 mW, both still missed and listed with their attempts (doc/attempts/energy.md). The logic bench and the lane benches at tt (0 errors at both speeds) and lane_idle at ss_cold on the new sequencer.
+     - The CI rehearsal of 2026-12-24 at 19984d7: sequencer_setup met at 49.5 ps, with its attempts in doc/attempts/sequencer_setup.md, and every lane row met on the new sequencer at every corner. The energy row on the routed netlist, 2.307 pJ a bit with the sequencer at 0.917 pJ, and power_100m, 0.586 mW, are still missed and listed with their attempts (doc/attempts/energy.md). The logic bench, and the planted fault that ends the warm-up after half its cycles.
    * - R26
      - The routed sequencer launched fclk about 127 ps after tx at the slow corner, and no lane bench saw it, because fclk's register also fed the logic.
      - Serious
      - fclk, tx and d leave from sg13g2_dfrbpq_1 registers on the same gated clock, each driving its port alone, and fclk and d have copies for the logic. The output ports carry no port buffer (BUFFER_PORTS_ARGS).
-     - The project rows sequencer_output_skew_tx and sequencer_output_skew_d, at most 20 ps, from the flow bench's arrival times at both corners: 0.4 and 0.9 ps (make flow, 2026-12-24, commit 2194658), against 127.2 and 91.1 ps before. tests/test_flow_figures.py holds the figures to known answers.
+     - The project rows sequencer_output_skew_tx and sequencer_output_skew_d, at most 20 ps, from the flow bench's arrival times at both corners: 0.4 and 0.9 ps in the CI rehearsal of 2026-12-24 at 19984d7, against 127.2 and 91.1 ps before. tests/test_flow_figures.py holds the figures to known answers.
    * - R27
      - A third of the 500 Mb/s power is out of reach at 100 Mb/s with a 1 GHz clock, and the static currents were not listed.
      - Serious
      - The 1 GHz clock runs at 100 Mb/s on the three ring registers, the gating cells and, in 4 of 10 cycles, the output registers. The datasheet lists the static currents per block and names the block that takes the most at each speed.
-     - The project row power_100m from the energy bench at 100 Mb/s in CI: 0.587 mW against 0.4 mW at commit 71472a4, of which the sequencer takes 0.347 mW and the static currents of clock_rx and the two generators about 0.2 mW. Listed in signoff/pending with its attempts.
+     - The project row power_100m from the energy bench at 100 Mb/s in CI: 0.586 mW against 0.4 mW in the CI rehearsal of 2026-12-24 at 19984d7, of which the sequencer takes 0.345 mW and the static currents of clock_rx and the two generators about 0.2 mW. Listed in signoff/pending with its attempts.
    * - R28
      - A divided or ripple clock would go untimed, because the flow's report lists only the endpoints that the timer returns.
      - Serious
      - Every register is clocked from clk through a kit gating cell, or by a generated clock that flow/sequencer.sdc declares for each stage of the warm-up counter, and each gating cell's enable is timed against its own clock pin. The flow bench counts the register clock pins that no clock reaches and the endpoints without a check.
-     - The project row sequencer_unclocked, 0 of 25 clock pins and 0 endpoints (make flow, 2026-12-24). The planted fault tests/faults/sequencer_ripple_unclocked.patch, which drops the generated clocks and is caught with 16.
+     - The project row sequencer_unclocked, 0 of 25 clock pins and 0 endpoints in the CI rehearsal of 2026-12-24 at 19984d7. The planted fault tests/faults/sequencer_ripple_unclocked.patch, which drops the generated clocks and is caught with 16.
    * - R29
      - The energy bench's routed sequencer came from another flow run with a narrower warm-up counter, and had no wiring.
      - Minor
@@ -162,6 +162,6 @@ The lane plan was reviewed before circuit design by reading and hand calculation
      - The CPU budget tightens with the routed sequencer and a 100 Mb/s energy run.
      - Minor
      - Each new run's time is recorded in doc/run_times.rst.
-     - The CI rehearsal's time, recorded in doc/run_times.rst, and the project's open item ci_cpu_budget.
+     - The CI rehearsal of 2026-12-24 at 19984d7, 9,556 CPU-seconds of user and system time, recorded in doc/run_times.rst. The project's item ci_cpu_budget stays listed until a second rehearsal holds it, because rehearsals of the same work have read about a tenth apart.
 
 The reviewers also questioned the VDD/2 generator's bias headroom and the precharge switches' gate drive at 1.08 V and -20 C without showing a failure. The lane at ss_cold then showed a related case in the sense flip-flop, whose reference device conducts near threshold at VDD/2, so a zero decided too late. The input pair was widened (doc/failures/data_rx-slow-zero-at-ss-cold.md). The vhalf bench and the lane benches at ss_cold cover all three.

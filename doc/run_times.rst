@@ -216,3 +216,70 @@ The CI rehearsal of 2026-12-23 at commit 9931e9c ran the hand-placed slice, the 
 Against the rehearsal at 8f1bedf, a lane run takes about a fifth longer (lane_fast 310 s against 257 s, lane_slow 302 s against 232 s), and the offset bench about 240 s less in all.
 
 A second rehearsal at commit 97426cb, the same circuits and benches with newer documents, read 10,460 s of user and 84 s of system time, 10,544 CPU-seconds in all, and `make test` took 1,836 s (30 minutes 36 seconds for the whole `.ci/run`).
+
+Rehearsal with the ring sequencer
+---------------------------------
+
+The CI rehearsal of 2026-12-24 at commit 19984d7 ran the ring sequencer, the energy bench on its routed netlist at both bit rates, a second flow run in ``make rtl`` for the energy bench's 8-cycle copy, and the planted fault that drops the warm-up counter's generated clocks. `time .ci/run` read 9,453 s of user and 103 s of system time, 9,556 CPU-seconds in all, under the 10,000 that a 2-core machine allows. `make test` took 1,762 s and the whole `.ci/run` 29 minutes 22 seconds on 8 cores. The wall-clock seconds of its run folders, read from each deck's and log's times, are below. The energy copy's flow run took 60 s in ``make rtl``, and the five planted faults 257 s in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds a run
+     - Seconds in all
+   * - lane_fast
+     - 14
+     - 261
+     - 3,658
+   * - lane_ripple
+     - 6
+     - 227
+     - 1,360
+   * - lane_slow
+     - 4
+     - 227
+     - 906
+   * - clock
+     - 4
+     - 191
+     - 763
+   * - energy (500 Mb/s and 100 Mb/s)
+     - 2
+     - 369
+     - 738
+   * - lane_idle
+     - 2
+     - 345
+     - 691
+   * - offset
+     - 30
+     - 10
+     - 311
+   * - lane_1g
+     - 1
+     - 173
+     - 173
+   * - vhalf
+     - 4
+     - 41
+     - 164
+   * - model
+     - 4
+     - 33
+     - 131
+   * - clock_stop
+     - 2
+     - 33
+     - 67
+   * - flow
+     - 1
+     - 53
+     - 53
+   * - logic
+     - 1
+     - 3
+     - 3
+
+Every lane run took a sixth to a quarter less wall-clock time than in the rehearsal at 9931e9c, whose lane circuits and benches are the same, so part of the drop in CPU time is the machine's load, not the work. The item ci_cpu_budget stays in signoff/pending until a second rehearsal holds the figure.

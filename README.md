@@ -20,7 +20,7 @@ Each bit has a precharge phase and a transmit phase. In the precharge phase both
 
 | Cell | File | Content |
 |---|---|---|
-| sequencer | rtl/sequencer.sv | Phases and forwarded clock from a 1 GHz clock, mode pin, 256-cycle warm-up |
+| sequencer | rtl/sequencer.sv | Phases and forwarded clock from a 1 GHz clock that reaches only three kit gating cells: a five-state phase ring for 100 Mb/s, gated output registers, the mode pin, and a 256-cycle ripple-counter warm-up. Routed by the stock OpenROAD flow (doc/flow.rst) |
 | phase_buf | circuits/phase_buf.spice | Launch delay on both edges of tx, non-overlap of precharge and gate, data latch |
 | data_tx | circuits/data_tx.spice | Inverter driver, transmission gate to the pad, VDD/2 precharge |
 | clock_tx | circuits/clock_tx.spice | Tapered inverters driving the clock pad |
@@ -31,7 +31,7 @@ Each bit has a precharge phase and a transmit phase. In the precharge phase both
 
 ## Results
 
-The figures below are from the CI rehearsal of 2026-12-23, `.ci/run` in a fresh clone of main at 9931e9c, which ran `signoff run` on signoff/data_rx.toml (SIGNOFF PASS) and signoff/jelpadlink.toml (SIGNOFF OPEN). data_rx is drawn (layout/data_rx.py) and every bench that holds it simulates the extracted slice, with capacitance only. The other analog blocks are schematics with estimated pad and wire loads. Worst is the worst corner or sample of the row. The lane benches run 127 bits of PRBS7 from the first request after the sequencer's 256-cycle warm-up. doc/datasheet.md holds every row, generated from the same run by scripts/datasheet.py, with the power at both speeds and the plots.
+The figures below are from the CI rehearsal of 2026-12-24, `.ci/run` in a fresh clone of main at 19984d7, which ran `signoff run` on signoff/data_rx.toml (SIGNOFF PASS) and signoff/jelpadlink.toml (SIGNOFF OPEN). data_rx is drawn (layout/data_rx.py) and every bench that holds it simulates the extracted slice, with capacitance only. The other analog blocks are schematics with estimated pad and wire loads. Worst is the worst corner or sample of the row. The lane benches run 127 bits of PRBS7 from the first request after the sequencer's 256-cycle warm-up. doc/datasheet.md holds every row, generated from the same run by scripts/datasheet.py, with the power at both speeds and the plots.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -47,16 +47,19 @@ The figures below are from the CI rehearsal of 2026-12-23, `.ci/run` in a fresh 
 | VDD/2 start-up after the supply ramp (vhalf_startup) | at most 1000 ns | 275 ns | ss_cold | schematic | met |
 | Clock receiver phase margin (clock_stability) | at least 60 deg | 100.5 deg | ss_cold | schematic | met |
 | Clock receiver start-up (clock_startup) | at most 1000 ns | 58 ns | ss_cold | schematic | met |
-| Energy at 500 Mb/s (energy) | at most 2.2 pJ/bit | 2.12 pJ/bit | tt | extracted slice, sequencer synthesised without its clock tree | met (the routed sequencer is listed) |
+| Energy at 500 Mb/s (energy) | at most 2.2 pJ/bit | 2.31 pJ/bit, the sequencer 0.92 | tt | extracted slice, routed sequencer with its wiring | missed, attempts recorded |
+| Lane power at 100 Mb/s (power_100m, the project's own) | at most 0.4 mW | 0.586 mW, the sequencer 0.345 | tt | extracted slice, routed sequencer with its wiring | missed, attempts recorded |
 | Model against the extracted slice (model_agreement) | at most 10% | 2.4% | ss_hot | model against extracted slice | met |
 | Sequencer logic bench and reset test (logic_failures, logic_reset) | 0 | 0 | RTL | Icarus | met |
-| Sequencer setup at the slow corner (sequencer_setup) | at least 0 ps | -22.5 ps | routed | OpenSTA with extracted parasitics | missed, attempts recorded |
-| Sequencer hold at the fast corner, routing (sequencer_hold, sequencer_routing) | at least 0 ps, 0 | 123.4 ps, 0 | routed | OpenSTA, detailed router | met |
-| Window margins: early, late, release, gate | at least 0 ps | 115.2, 505.6, 250.3, 119.0 ps | ff_hot, ss_hot, ss_hot, ff_hot | extracted slice | met, and 100 ps aimed is met except at 1 Gb/s (listed) |
-| Setup of q to the registering rx_clk edge (register_setup, the project's own) | at least 0 ps, 100 ps aimed | 1342.5 ps | ss_hot | extracted slice | met |
+| Sequencer setup at the slow corner (sequencer_setup) | at least 0 ps | 49.5 ps | routed | OpenSTA with extracted parasitics | met |
+| Sequencer hold at the fast corner, routing (sequencer_hold, sequencer_routing) | at least 0 ps, 0 | 124.2 ps, 0 | routed | OpenSTA, detailed router | met |
+| Sequencer clock pins without a clock and endpoints without a check (sequencer_unclocked, the project's own) | 0 | 0 of 25 pins | routed | OpenSTA | met |
+| fclk against tx and d at their ports (sequencer_output_skew_tx, sequencer_output_skew_d, the project's own) | at most 20 ps | 0.4 ps, 0.9 ps | both flow corners | OpenSTA with extracted parasitics | met |
+| Window margins: early, late, release, gate | at least 0 ps | 115.2, 505.7, 250.3, 119.1 ps | ff_hot, ss_hot, ss_hot, ff_hot | extracted slice | met, and 100 ps aimed is met except at 1 Gb/s (listed) |
+| Setup of q to the registering rx_clk edge (register_setup, the project's own) | at least 0 ps, 100 ps aimed | 1342.6 ps | ss_hot | extracted slice | met |
 | Clock receiver idle and clock-stop rows (clock_idle_*, lane_stop_*, lane_reset_edges, lane_restart_errors) | see signoff/jelpadlink.toml | all met | | schematic, extracted slice | met |
 | Stretch: PRBS7 errors at 1 Gb/s (prbs_1g) | 0 | 0 | tt | extracted slice | met |
-| Stretch: PRBS7 errors at 500 Mb/s, 200 mVpp ripple | 0 | 4 | ss_cold (0 at ss_hot and ff_hot) | extracted slice | missed |
+| Stretch: PRBS7 errors at 500 Mb/s, 200 mVpp ripple | 0 | 2 | ss_cold (0 at ss_hot and ff_hot) | extracted slice | missed |
 
 Rows that are missed, and the project's own open items, are listed with their reasons in signoff/pending, which `make test` prints. The sense flip-flop decides a one in 175 ps and a zero in 173 ps at worst (ss_hot, from sense enable to the SR latch's input; 167 and 167 ps at ss_cold), against 401 and 590 ps before its tail source was boosted and the slice was placed by hand. With 100 mVpp ripple the worst window margins are 114.3 ps (early, ff_hot) and 181.8 ps (release, ss_hot). The hand-placed slice carries a systematic input offset of +6.3 mV with no mismatch, and its pad 9.35 fF of wiring (offset_systematic and slice_wiring in signoff/pending). The crossing runs at the split supplies and passive corners are in doc/crossings.rst.
 

@@ -32,7 +32,7 @@ Data from the first req onward arrives at q without loss. The received bit is va
 
 ## Figures
 
-Every row of the specification and the project's own rows, from the CI rehearsal of 2026-12-23, .ci/run in a fresh clone of main at 97426cb, with make power at 9931e9c, whose circuits and benches are the same. Worst is the worst corner or sample of the row, and Where names it. data_rx is drawn and extracted with capacitance only, and every bench that holds data_rx simulates the extracted slice, while the other analog blocks are schematics with estimated pad and wire loads. The Status column is signoff's own, which names the schematic for every bench of the lane configuration, and the Source column says what each bench holds.
+Every row of the specification and the project's own rows, from the CI rehearsal of 2026-12-24, .ci/run in a fresh clone of main at 19984d7. Worst is the worst corner or sample of the row, and Where names it. data_rx is drawn and extracted with capacitance only, and every bench that holds data_rx simulates the extracted slice, while the other analog blocks are schematics with estimated pad and wire loads. The Status column is signoff's own, which names the schematic for every bench of the lane configuration, and the Source column says what each bench holds.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -49,22 +49,23 @@ Every row of the specification and the project's own rows, from the CI rehearsal
 | VDD/2 generator start-up from the supply ramp (vhalf_startup) | at most 1000 ns | 274.75 ns | ss_cold | schematic, extracted slice as load | met on the schematic |
 | clock receiver feedback loop phase margin (clock_stability) | at least 60 deg | 100.48 deg | ss_cold | schematic | met on the schematic |
 | clock receiver start-up from the supply ramp to a correct clock (clock_startup) | at most 1000 ns | 58.192 ns | ss_cold | schematic | met on the schematic |
-| lane energy at 500 Mb/s: transmitters, receivers, generators, sequencer (energy) | at most 2.2 pJ | 2.1161 pJ | tt cgap=7e-15 | lane, extracted slice, sequencer as kit cells | met on the schematic |
+| lane energy at 500 Mb/s: transmitters, receivers, generators, sequencer (energy) | at most 2.2 pJ | 2.3074 pJ | tt cgap=7e-15 | lane, extracted slice, routed sequencer with its wiring | missed on the schematic |
 | model sensed difference against the extracted slice (model_agreement) | at most 10 % | 2.406 % | ss_hot | model against the extracted slice | met on the schematic |
 | sequencer self-checking bench failures (logic_failures) | at most 0 | 0 | tt | RTL in Icarus | met |
 | sequencer outputs unknown after reset, Icarus (logic_reset) | at most 0 | 0 | tt | RTL in Icarus | met |
-| sequencer setup slack at 1 GHz, slow corner, 5% derate (sequencer_setup) | at least 0 ps | -22.5 ps | tt | routed sequencer | missed |
-| sequencer hold slack at 1 GHz, fast corner, 5% derate (sequencer_hold) | at least 0 ps | 123.4 ps | tt | routed sequencer | met |
+| sequencer setup slack at 1 GHz, slow corner, 5% derate (sequencer_setup) | at least 0 ps | 49.5 ps | tt | routed sequencer | met |
+| sequencer hold slack at 1 GHz, fast corner, 5% derate (sequencer_hold) | at least 0 ps | 124.2 ps | tt | routed sequencer | met |
 | sequencer routed violations (sequencer_routing) | at most 0 | 0 | tt | routed sequencer | met |
 | PRBS7 errors at 1 Gb/s, typical (prbs_1g) | at most 0 | 0 | tt cgap=7e-15 | lane, extracted slice | met on the schematic (stretch) |
-| PRBS7 errors at 500 Mb/s, 200 mVpp ripple (prbs_500m_ripple_200m) | at most 0 | 4 | ss_cold cgap=7e-15 ripple=0.2 | lane, extracted slice | missed on the schematic (stretch) |
-| receiver precharge release to transmitter gate opening, worst bit (early_margin) | at least 0 ps | 115.16 ps | ff_hot cgap=7e-15 | lane, extracted slice | met on the schematic |
-| SR latch set or reset to sense enable falling, worst bit (late_margin) | at least 0 ps | 505.62 ps | ss_hot cgap=7e-15 | lane, extracted slice | met on the schematic |
-| SR latch set or reset to transmitter gate closing, worst bit (release_margin) | at least 0 ps | 250.3 ps | ss_hot cgap=7e-15 | lane, extracted slice | met on the schematic |
-| transmitter data moves only while its gate is closed, worst edge (gate_margin) | at least 0 ps | 119.02 ps | ff_hot cgap=7e-15 | lane, extracted slice | met on the schematic |
-| transmitter data moves only while its gate is closed, worst edge, typical (gate_margin_tt) | at least 0 ps | 169.67 ps | tt cgap=7e-15 | lane, extracted slice | met on the schematic |
-| q's last crossing of VDD/2 to the rx_clk rise that registers it, worst bit; the aim is 100 ps (register_setup) | at least 0 ps | 1342.5 ps | ss_hot cgap=7e-15 | lane, extracted slice | met on the schematic |
+| PRBS7 errors at 500 Mb/s, 200 mVpp ripple (prbs_500m_ripple_200m) | at most 0 | 2 | ss_cold cgap=7e-15 ripple=0.2 | lane, extracted slice | missed on the schematic (stretch) |
+| receiver precharge release to transmitter gate opening, worst bit (early_margin) | at least 0 ps | 115.17 ps | ff_hot cgap=7e-15 | lane, extracted slice | met on the schematic |
+| SR latch set or reset to sense enable falling, worst bit (late_margin) | at least 0 ps | 505.68 ps | ss_hot cgap=7e-15 | lane, extracted slice | met on the schematic |
+| SR latch set or reset to transmitter gate closing, worst bit (release_margin) | at least 0 ps | 250.32 ps | ss_hot cgap=7e-15 | lane, extracted slice | met on the schematic |
+| transmitter data moves only while its gate is closed, worst edge (gate_margin) | at least 0 ps | 119.11 ps | ff_hot cgap=7e-15 | lane, extracted slice | met on the schematic |
+| transmitter data moves only while its gate is closed, worst edge, typical (gate_margin_tt) | at least 0 ps | 169.68 ps | tt cgap=7e-15 | lane, extracted slice | met on the schematic |
+| q's last crossing of VDD/2 to the rx_clk rise that registers it, worst bit; the aim is 100 ps (register_setup) | at least 0 ps | 1342.6 ps | ss_hot cgap=7e-15 | lane, extracted slice | met on the schematic |
 | PRBS7 errors at 500 Mb/s, 1 um gap (prbs_500m_1um) | at most 0 | 0 | ss_cold cgap=1.4e-14 | lane, extracted slice | met on the schematic |
+| lane power at 100 Mb/s: transmitters, receivers, generators, routed sequencer (power_100m) | at most 0.4 mW | 0.58599 mW | tt cgap=7e-15 slow=1 | lane, extracted slice, routed sequencer with its wiring | missed on the schematic |
 | worst of ck, pc and sae from its idle rail with no forwarded clock, as a share of the supply (clock_idle_level) | at most 0.1 | 0.00022946 | ff_hot | schematic | met on the schematic |
 | worst of ck, pc and sae from its idle rail after the clock stops high or low, 100 mVpp ripple, as a share of the supply (clock_idle_ripple_level) | at most 0.1 | 0.04663 | ss_cold | schematic | met on the schematic |
 | ck edges after the timeout with the clock stopped high, 100 mVpp ripple (clock_idle_ripple_high_edges) | at most 0 | 0 | ss_cold | schematic | met on the schematic |
@@ -76,6 +77,9 @@ Every row of the specification and the project's own rows, from the CI rehearsal
 | forwarded clock's last rise to ck falling with the clock stopped high, against the 5 ns half period at 100 Mb/s (lane_stop_timeout) | at least 7.5 ns | 12 ns | ff_hot cgap=7e-15 | lane, extracted slice | met on the schematic |
 | PRBS7 errors in the 16 bits after the warm-up that follows the 1 us reset (lane_restart_errors) | at most 0 | 0 | ss_cold cgap=7e-15 | lane, extracted slice | met on the schematic |
 | N2 minus N3 capacitance, extracted, from the model bench's capacitance copy (model_reference_match) | at least -1, at most 1 fF | 0.2722 fF | tt | model against the extracted slice | met on the schematic |
+| sequencer register clock pins that no clock reaches, plus endpoints without a timing check (sequencer_unclocked) | at most 0 | 0 | tt | routed sequencer | met |
+| fclk's arrival at its port against tx's, like edges, worst of the slow and fast corners (sequencer_output_skew_tx) | at most 20 ps | 0.4 ps | tt | routed sequencer | met |
+| fclk's arrival at its port against d's, like edges, worst of the slow and fast corners (sequencer_output_skew_d) | at most 20 ps | 0.9 ps | tt | routed sequencer | met |
 | slice_width (slice_width) | at most 20 um | 20 um | the bounding box of data_rx | layout | met |
 | slice_height (slice_height) | at most 20 um | 20 um | the bounding box of data_rx | layout | met |
 | sense minus reference node at sense enable, the slice alone, 2 um gap (slice_sense) | at least 80 mV | 131.98 mV | ss_cold cgap=7e-15 | extracted slice | met |
@@ -85,22 +89,27 @@ Every row of the specification and the project's own rows, from the CI rehearsal
 
 ## Power
 
-Energy per bit at tt, from the energy bench with the slow pin low and high, in which every block has its own supply source and the sequencer is simulated as kit cells synthesised without its clock tree. The figures at 500 Mb/s are from the CI rehearsal of 2026-12-23, .ci/run in a fresh clone of main at 97426cb, with make power at 9931e9c, whose circuits and benches are the same (32 bits). The figures at 100 Mb/s are from `make power` on the same commit, which runs the same bench with the slow pin high over 8 bits. Power is the energy per bit times the bit rate. With the stock flow's routed sequencer, clock tree and port buffers included, the bench reads 2.77 pJ a bit at 500 Mb/s, over the specification's 2.2 pJ (listed below as energy_routed_sequencer).
+Energy per bit at tt, from the energy bench with the slow pin low (32 bits at 500 Mb/s) and high (8 bits at 100 Mb/s), in the CI rehearsal of 2026-12-24, .ci/run in a fresh clone of main at 19984d7. Every block has its own supply source. The sequencer is the stock flow's routed netlist as kit cells, gating cells and timing repair included, with each net's extracted capacitance, from a flow run with an 8-cycle warm-up whose logic cells are those of the timed sequencer. Power is the energy per bit times the bit rate. The bench's clock source, a kit buffer that drives the sequencer's clock port and the three gating cells on it, is printed on its own line and is not part of the lane's total.
 
 | Block | 500 Mb/s, pJ/bit | 100 Mb/s, pJ/bit |
 |---|---|---|
-| sequencer | 0.726 | 4.312 |
-| phase_buf | 0.176 | 0.174 |
+| sequencer | 0.917 | 3.454 |
+| phase_buf | 0.175 | 0.174 |
 | data_tx | 0.010 | 0.015 |
-| clock_tx | 0.412 | 0.422 |
+| clock_tx | 0.413 | 0.423 |
 | vhalf_tx | 0.062 | 0.302 |
-| clock_rx | 0.518 | 1.038 |
-| data_rx | 0.152 | 0.148 |
+| clock_rx | 0.517 | 1.038 |
+| data_rx | 0.151 | 0.148 |
 | vhalf_rx | 0.061 | 0.307 |
-| total | 2.116 | 6.717 |
-| power, mW | 1.058 | 0.672 |
+| total | 2.307 | 5.860 |
+| power, mW | 1.154 | 0.586 |
+| clock source, not in the total | 0.153 | 0.771 |
 
-Static currents at tt flow whatever the bit rate, so the 100 Mb/s mode pays them in every bit. They come from the CI rehearsal of 2026-12-23, .ci/run in a fresh clone of main at 97426cb, with make power at 9931e9c, whose circuits and benches are the same. data_rx, phase_buf, data_tx, clock_tx and the sequencer have no bias path, and their leakage was not measured.
+At 500 Mb/s the largest block is sequencer, with 0.917 pJ a bit (40% of the lane).
+
+At 100 Mb/s the largest block is sequencer, with 3.454 pJ a bit (59% of the lane).
+
+Static currents at tt flow whatever the bit rate, so the 100 Mb/s mode pays them in every bit. They come from the CI rehearsal of 2026-12-24, .ci/run in a fresh clone of main at 19984d7. data_rx, phase_buf, data_tx, clock_tx and the sequencer have no bias path, and their leakage was not measured.
 
 | Block | Static current at tt | Where it flows |
 |---|---|---|
@@ -112,17 +121,17 @@ Static currents at tt flow whatever the bit rate, so the 100 Mb/s mode pays them
 
 | Row | Reason |
 |---|---|
-| sequencer_setup | -22.5 ps at the slow corner on the routed sequencer (make flow, 2026-12-23): after the retiming and registered gating-cell enables, the paths into half_end_n and req keep three gates after the clock-to-output, against 0.95 ns less setup; attempts in doc/attempts/sequencer_setup.md |
-| prbs_500m_ripple_200m | stretch row, which gates nothing: 4 at ss_cold cgap=7e-15 ripple=0.2 |
+| energy | 2.307 pJ a bit at tt against 2.2, on the routed sequencer with its wiring (CI rehearsal of 2026-12-24 at 19984d7): the sequencer takes 0.917 pJ and the other blocks 1.390 pJ; its floor with the gated ring design is about 0.85 pJ, with four registers toggling in every cycle at 500 Mb/s, and the other lever, clock_rx's amplifier widened for R23, was left alone; three attempts in doc/attempts/energy.md |
+| prbs_500m_ripple_200m | stretch row, which gates nothing: 2 at ss_cold cgap=7e-15 ripple=0.2 |
+| power_100m | 0.586 mW at 100 Mb/s at tt against 0.4 mW, a project row (CI rehearsal of 2026-12-24 at 19984d7): the sequencer takes 0.345 mW, its five-state ring, gating cells and output registers, and the static currents of clock_rx and the two generators about 0.2 mW; three attempts in doc/attempts/energy.md |
 
 The project's own open items, design targets and finds, from signoff/pending:
 
 | Item | State |
 |---|---|
 | window_margins | every window margin at least 100 ps at every corner: in the CI rehearsal of 2026-12-23 at 9931e9c, with the hand-placed slice and the sense-enable timer, the worst are 115.2 ps (early, ff_hot), 250.3 ps (release, ss_hot) and 505.6 ps (late, ss_hot), and with 100 mVpp ripple 114.3 ps (early, ff_hot) and 181.8 ps (release, ss_hot), so the aim holds at the four corners and with ripple; it is missed at 1 Gb/s at tt, where the release margin is -30.5 ps with q right in every bit, and with 200 mVpp of ripple (stretch), where the release margin is 73.3 ps at ss_hot; earlier attempts in doc/attempts/window_margins.md, doc/attempts/data_rx_boosted_core.md and doc/attempts/sense_enable.md |
-| ci_cpu_budget | `time .ci/run` in the CI rehearsal of 2026-12-23 at 97426cb read 10,460 s of user and 84 s of system time, 10,544 CPU-seconds in all, against 10,000 for a 2-core machine, and the rehearsal at 9931e9c, with the same circuits and benches, read 11,679, so the figure moves by about a tenth from run to run; the best so far is 10,130 at 8f1bedf; the shorter offset sweep saved about 240 s, and the sense-enable timer costs about 6% of a lane run; `make test` took 1,836 s on 8 cores; eight attempts in doc/attempts/ci_cpu_budget.md |
+| ci_cpu_budget | `time .ci/run` under 10,000 CPU-seconds: the CI rehearsal of 2026-12-24 at 19984d7 read 9,453 s of user and 103 s of system time, 9,556 CPU-seconds in all, with the routed sequencer, the energy bench at both speeds and a fifth planted fault, but rehearsals of the same work on 2026-12-23 read 10,544 and 11,679, about a tenth apart, so 4.4% under the limit does not yet hold it; `make test` took 1,762 s on 8 cores; nine attempts in doc/attempts/ci_cpu_budget.md |
 | precharge_residual | N2 minus N3 under 3 mV when pc starts to fall: 13.1 mV at ss_cold, 7.7 mV at ss_hot, 5.3 mV at tt and 3.0 mV at ff_hot in lane_fast (18.0 mV at ss_cold with the 1 um gap) in the CI rehearsal of 2026-12-23 at 9931e9c, against 10.2, 6.5, 3.9 and 2.5 mV with the six-stage line, because pc now falls faster; at ss_cold it was the same +7 to +10 mV in every bit on the earlier slice, a shift of N3 against N2 formed while pc starts to fall, not the previous bit; five attempts in doc/attempts/sense_decision.md and doc/attempts/data_rx_boosted_core.md |
-| energy_routed_sequencer | the energy row is met with the sequencer synthesised without its clock tree; with the stock flow's routed netlist in its place the energy bench read 2.77 pJ a bit at tt (sequencer 1.48 pJ against 0.68), against 2.2 (doc/failures/energy-routed-sequencer.md); the energy bench keeps the synthesised netlist until the tree is cut down |
 | data_tx_precharge | seen by the model bench: data_tx's precharge leaves N1 pattern-dependent by about 10 to 20 mV at the receiver's release, and 40 to 56 mV high in the first bits after start-up; not looked into yet |
 | slice_far_plate | benches/slice.sp drives the channel's far plate from a behavioural source behind 1.5 kohm in place of data_tx, so the slice bench's step has the bench's edges, not the transmitter's; the lane benches drive it from data_tx |
 | slice_wiring | the pad net's wiring at most about 7 fF and each inner node's at most about 3 fF on the extracted slice: the core placed by hand without the channel router and balanced across the pair (slice coupling figures, 2026-12-23, at aacea95) gives 9.35 fF on the pad, 3.33 fF on tail, 3.12 and 2.85 fF on di_p and di_n, and 3.69 and 3.81 fF on sa_p and sa_n, whose runs to the buffers lie on Metal4 under the shield to keep them off sae and sae_b; about 4.5 fF of the pad's figure is its plate over the shield and its via stack, an estimate from the kit's extraction coefficients; the layouts in doc/attempts/data_rx_compact_core.md |
