@@ -86,11 +86,10 @@ module sequencer #(
     sg13g2_dfrbp_1 phase_c (.CLK(clk_ring), .D(ring_c_next), .RESET_B(rst_sync_n), .Q(ring_c), .Q_N(unused_c_n));
 
     // Forwarded clock and transmit phase
-    // On clk_out every edge toggles them except the one that starts the last cycle of a slow bit,
-    // which is the only clk_out edge with ring_b high. fclk drives the port alone and its copy the
-    // logic. tx is held in reset until the first data bit.
-    // fclk, tx and d leave from the same kit register on the same clock, each driving its port
-    // alone, so that phase_buf sees them within a few ps of each other.
+    // Every clk_out edge toggles them except the one that starts the last cycle of a slow bit,
+    // which is the only clk_out edge with ring_b high. tx is held in reset until the first data
+    // bit. fclk, tx and d leave from the same kit cell on clk_out, each driving its port alone
+    // while copies feed the logic, so that phase_buf sees them within a few ps of each other.
     logic fclk_copy, toggle;
     assign toggle = fclk_copy ~^ ring_b;
 
