@@ -162,6 +162,6 @@ The lane plan was reviewed before circuit design by reading and hand calculation
      - The CPU budget tightens with the routed sequencer and a 100 Mb/s energy run.
      - Minor
      - Each new run's time is recorded in doc/run_times.rst.
-     - The CI rehearsals of 2026-12-24 at 19984d7 and 5bdcbe2, 9,556 and 10,285 CPU-seconds of user and system time for the same work, recorded in doc/run_times.rst. The project's item ci_cpu_budget stays listed, because one of the two is over 10,000.
+     - The CI rehearsals of 2026-12-24 at 19984d7, 5bdcbe2 and 6ba1c82, 9,556, 10,285 and 9,963 CPU-seconds of user and system time for the same work, recorded in doc/run_times.rst. The project's item ci_cpu_budget stays listed, because one of the three is over 10,000.
 
 The reviewers also questioned the VDD/2 generator's bias headroom and the precharge switches' gate drive at 1.08 V and -20 C without showing a failure. The lane at ss_cold then showed a related case in the sense flip-flop, whose reference device conducts near threshold at VDD/2, so a zero decided too late. The input pair was widened (doc/failures/data_rx-slow-zero-at-ss-cold.md). The vhalf bench and the lane benches at ss_cold cover all three.

@@ -282,4 +282,4 @@ The CI rehearsal of 2026-12-24 at commit 19984d7 ran the ring sequencer, the ene
      - 3
      - 3
 
-Every lane run took a sixth to a quarter less wall-clock time than in the rehearsal at 9931e9c, whose lane circuits and benches are the same, so part of the drop in CPU time is the machine's load, not the work. A second rehearsal on 2026-12-24, at 5bdcbe2, whose circuits and benches are the same, read 10,179 s of user and 105 s of system time, 10,285 CPU-seconds in all, with `make test` in 1,849 s and the whole `.ci/run` in 30 minutes 49 seconds. The same work therefore reads 7% apart on two rehearsals of one day, one of them over 10,000, and ci_cpu_budget stays in signoff/pending.
+Every lane run took a sixth to a quarter less wall-clock time than in the rehearsal at 9931e9c, whose lane circuits and benches are the same, so part of the drop in CPU time is the machine's load, not the work. A second rehearsal on 2026-12-24, at 5bdcbe2, whose circuits and benches are the same, read 10,179 s of user and 105 s of system time, 10,285 CPU-seconds in all, with `make test` in 1,849 s and the whole `.ci/run` in 30 minutes 49 seconds. A third, at 6ba1c82, which differs only in documents, read 9,859 s and 104 s, 9,963 CPU-seconds in all, with `make test` in 1,802 s. The same work therefore reads 7% apart on three rehearsals of one day, one of them over 10,000, and ci_cpu_budget stays in signoff/pending.

@@ -32,7 +32,7 @@ Data from the first req onward arrives at q without loss. The received bit is va
 
 ## Figures
 
-Every row of the specification and the project's own rows, from the CI rehearsal of 2026-12-24, .ci/run in a fresh clone of main at 5bdcbe2. Worst is the worst corner or sample of the row, and Where names it. data_rx is drawn and extracted with capacitance only, and every bench that holds data_rx simulates the extracted slice, while the other analog blocks are schematics with estimated pad and wire loads. The Status column is signoff's own, which names the schematic for every bench of the lane configuration, and the Source column says what each bench holds.
+Every row of the specification and the project's own rows, from the CI rehearsal of 2026-12-24, .ci/run in a fresh clone of main at 6ba1c82. Worst is the worst corner or sample of the row, and Where names it. data_rx is drawn and extracted with capacitance only, and every bench that holds data_rx simulates the extracted slice, while the other analog blocks are schematics with estimated pad and wire loads. The Status column is signoff's own, which names the schematic for every bench of the lane configuration, and the Source column says what each bench holds.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -89,7 +89,7 @@ Every row of the specification and the project's own rows, from the CI rehearsal
 
 ## Power
 
-Energy per bit at tt, from the energy bench with the slow pin low (32 bits at 500 Mb/s) and high (8 bits at 100 Mb/s), in the CI rehearsal of 2026-12-24, .ci/run in a fresh clone of main at 5bdcbe2. Every block has its own supply source. The sequencer is the stock flow's routed netlist as kit cells, gating cells and timing repair included, with each net's extracted capacitance, from a flow run with an 8-cycle warm-up whose logic cells are those of the timed sequencer. Power is the energy per bit times the bit rate. The bench's clock source, a kit buffer that drives the sequencer's clock port and the three gating cells on it, is printed on its own line and is not part of the lane's total.
+Energy per bit at tt, from the energy bench with the slow pin low (32 bits at 500 Mb/s) and high (8 bits at 100 Mb/s), in the CI rehearsal of 2026-12-24, .ci/run in a fresh clone of main at 6ba1c82. Every block has its own supply source. The sequencer is the stock flow's routed netlist as kit cells, gating cells and timing repair included, with each net's extracted capacitance, from a flow run with an 8-cycle warm-up whose logic cells are those of the timed sequencer. Power is the energy per bit times the bit rate. The bench's clock source, a kit buffer that drives the sequencer's clock port and the three gating cells on it, is printed on its own line and is not part of the lane's total.
 
 | Block | 500 Mb/s, pJ/bit | 100 Mb/s, pJ/bit |
 |---|---|---|
@@ -109,7 +109,7 @@ At 500 Mb/s the largest block is sequencer, with 0.917 pJ a bit (40% of the lane
 
 At 100 Mb/s the largest block is sequencer, with 3.454 pJ a bit (59% of the lane).
 
-Static currents at tt flow whatever the bit rate, so the 100 Mb/s mode pays them in every bit. They come from the CI rehearsal of 2026-12-24, .ci/run in a fresh clone of main at 5bdcbe2. data_rx, phase_buf, data_tx, clock_tx and the sequencer have no bias path, and their leakage was not measured.
+Static currents at tt flow whatever the bit rate, so the 100 Mb/s mode pays them in every bit. They come from the CI rehearsal of 2026-12-24, .ci/run in a fresh clone of main at 6ba1c82. data_rx, phase_buf, data_tx, clock_tx and the sequencer have no bias path, and their leakage was not measured.
 
 | Block | Static current at tt | Where it flows |
 |---|---|---|
@@ -130,7 +130,7 @@ The project's own open items, design targets and finds, from signoff/pending:
 | Item | State |
 |---|---|
 | window_margins | every window margin at least 100 ps at every corner: in the CI rehearsal of 2026-12-23 at 9931e9c, with the hand-placed slice and the sense-enable timer, the worst are 115.2 ps (early, ff_hot), 250.3 ps (release, ss_hot) and 505.6 ps (late, ss_hot), and with 100 mVpp ripple 114.3 ps (early, ff_hot) and 181.8 ps (release, ss_hot), so the aim holds at the four corners and with ripple; it is missed at 1 Gb/s at tt, where the release margin is -30.5 ps with q right in every bit, and with 200 mVpp of ripple (stretch), where the release margin is 73.3 ps at ss_hot; earlier attempts in doc/attempts/window_margins.md, doc/attempts/data_rx_boosted_core.md and doc/attempts/sense_enable.md |
-| ci_cpu_budget | `time .ci/run` under 10,000 CPU-seconds: the CI rehearsal of 2026-12-24 at 19984d7 read 9,453 s of user and 103 s of system time, 9,556 CPU-seconds in all, with the routed sequencer, the energy bench at both speeds and a fifth planted fault, and the rehearsal at 5bdcbe2, whose circuits and benches are the same, read 10,179 s and 105 s, 10,285 CPU-seconds, so the same work reads 7% apart on two rehearsals of one day and one of them is over; `make test` took 1,762 and 1,849 s on 8 cores; ten attempts in doc/attempts/ci_cpu_budget.md |
+| ci_cpu_budget | `time .ci/run` under 10,000 CPU-seconds: the CI rehearsal of 2026-12-24 at 19984d7 read 9,453 s of user and 103 s of system time, 9,556 CPU-seconds in all, with the routed sequencer, the energy bench at both speeds and a fifth planted fault, and the rehearsal at 5bdcbe2, whose circuits and benches are the same, read 10,179 s and 105 s, 10,285 CPU-seconds, and a third at 6ba1c82 read 9,859 s and 104 s, 9,963 CPU-seconds, so the same work reads 7% apart on three rehearsals of one day and one of them is over; `make test` took 1,762 to 1,849 s on 8 cores; ten attempts in doc/attempts/ci_cpu_budget.md |
 | precharge_residual | N2 minus N3 under 3 mV when pc starts to fall: 13.1 mV at ss_cold, 7.7 mV at ss_hot, 5.3 mV at tt and 3.0 mV at ff_hot in lane_fast (18.0 mV at ss_cold with the 1 um gap) in the CI rehearsal of 2026-12-23 at 9931e9c, against 10.2, 6.5, 3.9 and 2.5 mV with the six-stage line, because pc now falls faster; at ss_cold it was the same +7 to +10 mV in every bit on the earlier slice, a shift of N3 against N2 formed while pc starts to fall, not the previous bit; five attempts in doc/attempts/sense_decision.md and doc/attempts/data_rx_boosted_core.md |
 | data_tx_precharge | seen by the model bench: data_tx's precharge leaves N1 pattern-dependent by about 10 to 20 mV at the receiver's release, and 40 to 56 mV high in the first bits after start-up; not looked into yet |
 | slice_far_plate | benches/slice.sp drives the channel's far plate from a behavioural source behind 1.5 kohm in place of data_tx, so the slice bench's step has the bench's edges, not the transmitter's; the lane benches drive it from data_tx |

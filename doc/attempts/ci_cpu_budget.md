@@ -42,7 +42,8 @@ From the CI rehearsal of 2026-12-23 at commit 8f1bedf the budget is read as the 
 | 7 | The boosted sense core (fewer devices in the extracted slice), the receiver's output register in every lane bench, and lane_idle 5 ns longer | 10,042 s | 88 s | 10,130 s | 1.3% over 10,000. `make test` took 1,842 s of wall-clock time. The item stays open. |
 | 8 | The offset bench's sweep cut from 169 to 113 cycles (+-40 mV in 0.7 mV steps, read the same offset sigma, 7.78 mV, on the earlier slice), with the hand-placed slice and the sense-enable timer in clock_rx, at 9931e9c | 11,581 s | 98 s | 11,679 s | 17% over 10,000. The offset bench took 386 s in all against 622 s, but every lane run took longer. `make test` took 2,004 s of wall-clock time. The item stays open. |
 | 9 | The ring sequencer, with the energy bench at both speeds (two runs in place of one), a second flow run for the energy bench's copy, and a fifth planted fault (one more flow run), at 19984d7 on 2026-12-24 | 9,453 s | 103 s | 9,556 s | 4.4% under 10,000. `make test` took 1,762 s of wall-clock time. The energy runs took about 369 s each against 452 s for the one run before, and the lane runs took a sixth to a quarter less than at 9931e9c (lane_fast 261 s against 310 s), with no change to the lane's circuits or benches. The item stays listed until a second rehearsal holds it. |
-| 10 | The same circuits and benches as 9, at 5bdcbe2 on 2026-12-24, which differs only in documents and a comment | 10,179 s | 105 s | 10,285 s | 2.8% over 10,000. `make test` took 1,849 s. Two rehearsals of one day read 7% apart for the same work, and the item stays open. |
+| 10 | The same circuits and benches as 9, at 5bdcbe2 on 2026-12-24, which differs only in documents and a comment | 10,179 s | 105 s | 10,285 s | 2.8% over 10,000. `make test` took 1,849 s. |
+| 10a | The same again, at 6ba1c82 on 2026-12-24, which differs from 5bdcbe2 only in documents | 9,859 s | 104 s | 9,963 s | 0.4% under 10,000. `make test` took 1,802 s. Three rehearsals of one day read 9,556 to 10,285 CPU-seconds for the same work, and the item stays open. |
 
 The lane runs of attempt 8 took about a fifth longer than at 8f1bedf. Three lane_fast runs at tt with the 2 um gap, one for each set of circuits, side by side on the same loaded machine on 2026-12-23, took 318 s of user time with the circuits of 4390d31 (the channel-routed slice and the six-stage line), 339 s with that slice and the sense-enable timer, and 334 s with the hand-placed slice and the timer. The timer and its wider devices therefore cost about 6%, and the hand-placed slice saves about 1.5%. The rest of the difference between the two rehearsals, which ran on the same 8-core machine on the same day, is not explained by the circuits, so a rehearsal's CPU time varies by several percent from run to run.
 
