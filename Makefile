@@ -11,19 +11,17 @@ CONFIG      := signoff/jelpadlink.toml
 all: rtl layout
 
 # Extract the kit cells that the sequencer instantiates for Icarus, whose parser stops on the rest of the file
-build/rtl/kit_cells.v: $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
+KIT_MODULES := sg13g2_slgcp_1 sg13g2_dfrbp_1 sg13g2_dfrbpq_1 sg13g2_mux4_1
+
+build/rtl/kit_cells.v: $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v Makefile
 	@mkdir -p $(@D)
-	@echo "extracting the sequencer's kit cells"
+	@echo "extracting $(KIT_MODULES) from the kit"
 	@{ echo '`timescale 1ns/10ps'; \
-	   sed -n '/^module sg13g2_slgcp_1 /,/^endmodule/p' $(KIT_VERILOG)/sg13g2_stdcell.v; \
-	   sed -n '/^module sg13g2_dfrbp_1 /,/^endmodule/p' $(KIT_VERILOG)/sg13g2_stdcell.v; \
-	   sed -n '/^module sg13g2_dfrbpq_1 /,/^endmodule/p' $(KIT_VERILOG)/sg13g2_stdcell.v; \
-	   sed -n '/^module sg13g2_mux4_1 /,/^endmodule/p' $(KIT_VERILOG)/sg13g2_stdcell.v; \
+	   for module in $(KIT_MODULES); do \
+	       sed -n "/^module $$module /,/^endmodule/p" $(KIT_VERILOG)/sg13g2_stdcell.v; \
+	   done; \
 	   cat $(KIT_VERILOG)/sg13g2_udp.v; } > $@
-	@grep -q 'module sg13g2_slgcp_1' $@
-	@grep -q 'module sg13g2_dfrbp_1' $@
-	@grep -q 'module sg13g2_dfrbpq_1' $@
-	@grep -q 'module sg13g2_mux4_1' $@
+	@for module in $(KIT_MODULES); do grep -q "module $$module " $@ || { rm -f $@; echo "kit_cells: no $$module in the kit" >&2; exit 1; }; done
 
 # Compile the lane testbenches' digital side for d_cosim, at every bit rate
 build/rtl/lane_digital.vvp: benches/digital/lane_digital.sv benches/digital/prbs7.sv \

@@ -130,6 +130,7 @@ def energy_table(fast_log, slow_log):
     def figures(path):
         values = {block: run_figure(path, f"{block}_pj") for block in BLOCKS}
         values["pj_per_bit"] = run_figure(path, "pj_per_bit")
+        values["power_mw"] = run_figure(path, "power_mw")
         values["clock_source"] = run_figure(path, "clock_source_pj")
         return values
 
@@ -138,7 +139,7 @@ def energy_table(fast_log, slow_log):
     for block in BLOCKS:
         out.append(f"| {block} | {fast[block]:.3f} | {slow[block]:.3f} |")
     out.append(f"| total | {fast['pj_per_bit']:.3f} | {slow['pj_per_bit']:.3f} |")
-    out.append(f"| power, mW | {fast['pj_per_bit'] * 0.5:.3f} | {slow['pj_per_bit'] * 0.1:.3f} |")
+    out.append(f"| power, mW | {fast['power_mw']:.3f} | {slow['power_mw']:.3f} |")
     out.append(f"| clock source, not in the total | {fast['clock_source']:.3f} | {slow['clock_source']:.3f} |")
 
     # Name the block that takes the most at each speed

@@ -11,17 +11,23 @@ import datasheet  # noqa: E402
 HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
 
 
-def energy_log(path, scale):
+def energy_log(path, scale, bit_rate_gbps):
     lines = [f"{block}_pj = {scale * (index + 1):.4e}" for index, block in enumerate(datasheet.BLOCKS)]
     lines.append(f"pj_per_bit = {scale * 36:.4e}")
+    lines.append(f"power_mw = {scale * 36 * bit_rate_gbps:.4e}")
     lines.append(f"clock_source_pj = {scale * 2:.4e}")
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
+def edited_log(source, path, old, new):
+    path.write_text(source.read_text().replace(old, new))
+    return path
+
+
 def test_energy_table_gives_both_speeds_and_power(tmp_path):
     print("datasheet: energy table from two known logs")
-    table = datasheet.energy_table(energy_log(tmp_path / "fast.log", 0.1), energy_log(tmp_path / "slow.log", 0.5))
+    table = datasheet.energy_table(energy_log(tmp_path / "fast.log", 0.1, 0.5), energy_log(tmp_path / "slow.log", 0.5, 0.1))
     assert "| sequencer | 0.100 | 0.500 |" in table
     assert "| vhalf_rx | 0.800 | 4.000 |" in table
     assert "| total | 3.600 | 18.000 |" in table
@@ -34,10 +40,8 @@ def test_energy_table_gives_both_speeds_and_power(tmp_path):
 
 def test_energy_table_names_the_largest_block_in_either_order(tmp_path):
     print("datasheet: the largest block is picked whichever comes first")
-    fast = energy_log(tmp_path / "fast.log", 0.1)
-    slow = tmp_path / "slow.log"
-    text = fast.read_text().replace("sequencer_pj = 1.0000e-01", "sequencer_pj = 9.0000e-01")
-    slow.write_text(text)
+    fast = energy_log(tmp_path / "fast.log", 0.1, 0.5)
+    slow = edited_log(fast, tmp_path / "slow.log", "sequencer_pj = 1.0000e-01", "sequencer_pj = 9.0000e-01")
     table = datasheet.energy_table(fast, slow)
     assert "At 500 Mb/s the largest block is vhalf_rx" in table
     assert "At 100 Mb/s the largest block is sequencer, with 0.900 pJ a bit" in table
@@ -45,11 +49,10 @@ def test_energy_table_names_the_largest_block_in_either_order(tmp_path):
 
 def test_energy_table_needs_every_block(tmp_path):
     print("datasheet: a log without a block fails")
-    fast = energy_log(tmp_path / "fast.log", 0.1)
-    slow = tmp_path / "slow.log"
-    slow.write_text(fast.read_text().replace("clock_rx_pj", "clock_rx_energy"))
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.energy_table(fast, slow)
+    fast = energy_log(tmp_path / "fast.log", 0.1, 0.5)
+    for old, new in (("clock_rx_pj", "clock_rx_energy"), ("power_mw", "power")):
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.energy_table(fast, edited_log(fast, tmp_path / "slow.log", old, new))
     with pytest.raises(datasheet.DatasheetError):
         datasheet.energy_table(fast, tmp_path / "missing.log")
 
