@@ -18,7 +18,7 @@ jelpadlink is a contactless data lane between two SG13G2 dies stacked face to fa
 | receiving | rx_data, rx_clk | out | q registered on ck's next rising edge in a kit flip-flop, and that clock |
 | each die | vdd, vss | supply | 1.2 V nominal |
 
-Data from the first req onward arrives at q without loss. The received bit is valid about 1 ns after the rise of the transmit phase at 500 Mb/s at tt and holds until the next decision.
+Data from the first req after a reset arrives at q without loss while clk runs. After clk stops, assert rst_n before data resumes, so that the 256-cycle warm-up restarts the clock receiver. Bits sent right after a restart without a reset are lost. The received bit is valid about 1 ns after the rise of the transmit phase at 500 Mb/s at tt and holds until the next decision.
 
 ## Operating range
 
